@@ -1,0 +1,9 @@
+*==============================================================================
+* troq_varactor.spice : inversion-mode MOS varactor, one tank node
+*==============================================================================
+* Gate on the tank (DC at VDD), source and drain on VTUNE, so capacitance
+* falls as VTUNE rises and the frequency rises with VTUNE.
+
+.subckt troq_varactor G VT VSS
+XM1  VT  G  VT  VSS  sg13_lv_nmos w=60u l=0.5u ng=30   ; 30 um2: about 0.2 pF of swing under a 1 V tank swing
+.ends troq_varactor

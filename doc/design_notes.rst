@@ -1,0 +1,56 @@
+=======================
+TROQ design failure log
+=======================
+
+Each note records a failure met while designing, its cause and its fix. Figures are from
+the schematic, at tt unless stated, from direct ngspice runs of the bench decks named.
+
+1. Coupler gates merged with the tank
+=====================================
+
+The first osc run showed a wrong-sequence state that never recovered, and the series gate
+resistors made no difference to it. SPICE node names are not case-sensitive, so the
+internal gate nodes ``gp`` and ``gn`` of ``troq_coupler`` were the ports ``GP`` and ``GN``.
+The couplers were DC-coupled to the other tank, and the bias resistor ran from the tank to
+VBC. The same slip shorted the VBC replica to its isolating resistor in ``troq_bias``.
+The internal nodes were renamed (``gatep``, ``gaten``, ``vbcr``). Every cell now keeps
+internal node names apart from its port names.
+
+2. Reference diode not on NB
+============================
+
+The tails ran at about half current (3.3 mA from VDD in the first operating point)
+because ``troq_bias`` had an NB port that nothing inside drove. The reference diode now
+sits on NB, fed from the IREF pin through a 2 kohm filter resistor.
+
+3. Bimodal locking at full amplitude
+====================================
+
+With 1 kohm series resistors at the coupler gates, osc run 3 (VTUNE 1.0 V, started at full
+amplitude with Q leading I) held the wrong sequence for the whole 50 ns (lag of -90
+degrees), while the kT/C-level wrong-sequence start recovered. A QVCO has two stable modes
+unless the coupling path lags enough. Run 3 alone was repeated with the series resistor at
+2.1, 3.1, 4.1, 6.2, 8.3, 10.4 and 12.4 kohm. Up to 4.1 kohm the state stayed near -90
+degrees or drifted slowly; from 6.2 kohm it turned to +90 degrees within 20 to 25 ns.
+8.3 kohm was chosen, twice the least value that recovers, so the corners keep margin. The
+coupling gets weaker with the lag, and the final error grew from 0.01 to 0.4 degree over
+that range.
+
+4. Buffer current above budget
+==============================
+
+The buffers drew 0.82 mA each under drive against a 0.55 mA budget. The VBB replica
+runs at Vds = Vgs (0.71 V) while the buffer sits near 1.0 V, and the 0.13 um device's
+output conductance added about 40 %. The buffer device was cut from 11 um to 8 um over
+the same 1 um replica, and the load raised to 360 ohm with a 0.46 tap to keep the swing.
+The mean under drive is now 0.59 mA (osc, ``ibuf_ma``).
+
+5. Tank excursion over budget
+=============================
+
+With 2.5 mA core tails and 1.1 mA coupler tails, the tank reached 2.18 V (VDD + 0.98 V)
+at band 0, because the coupler current adds to the core's in the tank. The tails were cut
+to 1.8 mA and 0.8 mA (m = 0.44 kept). Band 0 still reaches VDD + 0.70 V at tt (tune,
+``excursion_mv``), over the 0.5 V budget. The swing rises toward band 0 because the coil's
+parallel resistance grows with frequency. Amplitude that does not depend on the band needs
+a band-weighted tail or an amplitude loop. This stays open.
