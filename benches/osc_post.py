@@ -64,7 +64,7 @@ def main():
         result = results[name]
         if result is None:
             continue
-        error = abs(result["lag"] - 90.0)
+        error = abs((result["lag"] - 90.0 + 180.0) % 360.0 - 180.0)
         errors.append(error)
         good = error <= MAX_ERROR and min(result["vpp_i"], result["vpp_q"]) >= MIN_VPP
         points += good

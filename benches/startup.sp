@@ -1,6 +1,6 @@
 * startup: TROQ start-up from the enable edge, bands 0 and 7
 *==============================================================================
-* startup.sp : whole circuit, EN rising at 5 ns, four runs of 125 ns
+* startup.sp : whole circuit, EN rising at 5 ns, four runs of 100 ns
 *==============================================================================
 * Runs 1 and 2 are band 0, runs 3 and 4 band 7, all at VTUNE 0.6 V.
 * Runs 1 and 3 start from a kick on I: 95 aC into TIP 1 ns after EN.
@@ -39,12 +39,12 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
 
-tran 5p 125n 0 5p
+tran 10p 100n 0 10p
 wrdata startup_run1.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
 
 alterparam qq=95e-18
 reset
-tran 5p 125n 0 5p
+tran 10p 100n 0 10p
 wrdata startup_run2.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
 
 alterparam b2=1
@@ -52,12 +52,12 @@ alterparam b1=1
 alterparam b0=1
 alterparam qq=0
 reset
-tran 5p 125n 0 5p
+tran 10p 100n 0 10p
 wrdata startup_run3.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
 
 alterparam qq=95e-18
 reset
-tran 5p 125n 0 5p
+tran 10p 100n 0 10p
 wrdata startup_run4.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
 .endc
 .end

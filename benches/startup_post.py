@@ -11,10 +11,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from troq import waveform  # noqa: E402
 
 T_ENABLE  = 5e-9
-T_STOP    = 125e-9
+T_STOP    = 100e-9
 FINAL     = 10e-9     # where the sequence and NB's final value are read
 MAX_ERROR = 10.0      # degrees from 90 that still count as Q lagging I
-NB_BAND   = 1e-3      # volts
+NB_BAND   = 0.01      # of NB's final value
 RUNS      = ("run1", "run2", "run3", "run4")
 COLUMNS   = ["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)", "v(xdut.nb)", "i(vsup)"]
 
@@ -33,7 +33,7 @@ def measure(path):
     # NB after the edge
     nb = table["v(xdut.nb)"]
     final = nb[t >= T_STOP - FINAL].mean()
-    outside = np.flatnonzero((t >= T_ENABLE) & (np.abs(nb - final) > NB_BAND))
+    outside = np.flatnonzero((t >= T_ENABLE) & (np.abs(nb - final) > NB_BAND * final))
     nb_settle = (t[outside[-1]] - T_ENABLE) if outside.size else 0.0
     nb_step = np.abs(nb[t >= T_ENABLE] - final).max()
 

@@ -3,8 +3,9 @@
 * tune.sp : whole circuit, one stepped transient over bands and VTUNE
 *==============================================================================
 * Start from a kick on I (95 aC into TIP), then 24 steps of 12 ns each:
-* band 0 to 7, and inside each band VTUNE 0.2, 0.6 and 1.0 V. Step k starts
-* at 15 ns + 12 ns * k, and its last 5 ns are measured. 303 ns in all.
+* band 0 to 7, and inside each band VTUNE 0.2, 0.6 and 1.0 V. Two more steps
+* at band 7 take VTUNE to VDD and to 0 V, outside its range. Step k starts
+* at 15 ns + 12 ns * k, and its last 5 ns are measured. 327 ns in all.
 
 .include cells/troq_top.spice
 .include benches/troq_pins.inc
@@ -24,7 +25,8 @@ VVT  vts 0 pwl(0 0.2 {t0} 0.2
 + {t0+17*step} 0.6 {t0+17*step+edge} 1.0 {t0+18*step} 1.0 {t0+18*step+edge} 0.2
 + {t0+19*step} 0.2 {t0+19*step+edge} 0.6 {t0+20*step} 0.6 {t0+20*step+edge} 1.0
 + {t0+21*step} 1.0 {t0+21*step+edge} 0.2 {t0+22*step} 0.2 {t0+22*step+edge} 0.6
-+ {t0+23*step} 0.6 {t0+23*step+edge} 1.0)
++ {t0+23*step} 0.6 {t0+23*step+edge} 1.0 {t0+24*step} 1.0 {t0+24*step+edge} {vdd}
++ {t0+25*step} {vdd} {t0+25*step+edge} 0)
 RVT  vts VTUNE 1k
 
 * band code: B0 toggles every band, B1 every two, B2 every four
@@ -55,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(VDD)
-tran 5p 303n 0 5p
+tran 5p 327n 0 5p
 wrdata tune_run.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(VDD)
 .endc
 .end

@@ -14,6 +14,7 @@ MEASURED  = 5e-9
 CONTROLS  = (0.2, 0.6, 1.0)
 BANDS     = range(8)
 CENTRE    = 2.43e9
+OUTSIDE   = ("vdd", 0.0)  # band 7 after its three controls
 TANKS     = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
 COLUMNS   = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", *TANKS, "v(vdd)"]
 
@@ -35,7 +36,7 @@ def contiguous_span(intervals, centre):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     steps = len(BANDS) * len(CONTROLS)
-    t_stop = T_FIRST + steps * STEP
+    t_stop = T_FIRST + (steps + len(OUTSIDE)) * STEP
     table = waveform.read_table(os.path.join(folder, "tune_run.txt"), COLUMNS, t_stop=t_stop)
     t = table["time"]
     i_out = table["v(out_ip)"] - table["v(out_in)"]
@@ -62,6 +63,16 @@ def main():
         intervals.append((min(values), max(values)))
         print(f"band{band}_lo_ghz = {min(values) / 1e9:.4f}")
         print(f"band{band}_hi_ghz = {max(values) / 1e9:.4f}")
+
+    # band 7 from 0 V to VDD
+    sweep = [frequencies[7, 0.2], frequencies[7, 0.6], frequencies[7, 1.0]]
+    for index in range(len(OUTSIDE)):
+        stop = T_FIRST + (steps + index + 1) * STEP
+        sweep.append(waveform.frequency(t, i_out, stop - MEASURED, stop, min_cycles=8))
+    ordered = [sweep[4], *sweep[:3], sweep[3]]
+    print(f"band7_vtune0_ghz = {ordered[0] / 1e9:.4f}")
+    print(f"band7_vtunevdd_ghz = {ordered[-1] / 1e9:.4f}")
+    print(f"monotonic_0_to_vdd = {int(all(a < b for a, b in zip(ordered, ordered[1:])))}")
 
     low, high = contiguous_span(intervals, CENTRE)
     print(f"span_lo_ghz = {low / 1e9:.4f}")

@@ -3,8 +3,8 @@
 *==============================================================================
 * IREF is pushed into the pin and through a filter into the reference diode. The
 * diode carries a replica of the tail switch in its source to keep the
-* 50:1 and 22:1 tail ratios. With EN low the PMOS mirror starves and VBC, VBB
-* and NBD are held at VSS. NBD passes NB only when EN and TEST are both high.
+* 36:1 and 16:1 tail ratios. With EN low the PMOS mirror starves and VBC, VBB
+* and NBD are held at VSS. NBD is live only when EN and TEST are both high.
 
 .subckt troq_bias IREF EN TEST NB VBC VBB NBD ENT TE VDD VSS
 
@@ -42,12 +42,14 @@ XRVB  vbcr  VBC   VSS   rppd w=0.5u l=4u                       ; isolates the re
 XCVB  VBC   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupling
 
 * VBB: buffer replica at 1/11 of 0.55 mA
-XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; buffer device is 8u
+XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; buffer device is 12u
 XMBO  VBB   enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBB to VSS with EN low
 XCBB  VBB   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupling
 
-* NBD: NB passed only in test mode
-XTGN  NB    TE    NBD   VSS  sg13_lv_nmos w=1u   l=0.13u
-XTGP  NB    teb   NBD   VDD  sg13_lv_pmos w=1u   l=0.13u
+* NBD: own diode in test mode, so divider kicks stay off NB
+XMP3  nbdf  pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the NBD diode
+XMDS  NBD   teb   nbdf  VDD  sg13_lv_pmos w=2u   l=0.13u       ; on only with TE
+XMD   NBD   NBD   VSS   VSS  sg13_lv_nmos w=4u   l=0.5u        ; plain unit diode, no switch replica
 XNDO  NBD   teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; NBD to VSS out of test mode
+XCND  NBD   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF against divider tail kicks
 .ends troq_bias

@@ -43,7 +43,7 @@ The buffers drew 0.82 mA each under drive against a 0.55 mA budget. The VBB repl
 runs at Vds = Vgs (0.71 V) while the buffer sits near 1.0 V, and the 0.13 um device's
 output conductance added about 40 %. The buffer device was cut from 11 um to 8 um over
 the same 1 um replica, and the load raised to 360 ohm with a 0.46 tap to keep the swing.
-The mean under drive is now 0.59 mA (osc, ``ibuf_ma``).
+The mean under drive was then 0.59 mA (osc, ``ibuf_ma``). Note 6 raised it again.
 
 5. Tank excursion over budget
 =============================
@@ -54,3 +54,14 @@ to 1.8 mA and 0.8 mA (m = 0.44 kept). Band 0 still reaches VDD + 0.70 V at tt (t
 ``excursion_mv``), over the 0.5 V budget. The swing rises toward band 0 because the coil's
 parallel resistance grows with frequency. Amplitude that does not depend on the band needs
 a band-weighted tail or an amplitude loop. This stays open.
+
+6. Buffer swing at ss_hot
+=========================
+
+The first run of the tune bench at every corner gave 324 mVpp at band 7 and VTUNE 0.2 V
+at ss_hot, against the 400 mVpp limit (tt gave 493 mVpp). The buffer's gain was a
+constant 0.34 of the tank swing, and the tank swing at band 7 falls to 0.96 V
+peak-to-peak at ss_hot, where gm is least and the rppd load is at its low corner. The
+buffer device was widened from 8 um to 12 um at the same current density, which raises
+gm by half at 0.8 mA. A direct run of the tune deck at ss_hot then gave 441 mVpp. The
+supply current at tt rose from 7.8 to 8.8 mA (osc at tt), under the 12 mA limit.

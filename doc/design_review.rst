@@ -43,7 +43,9 @@ case today.
    * - R3
      - Buffers driven at full tank swing run class AB and push the supply current over 12 mA.
      - Serious
-     - Capacitive tap of 0.46 at the buffer gate, 8:1 mirror from the VBB replica.
+     - Capacitive tap of about 0.45 at the buffer gate keeps the stage class A. The buffer
+       runs at 0.8 mA (12:1 from the VBB replica), above the 0.55 mA plan, because the
+       swing at ss_hot needed the gain; the cores and couplers run below plan instead.
      - osc (supply_current; ``ibuf_ma`` prints the buffers' mean current under drive).
    * - R4
      - A kick on one core cannot reveal a wrong-sequence oscillation, and no bench tested
@@ -103,6 +105,7 @@ case today.
    * - H1
      - Coupler stack headroom at ss_cold (coupling node near 0.48 V).
      - Serious
-     - Wide cascodes (40 um) keep the coupling node near 0.6 V at tt, and the VBC replica
-       puts the coupler source 0.2 V above VSS.
+     - Wide cascodes (40 um) keep the coupling node at 0.61 V at tt and 0.43 V at ss_cold,
+       and the VBC replica puts the coupler source 0.19 V (tt) and 0.16 V (ss_cold) above
+       VSS. The coupler tail runs near the edge of saturation at ss_cold.
      - osc and startup at ss_cold, in the corner runs of ``signoff run``.
