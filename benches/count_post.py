@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+#  count_post.py   Count error of the test-mode runs
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from troq import waveform  # noqa: E402
+from troq.waveform import ExtractionError  # noqa: E402
+
+BAND_RUNS  = (("lo", "count_lo", "f_lo_ghz"), ("hi", "count_hi", "f_hi_ghz"))
+ERROR_RUNS = ("noiref", "enlow")
+COLUMNS    = ["out_ip", "out_in", "div4", "test", "window", "done", "err", "count", "stop"]
+
+READ_BEFORE = 1e-9    # results are read this long before TEST falls
+CHECK_SPAN  = 20e-9   # DIV4 is checked over this span before the window
+MIN_DIV4    = 8       # least DIV4 periods in that span
+LOGIC_TOL   = 0.1     # bridge output levels are 0 and 1 V, unknown is 0.5 V
+HYSTERESIS  = 0.05    # of the swing, for the crossings
+MISSED      = 1e6     # an error run that did not end in DONE, ERR and COUNT 0
+
+
+# ------------------------------------------------------------------------------
+#  Tables
+# ------------------------------------------------------------------------------
+
+def read_run(path):
+    """One run's table, checked against its planned end in the column stop."""
+    table = waveform.read_table(path, COLUMNS)
+    planned = table["stop"]
+    if np.ptp(planned) != 0:
+        raise ExtractionError(f"{path}: column stop is not constant")
+    if table["time"][-1] < planned[0] * (1 - waveform.TIME_TOLERANCE):
+        raise ExtractionError(
+            f"{path}: run ends at {table['time'][-1]:.6g} s, before its planned end "
+            f"{planned[0]:.6g} s (truncated)")
+    return table
+
+
+def logic(value, name):
+    """A bridge output as 0 or 1. An unknown output reads 0.5 V and fails."""
+    for level in (0, 1):
+        if abs(value - level) <= LOGIC_TOL:
+            return level
+    raise ExtractionError(f"{name} reads {value:.3f} V, neither 0 nor 1 (unknown output)")
+
+
+def outcome(table):
+    """TEST's rise, and DONE, ERR and COUNT just before TEST falls (or at the end)."""
+    t, test = table["time"], table["test"]
+    level = (test.max() + test.min()) / 2
+    if test.max() - test.min() < 0.5:
+        raise ExtractionError("TEST never switches")
+    band = HYSTERESIS * np.ptp(test)
+    rises = waveform.crossings(t, test, level, hysteresis=band)
+    if rises.size != 1:
+        raise ExtractionError(f"TEST rises {rises.size} times, not once")
+    try:
+        falls = waveform.crossings(t, test, level, rising=False, hysteresis=band)
+    except ExtractionError:
+        falls = np.empty(0)
+    falls = falls[falls > rises[0]]
+    read_at = falls[0] - READ_BEFORE if falls.size else t[-1]
+
+    done = logic(np.interp(read_at, t, table["done"]), "DONE")
+    err = logic(np.interp(read_at, t, table["err"]), "ERR")
+    value = np.interp(read_at, t, table["count"])
+    if abs(value - round(value)) > LOGIC_TOL:
+        raise ExtractionError(f"COUNT reads {value:.3f}, not a whole number (unknown bit)")
+    return rises[0], read_at, done, err, int(round(value))
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+
+def window_edges(table, t_from, t_to):
+    """Opening and closing times of the counter's window flag, exactly one each."""
+    t, flag = table["time"], table["window"]
+    try:
+        opens = waveform.crossings(t, flag, 0.5)
+        closes = waveform.crossings(t, flag, 0.5, rising=False)
+    except ExtractionError as error:
+        raise ExtractionError(f"no whole window ({error})") from None
+    opens = opens[(opens > t_from) & (opens < t_to)]
+    closes = closes[(closes > t_from) & (closes < t_to)]
+    if opens.size != 1 or closes.size != 1 or not opens[0] < closes[0]:
+        raise ExtractionError(f"{opens.size} window openings and {closes.size} closings, not one each")
+    return opens[0], closes[0]
+
+
+def div4_periods(table, t_open):
+    """DIV4 periods checked before the window. Each must hold exactly four VCO periods."""
+    t = table["time"]
+    start = t_open - CHECK_SPAN
+    if start < t[0]:
+        raise ExtractionError("the record starts less than 20 ns before the window")
+    inside = (t >= start) & (t <= t_open)
+    vco = table["out_ip"] - table["out_in"]
+    div4 = table["div4"]
+
+    swing = np.ptp(div4[inside])
+    if swing < 0.5:
+        raise ExtractionError(f"DIV4 swings {swing:.3f} V before the window")
+    level = (div4[inside].max() + div4[inside].min()) / 2
+    div4_edges = waveform.crossings(t[inside], div4[inside], level, hysteresis=HYSTERESIS * swing)
+    vco_edges = waveform.crossings(t[inside], vco[inside], 0.0,
+                                   hysteresis=HYSTERESIS * np.ptp(vco[inside]))
+    if div4_edges.size - 1 < MIN_DIV4:
+        raise ExtractionError(f"{div4_edges.size - 1} DIV4 periods before the window, fewer than {MIN_DIV4}")
+
+    inner = np.diff(np.searchsorted(vco_edges, div4_edges))
+    if np.any(inner != 4):
+        bad = int(np.flatnonzero(inner != 4)[0])
+        raise ExtractionError(
+            f"DIV4 period at {div4_edges[bad] * 1e9:.3f} ns holds {inner[bad]} VCO periods, not 4")
+    return inner.size
+
+
+def band_run(table):
+    """Count, VCO frequency and count error of a run that must give a count."""
+    t_test, read_at, done, err, count = outcome(table)
+    if not done or err:
+        raise ExtractionError(f"ended with DONE {done} ERR {err} COUNT {count}, not a count")
+    t_open, t_close = window_edges(table, t_test, read_at)
+    checked = div4_periods(table, t_open)
+
+    vco = table["out_ip"] - table["out_in"]
+    frequency = waveform.frequency(table["time"], vco, t_open, t_close)
+    periods = frequency * (t_close - t_open)
+    return {
+        "count": count,
+        "frequency": frequency,
+        "periods": periods,
+        "window": t_close - t_open,
+        "checked": checked,
+        "error": abs(count - periods / 4),
+    }
+
+
+def error_run(table):
+    """0 for a run that ended in DONE, ERR and COUNT 0, else MISSED."""
+    _, _, done, err, count = outcome(table)
+    return (0.0 if (done, err, count) == (1, 1, 0) else MISSED), (done, err, count)
+
+
+# ------------------------------------------------------------------------------
+#  Figures
+# ------------------------------------------------------------------------------
+
+def main(folder):
+    failures, errors, figures = [], [], []
+
+    for name, count_name, frequency_name in BAND_RUNS:
+        try:
+            result = band_run(read_run(os.path.join(folder, f"count_{name}.txt")))
+        except ExtractionError as error:
+            failures.append(f"run {name}: {error}")
+            continue
+        print(f"run {name}: COUNT {result['count']}, {result['periods']:.2f} VCO periods in "
+              f"{result['window'] * 1e9:.2f} ns, DIV4 valid over {result['checked']} periods")
+        figures += [(count_name, f"{result['count']}"),
+                    (frequency_name, f"{result['frequency'] / 1e9:.5f}")]
+        errors.append(result["error"])
+
+    for name in ERROR_RUNS:
+        try:
+            folded, (done, err, count) = error_run(read_run(os.path.join(folder, f"count_{name}.txt")))
+        except ExtractionError as error:
+            failures.append(f"run {name}: {error}")
+            continue
+        print(f"run {name}: DONE {done} ERR {err} COUNT {count}")
+        errors.append(folded)
+
+    for name, value in figures:
+        print(f"{name} = {value}")
+    if failures:
+        sys.exit("count_post: err_counts is not printed\n  " + "\n  ".join(failures))
+    print(f"err_counts = {waveform.worst(errors):.3f}")
+
+
+if __name__ == "__main__":
+    main(os.environ.get("SIGNOFF_DIR", "."))
