@@ -45,10 +45,14 @@ def main():
     print("|" + "---|" * len(header))
     for row in rows:
         cells, sources = [], set()
+        measured = any(key[0] == row["name"] for key in found)
         for corner in CORNERS:
             values = found.get((row["name"], corner))
             if not values:
-                cells.append("not run" if corner not in row.get("corners", CORNERS) else "no value")
+                if corner not in row.get("corners", CORNERS):
+                    cells.append("-")
+                else:
+                    cells.append("no value" if measured else "not built")
                 continue
             cells.append(f"{worst(row, [v for v, _ in values]):g}")
             sources.update(source for _, source in values)

@@ -65,3 +65,25 @@ peak-to-peak at ss_hot, where gm is least and the rppd load is at its low corner
 buffer device was widened from 8 um to 12 um at the same current density, which raises
 gm by half at 0.8 mA. A direct run of the tune deck at ss_hot then gave 441 mVpp. The
 supply current at tt rose from 7.8 to 8.8 mA (osc at tt), under the 12 mA limit.
+
+7. Divider tails on the wrong reference
+=======================================
+
+NBD was first passed from NB through a transmission gate. NB's diode carries a replica of
+the tail switch in its source, so NBD sat 41 mV (tt) to 52 mV (ss_cold) above the plain
+unit diode that the divider tails are sized against. An 8-unit latch tail then drew
+0.49 to 0.55 mA instead of about 0.34 mA, and with ``troq_bias`` in place of the bench
+diode the divider deck failed at 2.4 and 2.7 GHz at ss_cold. The divider tails' switching
+also kicked NB, which sets the core tails. NBD now has its own plain unit diode, fed
+50 uA from the PMOS mirror through a switch that TE closes, and is held at VSS otherwise.
+
+8. Count bench with a VCO that had not started
+==============================================
+
+At ss_hot the count bench's first band run reported a DIV4 period that held 2 VCO periods
+instead of 4. The VCO had not started: a kT/C-level kick 1 ns after EN had not grown 250 ns
+later, and the divider chain was free-running on the quiet buffers.
+The same start settles in 60 ns in the startup bench, whose step limit is 10 ps against the
+count deck's 50 ps. The count deck now starts its first band run at full amplitude in the
+right sequence, because it judges the count and not the start-up. The check that DIV4 holds
+exactly four VCO periods before the window opens caught this.

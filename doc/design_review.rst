@@ -39,7 +39,8 @@ case today.
      - Oscillation span sized in simulation of the whole QVCO (2.18 to 2.67 GHz at tt),
        varactor swing of about 2.4 band steps, bands overlapping.
      - tune (tuning_low, tuning_high) at every corner, on the schematic until the core is
-       drawn; count at the bands nearest 2.36 and 2.50 GHz. The model's offset is not built yet.
+       drawn; count at band 6 (0.2 V) and band 2 (1.0 V), which bracket 2.36 and 2.50 GHz
+       rather than land nearest them. The model's offset is not built yet.
    * - R3
      - Buffers driven at full tank swing run class AB and push the supply current over 12 mA.
      - Serious
@@ -90,7 +91,8 @@ case today.
      - CI time had little margin.
      - Minor
      - The mismatch run repeats only the three osc transients; each deck states its length.
-     - README records each bench's CPU time.
+     - README records each bench's run time and the CI total: 61 minutes on 8 cores, over
+       the 30 minutes aimed at, so this stays open (``ci_time`` in ``signoff/pending``).
    * - R11
      - The divider bench stopped at 2.7 GHz while band 0 runs higher.
      - Minor
