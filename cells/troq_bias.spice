@@ -17,7 +17,7 @@ XCNB  NB    VSS   cap_cmim w=10u l=10u                         ; 0.15 pF on NB, 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
 XI1N  enb   EN    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XI2P  ENT   enb   VDD   VDD  sg13_lv_pmos w=16u  l=0.13u ng=4  ; drives about 0.4 pF of tail switch gates
+XI2P  ENT   enb   VDD   VDD  sg13_lv_pmos w=16u  l=0.13u ng=4  ; drives every tail switch gate
 XI2N  ENT   enb   VSS   VSS  sg13_lv_nmos w=8u   l=0.13u ng=2
 XNAP1 teb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
 XNAP2 teb   TEST  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u

@@ -17,7 +17,7 @@ XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed,
 XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 
 * coupling pair and tail
-XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=20u  l=0.13u ng=10  ; switches fully on the 1 V differential drive
+XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=20u  l=0.13u ng=10  ; switches fully on the attenuated tank drive
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=20u  l=0.13u ng=10
 XMT   cs    NB    ts   VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 16 units, m = 0.8/1.8 = 0.44
 XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=16u  l=0.13u ng=4   ; 16 units of the 1u switch replica

@@ -5,5 +5,5 @@
 * falls as VTUNE rises and the frequency rises with VTUNE.
 
 .subckt troq_varactor G VT VSS
-XM1  VT  G  VT  VSS  sg13_lv_nmos w=60u l=0.5u ng=30   ; 30 um2: about 0.2 pF of swing under a 1 V tank swing
+XM1  VT  G  VT  VSS  sg13_lv_nmos w=60u l=0.5u ng=30   ; 30 um2: 5 to 7 % of tuning in each band (tune)
 .ends troq_varactor
