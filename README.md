@@ -154,8 +154,9 @@ detector figures are design values from their mirror ratios.
 ## 6. Verification
 
 `make test` runs three things. The pytest suite checks the waveform extractor
-(`troq/waveform.py`) on synthetic and stored waveforms with known answers, and runs the
-counter's self-checking Icarus bench (`tests/test_count_rtl.sv`). Then `signoff run`
+(`troq/waveform.py`) and the count bench's post script (`benches/count_post.py`) on
+synthetic and stored waveforms with known answers, and runs the counter's self-checking
+Icarus bench (`tests/test_count_rtl.sv`). Then `signoff run`
 simulates every bench of `signoff/troq.toml` at the five corners of
 `signoff/troq.limits.toml`, the osc bench again over ten fixed-seed mismatch samples at tt,
 and the planted fault, and holds each figure to its row. Every analog block is simulated
