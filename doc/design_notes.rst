@@ -29,12 +29,15 @@ sits on NB, fed from the IREF pin through a 2 kohm filter resistor.
 With 1 kohm series resistors at the coupler gates, osc run 3 (VTUNE 1.0 V, started at full
 amplitude with Q leading I) held the wrong sequence for the whole 50 ns (lag of -90
 degrees), while the kT/C-level wrong-sequence start recovered. A QVCO has two stable modes
-unless the coupling path lags enough. Run 3 alone was repeated with the series resistor at
-2.1, 3.1, 4.1, 6.2, 8.3, 10.4 and 12.4 kohm. Up to 4.1 kohm the state stayed near -90
+unless the coupling path lags enough. Run 3 alone was repeated, with the tails then at
+2.5 mA (core) and 1.1 mA (coupler), with the series resistor at 2.1, 3.1, 4.1, 6.2, 8.3,
+10.4 and 12.4 kohm. Up to 4.1 kohm the state stayed near -90
 degrees or drifted slowly; from 6.2 kohm it turned to +90 degrees within 20 to 25 ns.
 8.3 kohm was chosen, twice the least value that recovers, so the corners keep margin. The
 coupling gets weaker with the lag, and the final error grew from 0.01 to 0.4 degree over
-that range.
+that range. The sweep was not repeated after the tails were cut (note 5). With
+8.3 kohm and the final tails, run 3 recovers at every corner in the run that the README's
+results table names.
 
 4. Buffer current above budget
 ==============================
