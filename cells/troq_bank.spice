@@ -2,10 +2,11 @@
 * troq_bank.spice : 3-bit binary MIM band bank, differential
 *==============================================================================
 * A bit high closes the NMOS between the bottom plates, so each node sees its
-* MIM to a virtual ground. A bit low parks the bottom plates at VDD through
-* weak PMOS, which keeps the switch junctions reverse biased under the swing.
+* MIM to a virtual ground. A bit low parks the bottom plates at VPK (near
+* VDD/2) through PMOS, which keeps the switch junctions reverse biased under
+* the swing and the off switch's gate-drain voltage well under 1.65 V.
 
-.subckt troq_bank P N B2 B1 B0 VDD VSS
+.subckt troq_bank P N B2 B1 B0 VPK VDD VSS
 
 * bit 0, 0.085 pF a node
 XC0P  P    b0p  cap_cmim w=8.1u  l=8.1u                    ; 98 fF, step less the off-state series cap
@@ -13,8 +14,8 @@ XC0N  N    b0n  cap_cmim w=8.1u  l=8.1u
 XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
 XD0P  b0p  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u      ; DC path when on
 XD0N  b0n  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XU0P  b0p  B0   VDD  VDD  sg13_lv_pmos w=0.5u l=1u         ; weak pull-up when off
-XU0N  b0n  B0   VDD  VDD  sg13_lv_pmos w=0.5u l=1u
+XU0P  b0p  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u      ; park when off
+XU0N  b0n  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * bit 1, 0.17 pF a node
 XC1P  P    b1p  cap_cmim w=11.5u l=11.5u                   ; twice bit 0
@@ -22,8 +23,8 @@ XC1N  N    b1n  cap_cmim w=11.5u l=11.5u
 XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 ; twice bit 0
 XD1P  b1p  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD1N  b1n  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XU1P  b1p  B1   VDD  VDD  sg13_lv_pmos w=0.5u l=1u
-XU1N  b1n  B1   VDD  VDD  sg13_lv_pmos w=0.5u l=1u
+XU1P  b1p  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
+XU1N  b1n  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * bit 2, 0.34 pF a node
 XC2P  P    b2p  cap_cmim w=16.2u l=16.2u                   ; four times bit 0
@@ -31,6 +32,6 @@ XC2N  N    b2n  cap_cmim w=16.2u l=16.2u
 XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=16 ; four times bit 0
 XD2P  b2p  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD2N  b2n  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XU2P  b2p  B2   VDD  VDD  sg13_lv_pmos w=0.5u l=1u
-XU2N  b2n  B2   VDD  VDD  sg13_lv_pmos w=0.5u l=1u
+XU2P  b2p  B2   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
+XU2N  b2n  B2   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 .ends troq_bank

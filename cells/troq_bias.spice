@@ -6,7 +6,7 @@
 * 36:1 and 16:1 tail ratios. With EN low the PMOS mirror starves and VBC, VBB
 * and NBD are held at VSS. NBD is live only when EN and TEST are both high.
 
-.subckt troq_bias IREF EN TEST NB VBC VBB NBD ENT TE VDD VSS
+.subckt troq_bias IREF EN TEST NB VBC VBB NBD VPK ENT TE VDD VSS
 
 * reference diode
 XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 0.5 GHz
@@ -35,7 +35,7 @@ XMP2  VBB   pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the VB
 XMPO  pd    ENT   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u       ; shuts the mirror off with EN low
 
 * VBC: coupler replica over 200 mV, so the coupler tail keeps its Vds
-XMCR  vbcr  vbcr  vbcs  VSS  sg13_lv_nmos w=2.5u l=0.13u       ; coupler device (20u at 0.4 mA) at 50 uA
+XMCR  vbcr  vbcr  vbcs  VSS  sg13_lv_nmos w=1u   l=0.13u       ; coupler device (24u at 1.2 mA) at 50 uA
 XRCR  vbcs  VSS   VSS   rppd w=0.5u l=7.7u                     ; 4 kohm, 0.2 V at 50 uA
 XMCO  vbcr  enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBC to VSS with EN low
 XRVB  vbcr  VBC   VSS   rppd w=0.5u l=4u                       ; isolates the replica from coupler gate kicks
@@ -52,4 +52,9 @@ XMDS  NBD   teb   nbdf  VDD  sg13_lv_pmos w=2u   l=0.13u       ; on only with TE
 XMD   NBD   NBD   VSS   VSS  sg13_lv_nmos w=4u   l=0.5u        ; plain unit diode, no switch replica
 XNDO  NBD   teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; NBD to VSS out of test mode
 XCND  NBD   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF against divider tail kicks
+
+* VPK: bank park level near VDD/2
+XRP1  VDD   VPK   VSS   rhigh w=0.5u l=110u                    ; 2 x 0.3 Mohm, 2 uA, also in power-down
+XRP2  VPK   VSS   VSS   rhigh w=0.5u l=110u
+XCPK  VPK   VSS   cap_cmim w=20u l=20u                         ; 0.6 pF against bank switching kicks
 .ends troq_bias

@@ -5,24 +5,34 @@
 * gates at VDD carry the current into the tank, so the pair's drain and Miller
 * capacitance stay off the tank. GP drives the device that feeds TP.
 * The series gate resistors add the coupling-path lag that selects Q lagging I.
+* The tail takes the same band segments as the core, so the coupling ratio
+* holds across the bands.
 
-.subckt troq_coupler TP TN GP GN VBC NB ENT VDD VSS
+.subckt troq_coupler TP TN GP GN B2 B1 B0 VBC NB ENT VDD VSS
 
 * gate coupling
-XRSP  GP    gsp   VSS  rppd w=0.5u l=16u                    ; 8.3 kohm, twice the least lag that ends a Q-leading state
-XRSN  GN    gsn   VSS  rppd w=0.5u l=16u
-XCAP  gsp   gatep cap_cmim w=6u l=6u                        ; 54 fF, about twice the gate load
+XRSP  GP    gsp   VSS  rppd w=0.5u l=3.9u                   ; 2 kohm, lag near 55 degrees
+XRSN  GN    gsn   VSS  rppd w=0.5u l=3.9u
+XCAP  gsp   gatep cap_cmim w=6u l=6u                        ; 54 fF
 XCAN  gsn   gaten cap_cmim w=6u l=6u
 XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed, corner far below 2.4 GHz
 XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 
-* coupling pair and tail
-XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=20u  l=0.13u ng=10  ; switches fully on the attenuated tank drive
-XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=20u  l=0.13u ng=10
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 16 units, m = 0.8/1.8 = 0.44
-XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=16u  l=0.13u ng=4   ; 16 units of the 1u switch replica
+* coupling pair
+XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12  ; 24x the VBC replica
+XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
+
+* tail: base and band segments of 4u/0.5u units at 50 uA
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=88u  l=0.5u  ng=22  ; 22 units, coupling ratio near 1.3
+XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1
+XMS0  s0    B0    ts   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
+XMS1  s1    B1    ts   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMS2  s2    B2    ts   VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
+XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=58u  l=0.13u ng=29  ; 2u a unit for all 29 units
 
 * cascodes
-XKP   TP    VDD   cp   VSS  sg13_lv_nmos w=40u  l=0.13u ng=20  ; low Vgs keeps the coupling node high
-XKN   TN    VDD   cn   VSS  sg13_lv_nmos w=40u  l=0.13u ng=20
+XKP   TP    VDD   cp   VSS  sg13_lv_nmos w=64u  l=0.13u ng=32  ; low Vgs keeps the coupling node high
+XKN   TN    VDD   cn   VSS  sg13_lv_nmos w=64u  l=0.13u ng=32
 .ends troq_coupler

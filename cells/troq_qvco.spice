@@ -4,15 +4,15 @@
 * The I tank receives -gc*VQ and the Q tank +gc*VI, which selects the mode
 * above resonance with Q lagging I by 90 degrees.
 
-.subckt troq_qvco TIP TIN TQP TQN VTUNE B2 B1 B0 NB VBC ENT VDD VSS
+.subckt troq_qvco TIP TIN TQP TQN VTUNE B2 B1 B0 NB VBC VPK ENT VDD VSS
 
 * cores
-XCI   TIP TIN NB ENT VDD VSS troq_lc_core
-XCQ   TQP TQN NB ENT VDD VSS troq_lc_core
+XCI   TIP TIN B2 B1 B0 NB ENT VDD VSS troq_lc_core
+XCQ   TQP TQN B2 B1 B0 NB ENT VDD VSS troq_lc_core
 
 * couplers: I from Q, Q from inverted I
-XKI   TIP TIN TQP TQN VBC NB ENT VDD VSS troq_coupler
-XKQ   TQP TQN TIN TIP VBC NB ENT VDD VSS troq_coupler
+XKI   TIP TIN TQP TQN B2 B1 B0 VBC NB ENT VDD VSS troq_coupler
+XKQ   TQP TQN TIN TIP B2 B1 B0 VBC NB ENT VDD VSS troq_coupler
 
 * varactors
 XVIP  TIP VTUNE VSS troq_varactor
@@ -21,6 +21,6 @@ XVQP  TQP VTUNE VSS troq_varactor
 XVQN  TQN VTUNE VSS troq_varactor
 
 * band banks
-XBI   TIP TIN B2 B1 B0 VDD VSS troq_bank
-XBQ   TQP TQN B2 B1 B0 VDD VSS troq_bank
+XBI   TIP TIN B2 B1 B0 VPK VDD VSS troq_bank
+XBQ   TQP TQN B2 B1 B0 VPK VDD VSS troq_bank
 .ends troq_qvco
