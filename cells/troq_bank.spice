@@ -8,27 +8,27 @@
 
 .subckt troq_bank P N B2 B1 B0 VPK VDD VSS
 
-* bit 0, 0.085 pF a node
-XC0P  P    b0p  cap_cmim w=8.1u  l=8.1u                    ; 98 fF, step less the off-state series cap
-XC0N  N    b0n  cap_cmim w=8.1u  l=8.1u
+* bit 0
+XC0P  P    b0p  cap_cmim w=9.1u  l=9.1u                    ; 124 fF, span of 2.18 to 2.79 GHz at tt
+XC0N  N    b0n  cap_cmim w=9.1u  l=9.1u
 XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
 XD0P  b0p  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u      ; DC path when on
 XD0N  b0n  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XU0P  b0p  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u      ; park when off
 XU0N  b0n  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
-* bit 1, 0.17 pF a node
-XC1P  P    b1p  cap_cmim w=11.5u l=11.5u                   ; twice bit 0
-XC1N  N    b1n  cap_cmim w=11.5u l=11.5u
+* bit 1
+XC1P  P    b1p  cap_cmim w=12.9u l=12.9u                   ; twice bit 0
+XC1N  N    b1n  cap_cmim w=12.9u l=12.9u
 XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 ; twice bit 0
 XD1P  b1p  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD1N  b1n  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XU1P  b1p  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 XU1N  b1n  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
-* bit 2, 0.34 pF a node
-XC2P  P    b2p  cap_cmim w=16.2u l=16.2u                   ; four times bit 0
-XC2N  N    b2n  cap_cmim w=16.2u l=16.2u
+* bit 2
+XC2P  P    b2p  cap_cmim w=18.2u l=18.2u                   ; four times bit 0
+XC2N  N    b2n  cap_cmim w=18.2u l=18.2u
 XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=16 ; four times bit 0
 XD2P  b2p  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD2N  b2n  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u

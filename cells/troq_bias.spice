@@ -2,8 +2,8 @@
 * troq_bias.spice : reference mirrors and enable gating
 *==============================================================================
 * IREF is pushed into the pin and through a filter into the reference diode. The
-* diode carries a replica of the tail switch in its source to keep the
-* 36:1 and 16:1 tail ratios. With EN low the PMOS mirror starves and VBC, VBB
+* diode carries a replica of the tail switch in its source to keep the unit
+* ratio of the core and coupler tail segments. With EN low the PMOS mirror starves and VBC, VBB
 * and NBD are held at VSS. NBD is live only when EN and TEST are both high.
 
 .subckt troq_bias IREF EN TEST NB VBC VBB NBD VPK ENT TE VDD VSS
@@ -12,7 +12,8 @@
 XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 0.5 GHz
 XMR   NB    NB    rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA at about 0.2 V overdrive
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; replica of one unit of tail switch
-XCNB  NB    VSS   cap_cmim w=10u l=10u                         ; 0.15 pF on NB, holds it against tail kicks
+XCNB  NB    VSS   cap_cmim w=30u l=30u                         ; 1.35 pF on NB, holds it against tail kicks
+XCNK  ENT   NB    cap_cmim w=10u l=10u                         ; returns the charge that the tail channels take at enable
 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u

@@ -11,7 +11,7 @@
 .subckt troq_coupler TP TN GP GN B2 B1 B0 VBC NB ENT VDD VSS
 
 * gate coupling
-XRSP  GP    gsp   VSS  rppd w=0.5u l=3.9u                   ; 2 kohm, lag near 55 degrees
+XRSP  GP    gsp   VSS  rppd w=0.5u l=3.9u                   ; 2 kohm, gate lags the tank by about 30 degrees
 XRSN  GN    gsn   VSS  rppd w=0.5u l=3.9u
 XCAP  gsp   gatep cap_cmim w=6u l=6u                        ; 54 fF
 XCAN  gsn   gaten cap_cmim w=6u l=6u
@@ -23,8 +23,8 @@ XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12  ; 24x the VBC rep
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 
 * tail: base and band segments of 4u/0.5u units at 50 uA
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=88u  l=0.5u  ng=22  ; 22 units, coupling ratio near 1.3
-XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=88u  l=0.5u  ng=22  ; 22 units, coupling ratio 2 (band 0) to 0.9 (band 7)
+XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
 XMS0  s0    B0    ts   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
 XMS1  s1    B1    ts   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
