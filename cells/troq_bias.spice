@@ -1,15 +1,16 @@
 *==============================================================================
 * troq_bias.spice : reference mirrors and enable gating
 *==============================================================================
-* IREF is pushed into the pin and through a filter into the reference diode. The
-* diode carries a replica of the tail switch in its source to keep the unit
-* ratio of the core and coupler tail segments. With EN low the PMOS mirror starves and VBC, VBB
-* and NBD are held at VSS. NBD is live only when EN and TEST are both high.
+* IREF is pushed into the pin and through a filter into the reference diode.
+* The diode carries a replica of the tail switch in its source to keep the
+* unit ratio of the core and coupler tail segments. With EN low the PMOS
+* mirror starves and VBC, VBB and NBD are held at VSS. NBD is live only when
+* EN and TEST are both high.
 
 .subckt troq_bias IREF EN TEST NB VBC VBB NBD VPK ENT TE VDD VSS
 
 * reference diode
-XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 0.5 GHz
+XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 60 MHz
 XMR   NB    NB    rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA at about 0.2 V overdrive
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; replica of one unit of tail switch
 XCNB  NB    VSS   cap_cmim w=30u l=30u                         ; 1.35 pF on NB, holds it against tail kicks
