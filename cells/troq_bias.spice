@@ -10,11 +10,11 @@
 .subckt troq_bias IREF EN TEST NB VBC VBB NBD VPK ENT TE VDD VSS
 
 * reference diode
-XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 60 MHz
+XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 15 MHz
 XMR   NB    NB    rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA at about 0.2 V overdrive
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; replica of one unit of tail switch
-XCNB  NB    VSS   cap_cmim w=30u l=30u                         ; 1.35 pF on NB, holds it against tail kicks
-XCNK  ENT   NB    cap_cmim w=10u l=10u                         ; returns the charge that the tail channels take at enable
+XCNB  NB    VSS   cap_cmim w=60u l=60u                         ; 5.4 pF, twice the tail gates
+XCNK  ENT   NB    cap_cmim w=12u l=12u                         ; returns the charge that the tail channels take at enable
 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
