@@ -1,63 +1,125 @@
-* tune: TROQ tuning span and buffered swing, bands 0 to 7 at three controls
+* tune: TROQ tuning span, buffered swing and device voltage over band steps
 *==============================================================================
-* tune.sp : whole circuit, one stepped transient over bands and VTUNE
+* tune.sp : core with its loads, 26 points in one stepped transient
 *==============================================================================
-* Start from a kick on I (95 aC into TIP), then 24 steps of 12 ns each:
-* band 0 to 7, and inside each band VTUNE 0.2, 0.6 and 1.0 V. Two more steps
-* at band 7 take VTUNE to VDD and to 0 V, outside its range. Step k starts
-* at 15 ns + 12 ns * k, and its last 5 ns are measured. 327 ns in all.
+* Start at full amplitude in the right sequence at 0.2 ns, in band 0 at 0.2 V.
+* The points then run: band 0 at 0.6 V, a step to band 7 (0.6, 0.2, 0 V,
+* 1.0 V and VDD), a step back to band 0 at 1.0 V, and bands 1 to 6 at 1.0,
+* 0.6 and 0.2 V in odd bands and the reverse in even ones. Point 0 lasts 10 ns
+* and the others 7 ns, of which the last 4 ns are measured. 185 ns in all.
+* Every tank device's nodes are saved for the worst voltage over the run.
 
-.include cells/troq_top.spice
+.include benches/troq_core.inc
 .include benches/troq_pins.inc
 
-.param t0=15n step=12n edge=100p
+.csparam vsup={vdd}
 
-* VTUNE: 0.2, 0.6, 1.0 V in each band, through 1 kohm
-VVT  vts 0 pwl(0 0.2 {t0} 0.2
-+ {t0+1*step} 0.2 {t0+1*step+edge} 0.6 {t0+2*step} 0.6 {t0+2*step+edge} 1.0
-+ {t0+3*step} 1.0 {t0+3*step+edge} 0.2 {t0+4*step} 0.2 {t0+4*step+edge} 0.6
-+ {t0+5*step} 0.6 {t0+5*step+edge} 1.0 {t0+6*step} 1.0 {t0+6*step+edge} 0.2
-+ {t0+7*step} 0.2 {t0+7*step+edge} 0.6 {t0+8*step} 0.6 {t0+8*step+edge} 1.0
-+ {t0+9*step} 1.0 {t0+9*step+edge} 0.2 {t0+10*step} 0.2 {t0+10*step+edge} 0.6
-+ {t0+11*step} 0.6 {t0+11*step+edge} 1.0 {t0+12*step} 1.0 {t0+12*step+edge} 0.2
-+ {t0+13*step} 0.2 {t0+13*step+edge} 0.6 {t0+14*step} 0.6 {t0+14*step+edge} 1.0
-+ {t0+15*step} 1.0 {t0+15*step+edge} 0.2 {t0+16*step} 0.2 {t0+16*step+edge} 0.6
-+ {t0+17*step} 0.6 {t0+17*step+edge} 1.0 {t0+18*step} 1.0 {t0+18*step+edge} 0.2
-+ {t0+19*step} 0.2 {t0+19*step+edge} 0.6 {t0+20*step} 0.6 {t0+20*step+edge} 1.0
-+ {t0+21*step} 1.0 {t0+21*step+edge} 0.2 {t0+22*step} 0.2 {t0+22*step+edge} 0.6
-+ {t0+23*step} 0.6 {t0+23*step+edge} 1.0 {t0+24*step} 1.0 {t0+24*step+edge} {vdd}
-+ {t0+25*step} {vdd} {t0+25*step+edge} 0)
-RVT  vts VTUNE 1k
+XDUT VDD 0 IREF EN VTUNE B2 B1 B0 TEST OUT_IP OUT_IN OUT_QP OUT_QN
++ PKD_OUT PKD_REF troq_core
 
-* band code: B0 toggles every band, B1 every two, B2 every four
-VB0  vb0 0 pwl(0 0
-+ {t0+3*step} 0 {t0+3*step+edge} {vdd} {t0+6*step} {vdd} {t0+6*step+edge} 0
-+ {t0+9*step} 0 {t0+9*step+edge} {vdd} {t0+12*step} {vdd} {t0+12*step+edge} 0
-+ {t0+15*step} 0 {t0+15*step+edge} {vdd} {t0+18*step} {vdd} {t0+18*step+edge} 0
-+ {t0+21*step} 0 {t0+21*step+edge} {vdd})
-RB0  vb0 B0 1k
-VB1  vb1 0 pwl(0 0
-+ {t0+6*step} 0 {t0+6*step+edge} {vdd} {t0+12*step} {vdd} {t0+12*step+edge} 0
-+ {t0+18*step} 0 {t0+18*step+edge} {vdd})
-RB1  vb1 B1 1k
-VB2  vb2 0 pwl(0 0 {t0+12*step} 0 {t0+12*step+edge} {vdd})
-RB2  vb2 B2 1k
+* controls: PWL written below, VTUNE through 100 ohm so it settles within a step
+VVT   vts  0  pwl(0 0.2 1 0.2)
+RVT   vts  VTUNE 100
+VB2   vb2  0  pwl(0 0 1 0)
+RB2   vb2  B2  1k
+VB1   vb1  0  pwl(0 0 1 0)
+RB1   vb1  B1  1k
+VB0   vb0  0  pwl(0 0 1 0)
+RB0   vb0  B0  1k
+VEN   ven  0  {vdd}
+REN   ven  EN  1k
+VTST  vtst 0  0
+RTST  vtst TEST 1k
 
-* enabled, normal mode
-VEN  ven  0 {vdd}
-REN  ven  EN 1k
-VTST vtst 0 0
-RTST vtst TEST 1k
+* start state: 20 ps charge pulses
+IFI   xdut.tin xdut.tip  pulse(0 45m 0.2n   2p 2p 18p 1)
+IFQ   xdut.tqn xdut.tqp  pulse(0 45m 0.293n 2p 2p 18p 1)
 
-* start: kick on I
-IKI  0 xdut.tip pulse(0 9.5u 1n 2p 2p 8p 1)
-
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(VDD)
-tran 5p 327n 0 5p
-wrdata tune_run.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(VDD)
+
+* ---- points ------------------------------------------------------------------
+compose band    values 0   0   7   7   7   7   7   0   1   1   1   2   2   2
++                      3   3   3   4   4   4   5   5   5   6   6   6
+compose control values 0.2 0.6 0.6 0.2 0   1.0 1.2 1.0 1.0 0.6 0.2 0.2 0.6 1.0
++                      1.0 0.6 0.2 0.2 0.6 1.0 1.0 0.6 0.2 0.2 0.6 1.0
+let control[6] = vsup
+let first = 10e-9
+let pitch = 7e-9
+let edge  = 100e-12
+
+* ---- stimulus ----------------------------------------------------------------
+* Point k starts at first + (k - 1) * pitch with a ramp of one edge.
+let bit2 = floor(band/4)*vsup
+let bit1 = (floor(band/2) - 2*floor(band/4))*vsup
+let bit0 = (band - 2*floor(band/2))*vsup
+let n    = length(band)
+let pwl_vt = vector(4*n - 2)
+let pwl_b2 = vector(4*n - 2)
+let pwl_b1 = vector(4*n - 2)
+let pwl_b0 = vector(4*n - 2)
+let pwl_vt[0] = 0
+let pwl_vt[1] = control[0]
+let pwl_b2[0] = 0
+let pwl_b2[1] = bit2[0]
+let pwl_b1[0] = 0
+let pwl_b1[1] = bit1[0]
+let pwl_b0[0] = 0
+let pwl_b0[1] = bit0[0]
+let k = 1
+while k < n
+  let start = first + (k - 1)*pitch
+  let pwl_vt[4*k - 2] = start
+  let pwl_vt[4*k - 1] = control[k - 1]
+  let pwl_vt[4*k]     = start + edge
+  let pwl_vt[4*k + 1] = control[k]
+  let pwl_b2[4*k - 2] = start
+  let pwl_b2[4*k - 1] = bit2[k - 1]
+  let pwl_b2[4*k]     = start + edge
+  let pwl_b2[4*k + 1] = bit2[k]
+  let pwl_b1[4*k - 2] = start
+  let pwl_b1[4*k - 1] = bit1[k - 1]
+  let pwl_b1[4*k]     = start + edge
+  let pwl_b1[4*k + 1] = bit1[k]
+  let pwl_b0[4*k - 2] = start
+  let pwl_b0[4*k - 1] = bit0[k - 1]
+  let pwl_b0[4*k]     = start + edge
+  let pwl_b0[4*k + 1] = bit0[k]
+  let k = k + 1
+end
+alter @vvt[pwl] = pwl_vt
+alter @vb2[pwl] = pwl_b2
+alter @vb1[pwl] = pwl_b1
+alter @vb0[pwl] = pwl_b0
+
+* ---- run ---------------------------------------------------------------------
+* The node list is that of benches/tank_devices.py.
+let tstop = first + (n - 1)*pitch
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd)
++ v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp)
++ v(xdut.xcore.xbi.b0n) v(xdut.xcore.xbi.b0p) v(xdut.xcore.xbi.b1n)
++ v(xdut.xcore.xbi.b1p) v(xdut.xcore.xbi.b2n) v(xdut.xcore.xbi.b2p)
++ v(xdut.xcore.xbq.b0n) v(xdut.xcore.xbq.b0p) v(xdut.xcore.xbq.b1n)
++ v(xdut.xcore.xbq.b1p) v(xdut.xcore.xbq.b2n) v(xdut.xcore.xbq.b2p)
++ v(xdut.xcore.xci.tail) v(xdut.xcore.xci.ts) v(xdut.xcore.xcq.tail)
++ v(xdut.xcore.xcq.ts) v(xdut.xcore.xki.cn) v(xdut.xcore.xki.cp) v(xdut.xcore.xki.cs)
++ v(xdut.xcore.xki.gaten) v(xdut.xcore.xki.gatep) v(xdut.xcore.xkq.cn)
++ v(xdut.xcore.xkq.cp) v(xdut.xcore.xkq.cs) v(xdut.xcore.xkq.gaten)
++ v(xdut.xcore.xkq.gatep)
+tran 5p $&tstop 0 5p
+wrdata tune_run.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd)
++ v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp)
++ v(xdut.xcore.xbi.b0n) v(xdut.xcore.xbi.b0p) v(xdut.xcore.xbi.b1n)
++ v(xdut.xcore.xbi.b1p) v(xdut.xcore.xbi.b2n) v(xdut.xcore.xbi.b2p)
++ v(xdut.xcore.xbq.b0n) v(xdut.xcore.xbq.b0p) v(xdut.xcore.xbq.b1n)
++ v(xdut.xcore.xbq.b1p) v(xdut.xcore.xbq.b2n) v(xdut.xcore.xbq.b2p)
++ v(xdut.xcore.xci.tail) v(xdut.xcore.xci.ts) v(xdut.xcore.xcq.tail)
++ v(xdut.xcore.xcq.ts) v(xdut.xcore.xki.cn) v(xdut.xcore.xki.cp) v(xdut.xcore.xki.cs)
++ v(xdut.xcore.xki.gaten) v(xdut.xcore.xki.gatep) v(xdut.xcore.xkq.cn)
++ v(xdut.xcore.xkq.cp) v(xdut.xcore.xkq.cs) v(xdut.xcore.xkq.gaten)
++ v(xdut.xcore.xkq.gatep)
 .endc
 .end

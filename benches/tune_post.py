@@ -1,22 +1,32 @@
 # ------------------------------------------------------------------------------
-#  tune_post.py   Tuning span, buffered swing and tank excursion
+#  tune_post.py   Tuning span, buffered swing, tank excursion, device voltage
 # ------------------------------------------------------------------------------
 
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from troq import waveform  # noqa: E402
+import numpy as np
 
-T_FIRST   = 15e-9
-STEP      = 12e-9
-MEASURED  = 5e-9
-CONTROLS  = (0.2, 0.6, 1.0)
-BANDS     = range(8)
-CENTRE    = 2.43e9
-OUTSIDE   = ("vdd", 0.0)  # band 7 after its three controls
-TANKS     = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
-COLUMNS   = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", *TANKS, "v(vdd)"]
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+sys.path.insert(0, HERE)
+from tank_devices import COLUMNS as DEVICE_COLUMNS, TANK_DEVICES  # noqa: E402
+from troq import steps, stress, waveform  # noqa: E402
+
+FIRST      = 10e-9
+PITCH      = 7e-9
+MEASURED   = 4e-9
+MIN_CYCLES = 6
+CENTRE     = 2.43e9
+CONTROLS   = (0.2, 0.6, 1.0)
+VDD_POINT  = "vdd"
+TANKS      = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
+OUTPUTS    = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
+
+# run order, as in the deck
+POINTS = ([(0, 0.2), (0, 0.6), (7, 0.6), (7, 0.2), (7, 0.0), (7, 1.0), (7, VDD_POINT), (0, 1.0)]
+          + [(band, control) for band in range(1, 7)
+             for control in (CONTROLS[::-1] if band % 2 else CONTROLS)])
 
 
 def contiguous_span(intervals, centre):
@@ -35,28 +45,27 @@ def contiguous_span(intervals, centre):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    steps = len(BANDS) * len(CONTROLS)
-    t_stop = T_FIRST + (steps + len(OUTSIDE)) * STEP
-    table = waveform.read_table(os.path.join(folder, "tune_run.txt"), COLUMNS, t_stop=t_stop)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    spans = steps.windows([FIRST] + [PITCH] * (len(POINTS) - 1), MEASURED)
+    columns = sorted(set(OUTPUTS + ["v(vtune)", "v(b2)", "v(b1)", "v(b0)"] + DEVICE_COLUMNS))
+    table = waveform.read_table(os.path.join(folder, "tune_run.txt"), columns, t_stop=spans[-1][1])
     t = table["time"]
     i_out = table["v(out_ip)"] - table["v(out_in)"]
     q_out = table["v(out_qp)"] - table["v(out_qn)"]
 
-    frequencies, swings, excursion = {}, [], 0.0
-    for band in BANDS:
-        for index, control in enumerate(CONTROLS):
-            stop = T_FIRST + (band * len(CONTROLS) + index + 1) * STEP
-            start = stop - MEASURED
-            frequencies[band, control] = waveform.frequency(t, i_out, start, stop, min_cycles=8)
+    # each point
+    frequencies, swings = {}, []
+    for (band, control), (start, stop) in zip(POINTS, spans):
+        volts = vdd if control == VDD_POINT else control
+        steps.check_point(table, start, stop, band, volts, vdd)
+        frequencies[band, control] = waveform.frequency(t, i_out, start, stop, min_cycles=MIN_CYCLES)
+        if control in CONTROLS:
             swings.append(min(waveform.peak_to_peak(t, i_out, start, stop),
                               waveform.peak_to_peak(t, q_out, start, stop)))
-            inside = (t >= start) & (t <= stop)
-            for tank in TANKS:
-                excursion = max(excursion, abs(table[tank][inside] - table["v(vdd)"][inside]).max())
 
     # per band
     intervals = []
-    for band in BANDS:
+    for band in range(8):
         values = [frequencies[band, control] for control in CONTROLS]
         if not values[0] < values[1] < values[2]:
             print(f"tune_post: band {band} is not monotonic in VTUNE: {values}")
@@ -65,11 +74,7 @@ def main():
         print(f"band{band}_hi_ghz = {max(values) / 1e9:.4f}")
 
     # band 7 from 0 V to VDD
-    sweep = [frequencies[7, 0.2], frequencies[7, 0.6], frequencies[7, 1.0]]
-    for index in range(len(OUTSIDE)):
-        stop = T_FIRST + (steps + index + 1) * STEP
-        sweep.append(waveform.frequency(t, i_out, stop - MEASURED, stop, min_cycles=8))
-    ordered = [sweep[4], *sweep[:3], sweep[3]]
+    ordered = [frequencies[7, control] for control in (0.0, *CONTROLS, VDD_POINT)]
     print(f"band7_vtune0_ghz = {ordered[0] / 1e9:.4f}")
     print(f"band7_vtunevdd_ghz = {ordered[-1] / 1e9:.4f}")
     print(f"monotonic_0_to_vdd = {int(all(a < b for a, b in zip(ordered, ordered[1:])))}")
@@ -78,7 +83,13 @@ def main():
     print(f"span_lo_ghz = {low / 1e9:.4f}")
     print(f"span_hi_ghz = {high / 1e9:.4f}")
     print(f"vpp_min_mv = {1e3 * waveform.worst(swings, bad=min):.1f}")
+
+    # whole run, band steps included
+    excursion = max(np.abs(table[tank] - table["v(vdd)"]).max() for tank in TANKS)
+    worst = stress.worst_voltage(table, TANK_DEVICES)
     print(f"excursion_mv = {1e3 * excursion:.1f}")
+    print(f"dev_vmax_v = {worst.volts:.4f}")
+    print(f"worst device: {worst.device} ({worst.pair}) at {worst.time * 1e9:.3f} ns")
 
 
 if __name__ == "__main__":
