@@ -8,10 +8,16 @@
 * Run 3: VTUNE 1.0 V, full amplitude in the wrong sequence: 0.9 pC across
 *        TQP-TQN, then across TIP-TIN a quarter period later (about 0.85 V
 *        differential each).
-* Each run is 50 ns; the last 10 ns are measured.
+* Each run is 45 ns, and the last 10 ns are measured. At ss_hot the outputs
+* settle within 1 dB 30 ns into runs 1 and 2 and 19 ns into run 3, but a run 3
+* of 35 ns at tt still read the lag 0.5 degree off its settled value.
 
 .include cells/troq_top.spice
 .include benches/troq_pins.inc
+
+XDUT  VDD 0 IREF EN VTUNE B2 B1 B0 TEST OUT_IP OUT_IN OUT_QP OUT_QN
++     PKD_OUT PKD_REF DIV4 troq_top
+CDIV4 DIV4 0 5f
 
 .param vt=0.2 b2=1 b1=0 b0=0
 .param quarter=102p
@@ -37,7 +43,7 @@ IKQ   0        xdut.tqp  pulse(0 {qq/10p}  {1n-quarter}   2p 2p 8p  1)
 IFI   xdut.tin xdut.tip  pulse(0 {qiq/20p} 1n             2p 2p 18p 1)
 IFQ   xdut.tqn xdut.tqp  pulse(0 {qqq/20p} {1n-quarter}   2p 2p 18p 1)
 
-.option method=gear reltol=1e-4
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,14 +53,14 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 alterparam vt=0.2
 alterparam qi=95e-18
 reset
-tran 5p 50n 0 5p
+tran 5p 45n 0 5p
 wrdata osc_run1.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 
 alterparam vt=0.6
 alterparam qi=95e-18
 alterparam qq=95e-18
 reset
-tran 5p 50n 0 5p
+tran 5p 45n 0 5p
 wrdata osc_run2.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 
 alterparam vt=1.0
@@ -63,7 +69,7 @@ alterparam qq=0
 alterparam qiq=0.9e-12
 alterparam qqq=0.9e-12
 reset
-tran 5p 50n 0 5p
+tran 5p 45n 0 5p
 wrdata osc_run3.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 .endc
 .end

@@ -10,19 +10,18 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from troq import waveform  # noqa: E402
 
-T_STOP       = 50e-9
 WINDOW       = 10e-9     # measured at the end of each run
 MIN_VPP      = 0.400     # buffered swing, differential
 MAX_ERROR    = 3.0       # degrees from 90
 REPLICA_AMPS = 1e-3      # current in the bench's load replica
-RUNS         = (("run1", 0.2), ("run2", 0.6), ("run3", 1.0))
+RUNS         = (("run1", 0.2, 45e-9), ("run2", 0.6, 45e-9), ("run3", 1.0, 45e-9))
 COLUMNS      = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)", "v(rrep)"]
 
 
-def measure(path, vdd):
-    table = waveform.read_table(path, COLUMNS, t_stop=T_STOP)
+def measure(path, vdd, t_stop):
+    table = waveform.read_table(path, COLUMNS, t_stop=t_stop)
     t = table["time"]
-    start, stop = T_STOP - WINDOW, T_STOP
+    start, stop = t_stop - WINDOW, t_stop
     i_out = table["v(out_ip)"] - table["v(out_in)"]
     q_out = table["v(out_qp)"] - table["v(out_qn)"]
 
@@ -36,6 +35,9 @@ def measure(path, vdd):
     def mean(values):
         return np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
+    # 1 dB settling of both outputs, from the start
+    settle = max(waveform.settle_time(t, signal, 0.0) for signal in (i_out, q_out))
+
     load = mean(table["v(rrep)"]) / REPLICA_AMPS
     outputs = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)")
     return {
@@ -43,6 +45,7 @@ def measure(path, vdd):
         "lag": waveform.phase_lag_deg(t, i_out, q_out, start, stop),
         "vpp_i": waveform.peak_to_peak(t, i_out, start, stop),
         "vpp_q": waveform.peak_to_peak(t, q_out, start, stop),
+        "settle": settle,
         "idd": -mean(table["i(vsup)"]),
         "ibuf": np.mean([vdd - mean(table[name]) for name in outputs]) / load,
     }
@@ -52,25 +55,29 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.2
     results = {}
-    for name, vtune in RUNS:
+    for name, vtune, t_stop in RUNS:
         try:
-            results[name] = measure(os.path.join(folder, f"osc_{name}.txt"), vdd)
+            results[name] = measure(os.path.join(folder, f"osc_{name}.txt"), vdd, t_stop)
         except waveform.ExtractionError as error:
             print(f"osc_post: {name} (VTUNE {vtune} V) gives no figure: {error}")
             results[name] = None
 
     points, errors = 0, []
-    for name, vtune in RUNS:
+    for name, _, t_stop in RUNS:
         result = results[name]
         if result is None:
             continue
         error = abs((result["lag"] - 90.0 + 180.0) % 360.0 - 180.0)
         errors.append(error)
-        good = error <= MAX_ERROR and min(result["vpp_i"], result["vpp_q"]) >= MIN_VPP
+        settled = result["settle"] <= t_stop - WINDOW
+        if not settled:
+            print(f"osc_post: {name} settles at {1e9 * result['settle']:.2f} ns, inside the measured window")
+        good = settled and error <= MAX_ERROR and min(result["vpp_i"], result["vpp_q"]) >= MIN_VPP
         points += good
         print(f"{name}_f_ghz = {result['frequency'] / 1e9:.5f}")
         print(f"{name}_lag_deg = {result['lag']:.3f}")
         print(f"{name}_vpp_mv = {1e3 * min(result['vpp_i'], result['vpp_q']):.1f}")
+        print(f"{name}_settle_ns = {1e9 * result['settle']:.2f}")
 
     print(f"quad_points = {points}")
     if len(errors) != len(RUNS):

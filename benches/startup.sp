@@ -1,19 +1,26 @@
 * startup: TROQ start-up from the enable edge, bands 0 and 7
 *==============================================================================
-* startup.sp : whole circuit, EN rising at 5 ns, four runs of 100 ns
+* startup.sp : whole circuit from the enable edge, four runs
 *==============================================================================
 * Runs 1 and 2 are band 0, runs 3 and 4 band 7, all at VTUNE 0.6 V.
 * Runs 1 and 3 start from a kick on I: 95 aC into TIP 1 ns after EN.
 * Runs 2 and 4 start from the kT/C level in the wrong sequence: 95 aC into
 * TQP 1 ns after EN, then the same into TIP a quarter period later.
-* EN is low for the first 5 ns, where the power-down current is read.
+* EN is low for the first 3 ns, where the power-down current is read. Each run
+* lasts 78 ns, so a settling later than about 68 ns after EN can't be read and
+* fails the row rather than pass it. Every tank device's nodes are saved for
+* the worst voltage over each run.
 
 .include cells/troq_top.spice
 .include benches/troq_pins.inc
 
 .param vt=0.6 b2=0 b1=0 b0=0
-.param ten=5n quarter=102p
+.param ten=3n quarter=102p
 .param qi=95e-18 qq=0
+
+XDUT  VDD 0 IREF EN VTUNE B2 B1 B0 TEST OUT_IP OUT_IN OUT_QP OUT_QN
++     PKD_OUT PKD_REF DIV4 troq_top
+CDIV4 DIV4 0 5f
 
 * controls, each through 1 kohm
 VVT   vts  0  {vt}
@@ -33,31 +40,45 @@ RTST  vtst TEST 1k
 IKQ   0  xdut.tqp  pulse(0 {qq/10p}  {ten+1n}          2p 2p 8p 1)
 IKI   0  xdut.tip  pulse(0 {qi/10p}  {ten+1n+quarter}  2p 2p 8p 1)
 
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
 
-tran 10p 100n 0 10p
-wrdata startup_run1.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
+* The node list after i(vsup) is that of benches/tank_devices.py.
+set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd)
++ v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp)
++ v(xdut.xcore.xbi.b0n) v(xdut.xcore.xbi.b0p) v(xdut.xcore.xbi.b1n)
++ v(xdut.xcore.xbi.b1p) v(xdut.xcore.xbi.b2n) v(xdut.xcore.xbi.b2p)
++ v(xdut.xcore.xbq.b0n) v(xdut.xcore.xbq.b0p) v(xdut.xcore.xbq.b1n)
++ v(xdut.xcore.xbq.b1p) v(xdut.xcore.xbq.b2n) v(xdut.xcore.xbq.b2p)
++ v(xdut.xcore.xci.tail) v(xdut.xcore.xci.ts) v(xdut.xcore.xcq.tail)
++ v(xdut.xcore.xcq.ts) v(xdut.xcore.xki.cn) v(xdut.xcore.xki.cp) v(xdut.xcore.xki.cs)
++ v(xdut.xcore.xki.gaten) v(xdut.xcore.xki.gatep) v(xdut.xcore.xkq.cn)
++ v(xdut.xcore.xkq.cp) v(xdut.xcore.xkq.cs) v(xdut.xcore.xkq.gaten)
++ v(xdut.xcore.xkq.gatep) )
+save $columns
+
+tran 5p 78n 0 5p
+wrdata startup_run1.txt $columns
 
 alterparam qq=95e-18
 reset
-tran 10p 100n 0 10p
-wrdata startup_run2.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
+tran 5p 78n 0 5p
+wrdata startup_run2.txt $columns
 
 alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 alterparam qq=0
 reset
-tran 10p 100n 0 10p
-wrdata startup_run3.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
+tran 5p 78n 0 5p
+wrdata startup_run3.txt $columns
 
 alterparam qq=95e-18
 reset
-tran 10p 100n 0 10p
-wrdata startup_run4.txt v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(xdut.nb) i(vsup)
+tran 5p 78n 0 5p
+wrdata startup_run4.txt $columns
 .endc
 .end

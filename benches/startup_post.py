@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-#  startup_post.py   Settling from the enable edge, NB and power-down
+#  startup_post.py   Settling from the enable edge, NB, power-down, stress
 # ------------------------------------------------------------------------------
 
 import os
@@ -7,16 +7,20 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from troq import waveform  # noqa: E402
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+sys.path.insert(0, HERE)
+from tank_devices import COLUMNS as DEVICE_COLUMNS, TANK_DEVICES  # noqa: E402
+from troq import stress, waveform  # noqa: E402
 
-T_ENABLE  = 5e-9
-T_STOP    = 100e-9
+T_ENABLE  = 3e-9
+T_STOP    = 78e-9
 FINAL     = 10e-9     # where the sequence and NB's final value are read
 MAX_ERROR = 10.0      # degrees from 90 that still count as Q lagging I
 NB_BAND   = 0.01      # of NB's final value
 RUNS      = ("run1", "run2", "run3", "run4")
-COLUMNS   = ["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)", "v(xdut.nb)", "i(vsup)"]
+TANKS     = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
+COLUMNS   = sorted({"i(vsup)", "v(xdut.nb)", *TANKS, *DEVICE_COLUMNS})
 
 
 def measure(path):
@@ -40,7 +44,12 @@ def measure(path):
     # power-down, EN low
     idle = (t >= 1e-9) & (t <= T_ENABLE - 0.5e-9)
     power_down = -np.trapezoid(table["i(vsup)"][idle], t[idle]) / (t[idle][-1] - t[idle][0])
-    return settle - T_ENABLE, nb_settle, nb_step, power_down
+
+    # whole run, enable edge included
+    excursion = max(np.abs(table[tank] - table["v(vdd)"]).max() for tank in TANKS)
+    worst = stress.worst_voltage(table, TANK_DEVICES)
+    return {"settle": settle - T_ENABLE, "nb_settle": nb_settle, "nb_step": nb_step,
+            "power_down": power_down, "excursion": excursion, "stress": worst}
 
 
 def main():
@@ -51,12 +60,21 @@ def main():
             results.append(measure(os.path.join(folder, f"startup_{name}.txt")))
         except waveform.ExtractionError as error:
             sys.exit(f"startup_post: {name} gives no figure: {error}")
-        print(f"{name}_settle_ns = {1e9 * results[-1][0]:.2f}")
+        print(f"{name}_settle_ns = {1e9 * results[-1]['settle']:.2f}")
+        print(f"{name}_dev_vmax_v = {results[-1]['stress'].volts:.4f}")
 
-    print(f"settle_ns = {1e9 * waveform.worst([r[0] for r in results]):.2f}")
-    print(f"nb_settle_ns = {1e9 * waveform.worst([r[1] for r in results]):.2f}")
-    print(f"nb_step_mv = {1e3 * waveform.worst([r[2] for r in results]):.2f}")
-    print(f"pd_ua = {1e6 * waveform.worst([r[3] for r in results]):.3f}")
+    def worst(key, scale):
+        return scale * waveform.worst([result[key] for result in results])
+
+    print(f"settle_ns = {worst('settle', 1e9):.2f}")
+    print(f"nb_settle_ns = {worst('nb_settle', 1e9):.2f}")
+    print(f"nb_step_mv = {worst('nb_step', 1e3):.2f}")
+    print(f"pd_ua = {worst('power_down', 1e6):.3f}")
+    print(f"excursion_mv = {worst('excursion', 1e3):.1f}")
+    top = max(range(len(RUNS)), key=lambda index: results[index]["stress"].volts)
+    print(f"dev_vmax_v = {results[top]['stress'].volts:.4f}")
+    print(f"worst device: {results[top]['stress'].device} ({results[top]['stress'].pair}) "
+          f"in {RUNS[top]} at {results[top]['stress'].time * 1e9:.3f} ns")
 
 
 if __name__ == "__main__":
