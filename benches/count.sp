@@ -2,30 +2,29 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 *==============================================================================
 * count.sp : whole circuit in test mode, counter RTL in co-simulation
 *==============================================================================
-* The four runs are consecutive phases of one transient, because libvvp can't
+* The two runs are consecutive phases of one transient, because libvvp can't
 * be started twice in one ngspice process. TEST falls 10 ns before each run ends,
 * which resets the counter, and each run is written to its own table.
 *
-*   run     phase          state                                simulated length
-*   noiref     0 -  600 ns IREF pin on its 1 Mohm only, EN high  600 ns
-*   enlow    600 - 1200 ns IREF on, EN low                       600 ns
-*   lo      1200 - 1600 ns band b_lo at vt_lo, EN from 1200 ns   400 ns
-*   hi      1600 - 1920 ns band b_hi at vt_hi                    320 ns
+*   run  phase         TEST high   EN high     state
+*   lo     0 - 330 ns   30 - 320   165 - 270   band b_lo at vt_lo
+*   hi   330 - 640 ns  340 - 630   475 - 580   band b_hi at vt_hi
 *
-* TEST rises 30 ns into each run, and in run lo 100 ns after EN and a
-* full-amplitude start in the right sequence, so that the VCO has settled. The window then opens 16 to
-* 18 reference cycles later. Runs noiref and enlow must end in the time-out,
-* 2^WIN + 32 cycles after the window opens.
+* The window opens 17 to 18 reference cycles after TEST rises, at about 202
+* and 512 ns. EN rises 37 ns before that, with a full-amplitude start in the
+* right sequence 1 ns later, so that the VCO and the chain have settled, and
+* falls about 28 ns after the window closes, once the DIV4 domain has handed
+* the word back. The VCO is off for the rest of the settle, which keeps the
+* oscillating part of the run to 210 ns. Runs without IREF and with EN low
+* are in countidle.sp.
 
 * ---- settings ----------------------------------------------------------------
-.param b_lo=6    vt_lo=0.2                     ; band nearest 2.36 GHz
-.param b_hi=2    vt_hi=1.0                     ; band nearest 2.50 GHz
+.param b_lo=4    vt_lo=0.6                     ; nearest 2.36 GHz at tt (2.374 GHz)
+.param b_hi=1    vt_hi=0.2                     ; nearest 2.50 GHz at tt (2.495 GHz)
 .param win=2                                   ; 4 reference cycles, 40 ns
 .param iref=50u  edge=200p
 
-.param t_enlow=600n  t_lo=1200n  t_hi=1600n  t_stop=1920n
-.csparam t_enlow={t_enlow}
-.csparam t_lo={t_lo}
+.param t_hi=330n  t_stop=640n
 .csparam t_hi={t_hi}
 .csparam t_stop={t_stop}
 
@@ -51,20 +50,20 @@ CPKO  PKD_OUT 0       1p
 CPKR  PKD_REF 0       1p
 CDIV4 DIV4    0       5f                       ; counter clock input
 
-* ---- start-up imbalance ------------------------------------------------------
-* 0.9 pC across TIP-TIN 1 ns after EN rises in run lo, and across TQP-TQN a
-* quarter period later (about 0.85 V differential each, Q lagging I). With a
-* kT/C-level kick the VCO at ss_hot had not grown 250 ns later in this deck,
-* whose step limit is 50 ps. Start-up is the startup bench's job.
-IKICK xdut.tin xdut.tip pulse(0 {0.9e-12/20p} {t_lo+1n}      2p 2p 18p 1)
-IKICQ xdut.tqn xdut.tqp pulse(0 {0.9e-12/20p} {t_lo+1n+102p} 2p 2p 18p 1)
+* ---- start states -------------------------------------------------------------
+* 0.9 pC across TIP-TIN 1 ns after each EN rise, and across TQP-TQN a quarter
+* period later (about 0.85 V differential each, Q lagging I). Start-up itself is
+* the startup bench's job.
+IKICK xdut.tin xdut.tip pulse(0 {0.9e-12/20p} 166n     2p 2p 18p 310n)
+IKICQ xdut.tqn xdut.tqp pulse(0 {0.9e-12/20p} 166.102n 2p 2p 18p 310n)
 
 * ---- reference current -------------------------------------------------------
-IIREF 0       IREF    pwl(0 0 {t_enlow} 0 {t_enlow+1n} {iref})
+IIREF 0       IREF    {iref}
 RIREF IREF    0       1meg
 
 * ---- analog controls, each through 1 kohm ------------------------------------
-VEN   ven     0       pwl(0 {vdd} {t_enlow} {vdd} {t_enlow+edge} 0 {t_lo} 0 {t_lo+edge} {vdd})
+VEN   ven     0       pwl(0 0 165n 0 {165n+edge} {vdd} 270n {vdd} {270n+edge} 0
++                         475n 0 {475n+edge} {vdd} 580n {vdd} {580n+edge} 0)
 REN   ven     EN      1k
 VVT   vvt     0       pwl(0 {vt_lo} {t_hi} {vt_lo} {t_hi+1n} {vt_hi})
 RVT   vvt     VTUNE   1k
@@ -77,13 +76,10 @@ RB0   vb0     B0      1k
 
 * TEST drives the macro and the counter
 VTST  vtst    0       pwl(0 0
-+                         {30n} 0           {30n+edge} {vdd}
-+                         {t_enlow-10n} {vdd} {t_enlow-10n+edge} 0
-+                         {t_enlow+30n} 0   {t_enlow+30n+edge} {vdd}
-+                         {t_lo-10n} {vdd}  {t_lo-10n+edge} 0
-+                         {t_lo+100n} 0     {t_lo+100n+edge} {vdd}
-+                         {t_hi-10n} {vdd}  {t_hi-10n+edge} 0
-+                         {t_hi+30n} 0      {t_hi+30n+edge} {vdd})
++                         30n 0         {30n+edge} {vdd}
++                         320n {vdd}    {320n+edge} 0
++                         340n 0        {340n+edge} {vdd}
++                         630n {vdd}    {630n+edge} 0)
 RTST  vtst    TEST    1k
 CTST  TEST    0       5f
 
@@ -121,7 +117,7 @@ AOUT  [d_done d_err d_window d_c24 d_c23 d_c22 d_c21 d_c20 d_c19 d_c18 d_c17 d_c
 +      c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic_out
 
 * ---- analysis ----------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -136,7 +132,10 @@ save v(out_ip) v(out_in) v(div4) v(test) v(window) v(done) v(err)
 + v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
 * One transient, without stop and resume, because d_cosim can't step back in
-* time. The step is left to the truncation error below 50 ps.
+* time. The step limit is 50 ps, because a limit of 5 ps makes the idle part
+* of the settle cost as much as the oscillating part. It reads the frequency
+* about 0.14 % low, which does not move the count error: the count and the
+* frequency it is judged against come from the same waveform.
 tran 5p $&t_stop 0 50p
 rusage time
 
@@ -150,13 +149,11 @@ let count = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)
 * Each run takes the samples from its start to the first one at or after its
 * end, and states its planned end in the column stop, so a short run shows.
 set tranplot = $curplot
-let bounds = vector(5)
-let bounds[1] = t_enlow
-let bounds[2] = t_lo
-let bounds[3] = t_hi
-let bounds[4] = t_stop
+let bounds = vector(3)
+let bounds[1] = t_hi
+let bounds[2] = t_stop
 let run = 0
-foreach name noiref enlow lo hi
+foreach name lo hi
   let first = length(time) * (1 - mean(time ge bounds[run]))
   let last = length(time) * (1 - mean(time ge bounds[run + 1]))
   let last = (last lt length(time)) * last + (last ge length(time)) * (length(time) - 1)

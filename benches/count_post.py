@@ -12,7 +12,6 @@ from troq import waveform  # noqa: E402
 from troq.waveform import ExtractionError  # noqa: E402
 
 BAND_RUNS  = (("lo", "count_lo", "f_lo_ghz"), ("hi", "count_hi", "f_hi_ghz"))
-ERROR_RUNS = ("noiref", "enlow")
 COLUMNS    = ["out_ip", "out_in", "div4", "test", "window", "done", "err", "count", "stop"]
 
 READ_BEFORE = 1e-9    # results are read this long before TEST falls
@@ -20,7 +19,6 @@ CHECK_SPAN  = 20e-9   # DIV4 is checked over this span before the window
 MIN_DIV4    = 8       # least DIV4 periods in that span
 LOGIC_TOL   = 0.1     # bridge output levels are 0 and 1 V, unknown is 0.5 V
 HYSTERESIS  = 0.05    # of the swing, for the crossings
-MISSED      = 1e6     # an error run that did not end in DONE, ERR and COUNT 0
 
 
 # ------------------------------------------------------------------------------
@@ -141,12 +139,6 @@ def band_run(table):
     }
 
 
-def error_run(table):
-    """0 for a run that ended in DONE, ERR and COUNT 0, else MISSED."""
-    _, _, done, err, count = outcome(table)
-    return (0.0 if (done, err, count) == (1, 1, 0) else MISSED), (done, err, count)
-
-
 # ------------------------------------------------------------------------------
 #  Figures
 # ------------------------------------------------------------------------------
@@ -165,15 +157,6 @@ def main(folder):
         figures += [(count_name, f"{result['count']}"),
                     (frequency_name, f"{result['frequency'] / 1e9:.5f}")]
         errors.append(result["error"])
-
-    for name in ERROR_RUNS:
-        try:
-            folded, (done, err, count) = error_run(read_run(os.path.join(folder, f"count_{name}.txt")))
-        except ExtractionError as error:
-            failures.append(f"run {name}: {error}")
-            continue
-        print(f"run {name}: DONE {done} ERR {err} COUNT {count}")
-        errors.append(folded)
 
     for name, value in figures:
         print(f"{name} = {value}")

@@ -39,8 +39,6 @@ def make_run(path, f_vco, count, done=1, err=0, t_end=400e-9, t_test=30e-9, test
 def good_folder(folder, f_lo=2.36e9, f_hi=2.50e9, c_lo=24, c_hi=25):
     make_run(folder / "count_lo.txt", f_lo, c_lo)
     make_run(folder / "count_hi.txt", f_hi, c_hi)
-    make_run(folder / "count_noiref.txt", 2.4e9, 0, done=1, err=1, vco_on=False)
-    make_run(folder / "count_enlow.txt", 2.4e9, 0, done=1, err=1, vco_on=False)
 
 def run_post(folder):
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches/count_post.py")],
@@ -70,14 +68,6 @@ def test_factor_of_two(tmp_path):
     # a count of half the truth, as a divide-by-8, gives a large error
     good_folder(tmp_path, c_lo=12)
     assert figures(run_post(tmp_path).stdout)["err_counts"] > 10
-
-def test_error_run_not_ending_in_err(tmp_path):
-    good_folder(tmp_path)
-    make_run(tmp_path / "count_noiref.txt", 2.4e9, 0, done=1, err=0, vco_on=False)
-    assert figures(run_post(tmp_path).stdout)["err_counts"] == 1e6
-    good_folder(tmp_path)
-    make_run(tmp_path / "count_enlow.txt", 2.4e9, 24, done=1, err=1, vco_on=False)
-    assert figures(run_post(tmp_path).stdout)["err_counts"] == 1e6
 
 def test_missing_and_garbled(tmp_path):
     good_folder(tmp_path)
