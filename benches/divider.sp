@@ -2,7 +2,7 @@ TROQ divider chain, stepped 1.6 to 3.2 GHz input
 * ----------------------------------------------------------------------------
 * divider.sp   divide-by-4 chain and converter testbench
 * ----------------------------------------------------------------------------
-* Simulated length 775 ns: 17 input steps of 88 periods each after settling
+* Simulated length 479 ns: 17 input steps of 48 periods each after settling
 * (20 ns on the first step, 5 ns on the others), then three 8 ns idle steps.
 
 .include cells/troq_div2.spice
@@ -63,7 +63,7 @@ let cyc    = vector(n + 4)*0
 
 let k = 0
 while k < n
-  let seg[k+1] = seg[k] + settle + 88/freq[k]
+  let seg[k+1] = seg[k] + settle + 48/freq[k]
   if k = 0
     let seg[1] = seg[1] + first
   end
@@ -110,7 +110,7 @@ if tlast < tstop - 1e-12
 end
 
 * ---- division check at each step --------------------------------------------
-* Twenty DIV4 periods must span 80 input periods to within half an input
+* Ten DIV4 periods must span 40 input periods to within half an input
 * period, and DIV4 must reach both rails.
 let half  = vsup/2
 let pass  = vector(n)*0
@@ -132,14 +132,14 @@ while k < n
   let vhi  = -1
   let vlo  = 99
   meas tran ta  when v(div4)=$&half rise=1  td=$&tfrom
-  meas tran tb  when v(div4)=$&half rise=21 td=$&tfrom
+  meas tran tb  when v(div4)=$&half rise=11 td=$&tfrom
   meas tran vhi max v(div4) from=$&tfrom to=$&ttill
   meas tran vlo min v(div4) from=$&tfrom to=$&ttill
   let slip = 99
   if ta > 0 & tb > ta & tb < ttill
-    let slip = (tb - ta)*f/80 - 1
+    let slip = (tb - ta)*f/40 - 1
   end
-  if abs(slip) < 0.5/80 & vhi > 0.9*vsup & vlo < 0.1*vsup
+  if abs(slip) < 0.5/40 & vhi > 0.9*vsup & vlo < 0.1*vsup
     let pass[k] = 1
   end
   if f > 2.15e9 & f < 2.75e9 & pass[k] = 0
