@@ -1,0 +1,647 @@
+# ------------------------------------------------------------------------------
+#  troq_qvco.py   Drawn QVCO core, cores, couplers, varactors and banks
+# ------------------------------------------------------------------------------
+
+import os
+
+import pya
+
+TECHNOLOGY = "sg13g2"
+LIBRARY    = "SG13_dev"
+OUTPUT     = "build/layout/troq_qvco.gds"
+
+# ------------------------------------------------------------------------------
+#  Layers and rules (um)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
+    "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+}
+METALS     = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+LABEL_TYPE = 25
+
+# cut layer above each metal: size, space, narrow and endcap enclosure below and above
+CUTS = {
+    "m1":  ("via1", 0.19, 0.29, (0.01, 0.05), (0.005, 0.05)),
+    "m2":  ("via2", 0.19, 0.29, (0.005, 0.05), (0.005, 0.05)),
+    "m3":  ("via3", 0.19, 0.29, (0.005, 0.05), (0.005, 0.05)),
+    "m4":  ("via4", 0.19, 0.29, (0.005, 0.05), (0.005, 0.05)),
+    "m5":  ("tv1", 0.42, 0.42, (0.10, 0.10), (0.42, 0.42)),
+    "tm1": ("tv2", 0.90, 1.06, (0.50, 0.50), (0.50, 0.50)),
+}
+MIN_WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64, "tm2": 2.0}
+
+CONTACT       = 0.16
+CONTACT_SPACE = 0.20
+
+
+def nm(value):
+    return 5 * int(round(value * 200))
+
+
+# ------------------------------------------------------------------------------
+#  Canvas: shapes by net, shorts check and vias where a net's metals overlap
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.library = pya.Library.library_by_name(LIBRARY)
+        if self.library is None:
+            raise RuntimeError(f"PCell library {LIBRARY} not found (set KLAYOUT_PATH to the kit's klayout folder)")
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.wires = {metal: [] for metal in METALS}
+        self.flip = False
+        self.shift = 0.0
+        self.names = {}
+        self.prefix = ""
+        self.variants = {}
+
+    def net(self, name):
+        if name in self.names:
+            return self.names[name]
+        return name if name in GLOBALS else self.prefix + name
+
+    # coordinates of the half being drawn: mirrored about x = 0 for the Q half
+    def x(self, value):
+        return self.shift - value if self.flip else self.shift + value
+
+    def box(self, x1, y1, x2, y2):
+        left, right = sorted((self.x(x1), self.x(x2)))
+        return pya.Box(nm(left), nm(min(y1, y2)), nm(right), nm(max(y1, y2)))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        shape = self.box(x1, y1, x2, y2)
+        self.cell.shapes(self.index[layer]).insert(shape)
+        return shape
+
+    def wire(self, layer, net, x1, y1, x2, y2):
+        shape = self.rect(layer, x1, y1, x2, y2)
+        self.wires[layer].append((self.net(net), shape))
+        return shape
+
+    def pcell(self, name, x, y, rotation=0, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            pid = self.library.layout().pcell_id(name)
+            self.variants[key] = self.layout.add_pcell_variant(self.library, pid, params)
+        trans = pya.Trans(rotation, False, nm(x), nm(y))
+        if self.flip:
+            trans = pya.Trans(pya.Trans.M90, nm(self.shift), 0) * trans
+        else:
+            trans = pya.Trans(nm(self.shift), 0) * trans
+        self.cell.insert(pya.CellInstArray(self.variants[key], trans))
+        return self.layout.cell(self.variants[key])
+
+    def label(self, layer, net, x, y):
+        number = LAYERS[layer][0]
+        text_layer = self.layout.layer(number, LABEL_TYPE)
+        self.cell.shapes(text_layer).insert(pya.Text(net, nm(self.x(x)), nm(y)))
+
+    # --------------------------------------------------------------------------
+    #  finishing
+    # --------------------------------------------------------------------------
+
+    def check_shorts(self):
+        problems = []
+        for layer, items in self.wires.items():
+            nets = {}
+            for net, shape in items:
+                nets.setdefault(net, pya.Region()).insert(shape)
+            names = sorted(nets)
+            for net in names:
+                nets[net].merge()
+            for first in range(len(names)):
+                for second in range(first + 1, len(names)):
+                    touching = nets[names[first]].interacting(nets[names[second]])
+                    if not touching.is_empty():
+                        problems.append(f"{layer}: {names[first]} touches {names[second]} at {touching.bbox()}")
+        if problems:
+            raise RuntimeError("shorts in the drawing:\n  " + "\n  ".join(problems[:20]))
+
+    def make_vias(self):
+        for lower, (cut, size, space, enclose_low, enclose_high) in CUTS.items():
+            upper = METALS[METALS.index(lower) + 1]
+            tops = {}
+            for net, shape in self.wires[upper]:
+                tops.setdefault(net, []).append(shape)
+            accepted = []
+            grid = {}
+            pitch = nm(size + space)
+            for net, shape in self.wires[lower]:
+                for other in tops.get(net, []):
+                    overlap = shape & other
+                    if overlap.empty():
+                        continue
+                    for point in via_points(overlap, size, space, enclose_low, enclose_high):
+                        cell_key = (point[0] // pitch, point[1] // pitch)
+                        near = [grid.get((cell_key[0] + i, cell_key[1] + j), []) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+                        if any(abs(p[0] - point[0]) < pitch and abs(p[1] - point[1]) < pitch for group in near for p in group):
+                            continue
+                        grid.setdefault(cell_key, []).append(point)
+                        accepted.append(point)
+            half = nm(size) // 2
+            for cx, cy in accepted:
+                self.cell.shapes(self.index[cut]).insert(pya.Box(cx - half, cy - half, cx - half + nm(size), cy - half + nm(size)))
+
+
+def via_points(box, size, space, enclose_low, enclose_high):
+    """Via centres in nm inside box, every via enclosed by both metals."""
+    narrow = max(enclose_low[0], enclose_high[0])
+    endcap = max(enclose_low[1], enclose_high[1])
+    width, height = box.width() / 1000, box.height() / 1000
+    best = []
+    for ex, ey in ((narrow, endcap), (endcap, narrow)):
+        usable_x, usable_y = width - 2 * ex, height - 2 * ey
+        if usable_x < size - 1e-9 or usable_y < size - 1e-9:
+            continue
+        count_x = int((usable_x + space) / (size + space) + 1e-9)
+        count_y = int((usable_y + space) / (size + space) + 1e-9)
+        if count_x * count_y > len(best):
+            centre_x, centre_y = 5 * (box.center().x // 5), 5 * (box.center().y // 5)
+            pitch = nm(size + space)
+            best = [(centre_x + int((i - (count_x - 1) / 2) * pitch), centre_y + int((j - (count_y - 1) / 2) * pitch))
+                    for i in range(count_x) for j in range(count_y)]
+    return best
+
+
+# ------------------------------------------------------------------------------
+#  Transistor rows
+# ------------------------------------------------------------------------------
+
+class Unit:
+    """One PCell transistor: finger width, length, fingers and nets."""
+
+    def __init__(self, kind, finger, length, fingers, drain, gate, source):
+        self.kind, self.finger, self.length, self.fingers = kind, finger, length, fingers
+        self.drain, self.gate, self.source = drain, gate, source
+
+    @property
+    def pitch(self):
+        return self.length + 0.38
+
+    @property
+    def width(self):
+        return self.fingers * self.pitch + 0.3
+
+
+TRACK_SPACE = 0.4
+STRIP_PAD   = 0.21
+
+
+def mos_unit(cv, unit, x, y):
+    """Place one transistor with its gate fingers joined below; returns strip x positions and nets."""
+    cv.pcell("nmos" if unit.kind == "n" else "pmos", x, y, model="sg13_lv_nmos" if unit.kind == "n" else "sg13_lv_pmos",
+             w=f"{unit.finger * unit.fingers:.3f}u", l=f"{unit.length:.3f}u", ng=str(unit.fingers))
+
+    # gate bar
+    first = x + 0.34
+    last = x + 0.34 + (unit.fingers - 1) * unit.pitch + unit.length
+    if last - first < CONTACT + 0.14:
+        middle = (first + last) / 2
+        first, last = middle - 0.15, middle + 0.15
+    cv.rect("poly", first, y - 0.56, last, y - 0.18)
+    count = max(1, int((last - first - 0.14 - CONTACT) / (CONTACT + CONTACT_SPACE)) + 1)
+    start = (first + last) / 2 - (count - 1) * (CONTACT + CONTACT_SPACE) / 2 - CONTACT / 2
+    for index in range(count):
+        left = start + index * (CONTACT + CONTACT_SPACE)
+        cv.rect("cont", left, y - 0.45, left + CONTACT, y - 0.29)
+    bar = (min(first, start - 0.05), max(last, start + (count - 1) * (CONTACT + CONTACT_SPACE) + CONTACT + 0.05))
+    cv.wire("m1", unit.gate, bar[0], y - 0.50, bar[1], y - 0.24)
+
+    strips = []
+    for index in range(unit.fingers + 1):
+        net = unit.source if index % 2 == 0 else unit.drain
+        strips.append((x + 0.07 + index * unit.pitch, net))
+    return strips, bar
+
+
+def row_height(units, above, below):
+    """Heights above and below the active bottom of a row."""
+    tallest = max(unit.finger for unit in units)
+    return (tallest + 0.5 + sum(width + TRACK_SPACE for _, width in above) - TRACK_SPACE,
+            0.9 + sum(width + TRACK_SPACE for _, width in below) - TRACK_SPACE)
+
+
+def mos_row(cv, x, y, units, above, below, right, tie=None, gap=0.6, stubs=3.0, left=None):
+    """A row of transistors with M2 tracks above (drains, sources) and below (gates).
+
+    above and below are lists of (net, width). tie is "ptap" (a VSS tie under the lowest
+    track, which must be VSS) or the net of an n-well tie at the row's start. Tracks run
+    from the row's start, or from left[net], to right. Returns the tracks by net."""
+    tallest = max(unit.finger for unit in units)
+    tracks = {}
+    level = y + tallest + 0.5
+    for net, width in above:
+        tracks.setdefault(net, []).append((level, level + width))
+        level += width + TRACK_SPACE
+    level = y - 0.9
+    for net, width in below:
+        tracks.setdefault(net, []).append((level - width, level))
+        level -= width + TRACK_SPACE
+
+    # n-well and its tie
+    cursor = x
+    terminals = []
+    if tie != "ptap":
+        cv.pcell("ntap1", cursor, y, w="1u", l=f"{max(tallest, 1.0):.3f}u")
+        terminals.append((cursor + 0.08, tie, 0.84))
+        cursor += 1.0 + 0.9
+
+    # devices and gate stubs
+    for unit in units:
+        strips, bar = mos_unit(cv, unit, cursor, y)
+        terminals += [(start, net, 0.16) for start, net in strips]
+        span = bar[1] - bar[0] - STRIP_PAD
+        steps = max(1, int(span / stubs))
+        low, _ = min(tracks[unit.gate])
+        for index in range(steps + 1):
+            start = bar[0] + span * index / steps
+            cv.wire("m1", unit.gate, start, low, start + STRIP_PAD, y - 0.24)
+        cursor += unit.width + gap
+    end = cursor - gap
+    if tie != "ptap":
+        cv.rect("nwell", x - 0.4, y - 0.4, end + 0.4, y + tallest + 0.4)
+
+    # drain and source strips up to their track
+    for start, net, width in terminals:
+        if net not in tracks:
+            raise RuntimeError(f"no track above the row for {net}")
+        low, high = max(tracks[net])
+        pad = max(width, STRIP_PAD)
+        centre = start + width / 2
+        cv.wire("m1", net, centre - width / 2, y + 0.1, centre + width / 2, high)
+        cv.wire("m1", net, centre - pad / 2, low, centre + pad / 2, high)
+
+    # tracks
+    for net, spans in tracks.items():
+        for low, high in spans:
+            cv.wire("m2", net, min(x, (left or {}).get(net, x)), low, right, high)
+
+    # substrate tie under the lowest track
+    if tie == "ptap":
+        low, high = tracks["VSS"][-1]
+        cv.pcell("ptap1", x, low, w=f"{end - x:.3f}u", l=f"{high - low:.3f}u")
+        cv.wire("m1", "VSS", x + 0.1, low + 0.1, end - 0.1, high - 0.1)
+    return tracks
+
+
+# ------------------------------------------------------------------------------
+#  Passives and stacks
+# ------------------------------------------------------------------------------
+
+def stack(cv, net, low, high, x1, y1, x2, y2):
+    """Pads of one net on every metal from low to high over one box; vias follow."""
+    for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
+        grow = max(0.0, (MIN_WIDTH[metal] - min(abs(x2 - x1), abs(y2 - y1))) / 2)
+        cv.wire(metal, net, min(x1, x2) - grow, min(y1, y2) - grow, max(x1, x2) + grow, max(y1, y2) + grow)
+
+
+def resistor(cv, x, y, length, first, second):
+    """Horizontal rppd of 0.5 um width, body from x to x + length; M1 heads at both ends."""
+    cv.pcell("rppd", x + length, y, rotation=1, w="0.5u", l=f"{length:.3f}u", b="0")
+    cv.wire("m1", first, x - 0.43, y + 0.02, x - 0.13, y + 0.48)
+    cv.wire("m1", second, x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+    return (x - 0.43, y + 0.02, x - 0.13, y + 0.48), (x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+
+
+def mim(cv, x, y, side, top, bottom):
+    """cmim of side um at (x, y); returns the bottom plate and the top plate boxes."""
+    cell = cv.pcell("cmim", x, y, w=f"{side:.3f}u", l=f"{side:.3f}u")
+    plate = cell.dbbox_per_layer(cv.index["tm1"])
+    cv.wire("m5", bottom, x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+    cv.wire("tm1", top, x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)
+    return (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6), (x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)
+
+
+def lane(cv, net, x, y1, y2, width=0.5):
+    """Vertical M3 joining every track of net that it crosses."""
+    cv.wire("m3", net, x, min(y1, y2), x + width, max(y1, y2))
+
+
+# ------------------------------------------------------------------------------
+#  Block sizes (finger width um, length um, fingers) as in cells/
+# ------------------------------------------------------------------------------
+
+CORE_PAIR       = (2.0, 0.13, 10)      # troq_lc_core XM1, XM2
+CORE_TAIL       = (4.0, 0.50, 36)      # troq_lc_core XMT
+CORE_SWITCH     = (4.0, 0.13, 9)       # troq_lc_core XMS
+CORE_CAP        = 21.5                 # troq_lc_core XCF side
+COUPLER_PAIR    = (2.0, 0.13, 10)      # troq_coupler XMCP, XMCN
+COUPLER_TAIL    = (4.0, 0.50, 16)      # troq_coupler XMT
+COUPLER_SWITCH  = (4.0, 0.13, 4)       # troq_coupler XMS
+COUPLER_CASCODE = (2.0, 0.13, 20)      # troq_coupler XKP, XKN
+COUPLER_SERIES  = 16.0                 # troq_coupler XRSP, XRSN length
+COUPLER_BIAS    = 40.0                 # troq_coupler XRBP, XRBN length
+COUPLER_CAP     = 6.0                  # troq_coupler XCAP, XCAN side
+VARACTOR        = (2.0, 0.50, 30)      # troq_varactor XM1
+BANK_CAPS       = (8.1, 11.5, 16.2)    # troq_bank XC0P ... XC2N sides
+BANK_SWITCHES   = ((3.0, 0.13, 4), (3.0, 0.13, 8), (3.0, 0.13, 16))
+BANK_PULLDOWN   = (1.0, 0.13, 1)       # troq_bank XD*
+BANK_PULLUP     = (0.5, 1.00, 1)       # troq_bank XU*
+TAIL_UNIT       = 4                    # fingers of one tail unit in the interleaved row
+
+
+# ------------------------------------------------------------------------------
+#  Floorplan of one half (local x from the outer edge toward the axis)
+# ------------------------------------------------------------------------------
+
+COLUMN     = 19.0        # width of each tank column (MIMs under the TopMetal2 bus)
+COLUMN_GAP = 5.0         # TopMetal2 spacing of wide parallel buses
+DEVICES    = 58.0        # width of the transistor rows
+ROW_GAP    = 0.8
+LANE_SPACE = 0.4
+LINE_PITCH = 1.1
+GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VTUNE", "B2", "B1", "B0"]
+WIDE       = {"VSS": 2.0, "VDD": 2.0}
+LANES      = ["U", "L", "N", "P", "VSS", "VDD", "tail", "ts", "cs", "cts", "cu", "cl", "gu", "gl",
+              "su", "sl", "NB", "ENT", "VBC", "VTUNE", "B2", "B1", "B0",
+              "b0p", "b0n", "b1p", "b1n", "b2p", "b2n"]
+LANE_WIDTH = {"P": 1.0, "N": 1.0, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "ts": 0.8}
+
+TIP_COLUMN  = (0.0, COLUMN)
+TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
+LEFT_LANES  = TIN_COLUMN[1] + 2.0
+DEVICES_X   = LEFT_LANES + 5.0
+LANES_X     = DEVICES_X + DEVICES
+HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
+LANE_X      = {}
+_x = HALF_WIDTH - 0.6
+for _net in LANES:
+    _x -= LANE_WIDTH.get(_net, 0.5) + LANE_SPACE
+    LANE_X[_net] = _x
+TRACK_END   = HALF_WIDTH - 0.4
+
+BUS_Y = {}
+_level = 1.0
+for _net in GLOBALS:
+    BUS_Y[_net] = (_level, _level + WIDE.get(_net, 0.8))
+    _level += WIDE.get(_net, 0.8) + 0.6
+ROWS_Y = _level + 1.0
+
+
+# passives: four resistor levels, seven tracks, two stacked MIMs
+PASSIVES_TOP = max(ROWS_Y + 0.5 + 1.4 * 4 + 0.6 + 7 * 0.9, ROWS_Y + 0.5 + 2 * COUPLER_CAP + 2.2 + 0.6) + 0.6
+LINE_Y       = [PASSIVES_TOP + 0.5 + LINE_PITCH * index for index in range(4)]
+
+
+def interleave(count_a, count_b):
+    """A palindrome of count_a units A and count_b units B, the B spread evenly."""
+    total = count_a + count_b
+    slots = ["A"] * total
+    for index in range(count_b // 2):
+        position = int((index + 0.5) * total / count_b)
+        slots[position] = slots[total - 1 - position] = "B"
+    if count_b % 2:
+        slots[total // 2] = "B"
+    if slots.count("B") != count_b:
+        raise RuntimeError(f"cannot interleave {count_a} and {count_b} units symmetrically")
+    return slots
+
+
+def draw_half(cv, crossed, line_levels):
+    """One core with its coupler, varactors and bank, in local coordinates.
+
+    crossed swaps the coupling nodes between the pair drains and the cascode sources
+    (the I coupler), which restores the sign of the crossed tank lines. line_levels
+    gives the height at which each tank line leaves its lane. Returns the top edge."""
+    spans = {}
+
+    def note(net, low, high):
+        span = spans.setdefault(net, [low, high])
+        span[0], span[1] = min(span[0], low), max(span[1], high)
+
+    def note_tracks(tracks):
+        for net, items in tracks.items():
+            for low, high in items:
+                note(net, low, high)
+
+    # ---- coupler passives: four resistors, their tracks, two MIMs ----------
+    series, bias, side = COUPLER_SERIES, COUPLER_BIAS, COUPLER_CAP
+    base = ROWS_Y + 0.5
+    layout = (("VBC", "gu", 1.0, bias), ("VBC", "gl", 2.0, bias), ("U", "su", 3.0, series), ("L", "sl", 4.0, series))
+    heads = []
+    for level, (first, second, offset, length) in enumerate(layout):
+        y = base + 1.4 * level
+        start = DEVICES_X + offset
+        resistor(cv, start, y, length, first, second)
+        heads += [(start - 0.43, y + 0.48, first), (start + length + 0.13, y + 0.48, second)]
+    track_y = base + 1.4 * 4 + 0.6
+    tracks = {}
+    for net in ("U", "L", "su", "sl", "gu", "gl", "VBC"):
+        tracks[net] = [(track_y, track_y + 0.5)]
+        cv.wire("m2", net, DEVICES_X, track_y, TRACK_END, track_y + 0.5)
+        track_y += 0.9
+    note_tracks(tracks)
+    for x, y, net in heads:
+        low, high = tracks[net][0]
+        cv.wire("m1", net, x, y - 0.2, x + 0.3, high)
+
+    cap_x = DEVICES_X + 44.0
+    for index, (top, bottom) in enumerate((("sl", "gl"), ("su", "gu"))):
+        y = base + index * (side + 2.2)
+        plate, _ = mim(cv, cap_x, y, side, top, bottom)
+        cv.wire("m4", bottom, plate[0] + 0.5, y, LANE_X[bottom] + 0.5, y + 1.0)
+        note(bottom, y, y + 1.0)
+        land = (plate[2] + 0.8, y + 2.2, plate[2] + 2.8, y + 4.4)
+        cv.wire("tm1", top, cap_x + 2.0, y + 2.2, land[2], land[3])
+        stack(cv, top, "m4", "m5", *land)
+        cv.wire("m4", top, land[0], y + 2.7, LANE_X[top] + 0.5, y + 3.7)
+        note(top, y + 2.7, y + 3.7)
+    passives_top = max(track_y, base + 2 * side + 2.2 + 0.6) + 0.6
+
+    if abs(passives_top - PASSIVES_TOP) > 1e-6:
+        raise RuntimeError("the passives' height does not match PASSIVES_TOP")
+
+    # ---- transistor rows -----------------------------------------------------
+    cursor = passives_top + 4 * LINE_PITCH + 1.0
+
+    def add_row(units, above, below, tie="ptap", gap=0.6, left=None):
+        nonlocal cursor
+        high, low = row_height(units, above, below)
+        y = cursor + low
+        note_tracks(mos_row(cv, DEVICES_X, y, units, above, below, TRACK_END, tie=tie, gap=gap, left=left))
+        cursor = y + high + ROW_GAP
+
+    # tails: core and coupler units interleaved about the row centre
+    core_finger, core_length, core_fingers = CORE_TAIL
+    coupler_finger, coupler_length, coupler_fingers = COUPLER_TAIL
+    core_tail = Unit("n", core_finger, core_length, TAIL_UNIT, "tail", "NB", "ts")
+    coupler_tail = Unit("n", coupler_finger, coupler_length, TAIL_UNIT, "cs", "NB", "cts")
+    pattern = interleave(core_fingers // TAIL_UNIT, coupler_fingers // TAIL_UNIT)
+    add_row([core_tail if item == "A" else coupler_tail for item in pattern],
+            [("tail", 1.0), ("ts", 1.0), ("cs", 0.6), ("cts", 0.6)], [("NB", 0.6), ("VSS", 0.8)], gap=0.3)
+
+    # coupling pair ABBA and the tail switches
+    finger, length, fingers = COUPLER_PAIR
+    pair_u = Unit("n", finger, length, fingers // 2, "cu", "gu", "cs")
+    pair_l = Unit("n", finger, length, fingers // 2, "cl", "gl", "cs")
+    switch_core = Unit("n", *CORE_SWITCH, "ts", "ENT", "VSS")
+    switch_coupler = Unit("n", *COUPLER_SWITCH, "cts", "ENT", "VSS")
+    add_row([pair_u, pair_l, pair_l, pair_u, switch_core, switch_coupler],
+            [("cu", 0.6), ("cl", 0.6), ("cs", 0.6), ("ts", 0.8), ("cts", 0.6), ("VSS", 0.8)],
+            [("gu", 0.5), ("gl", 0.5), ("ENT", 0.5), ("VSS", 0.8)])
+
+    # core pair ABBA and the cascodes, split in quarters
+    finger, length, fingers = CORE_PAIR
+    pair_p = Unit("n", finger, length, fingers // 2, "P", "N", "tail")
+    pair_n = Unit("n", finger, length, fingers // 2, "N", "P", "tail")
+    finger, length, fingers = COUPLER_CASCODE
+    cascode_p = Unit("n", finger, length, fingers // 4, "P", "VDD", "cl" if crossed else "cu")
+    cascode_n = Unit("n", finger, length, fingers // 4, "N", "VDD", "cu" if crossed else "cl")
+    add_row([pair_p, pair_n, pair_n, pair_p] + [cascode_p, cascode_n, cascode_n, cascode_p] * 2,
+            [("P", 1.2), ("N", 1.2), ("tail", 1.0), ("cu", 0.6), ("cl", 0.6)],
+            [("N", 0.6), ("P", 0.6), ("VDD", 0.6), ("VSS", 0.8)],
+            left={"P": LEFT_LANES, "N": LEFT_LANES})
+
+    # varactors
+    for node in ("N", "P"):
+        add_row([Unit("n", *VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
+                [(node, 0.8), ("VSS", 0.8)], left={node: LEFT_LANES})
+
+    # bank pull-ups, then switches and pull-downs
+    bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
+    pullups = [Unit("p", *BANK_PULLUP, net, f"B{net[1]}", "VDD") for net in bottoms]
+    add_row(pullups, [(net, 0.5) for net in bottoms] + [("VDD", 0.8)],
+            [(f"B{bit}", 0.5) for bit in range(3)], tie="VDD", gap=1.0)
+    switches = [Unit("n", *BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
+    pulldowns = [Unit("n", *BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
+    add_row(switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
+            [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)])
+    rows_top = cursor
+
+    # ---- tank columns: core capacitor and the bank MIMs ----------------------
+    level = ROWS_Y
+    plate, _ = mim(cv, TIP_COLUMN[0] + (COLUMN - CORE_CAP) / 2, level + 0.6, CORE_CAP, "P", "N")
+    n_stack = (TIN_COLUMN[0] + 2.0, level + 2.0, TIN_COLUMN[1] - 2.0, level + 6.0)
+    stack(cv, "N", "m4", "tm2", *n_stack)
+    cv.wire("m4", "N", plate[0] + 1.0, n_stack[1], LEFT_LANES + 3.5, n_stack[3])
+    note("N_left", n_stack[1], n_stack[3])
+    level += CORE_CAP + 1.2
+    gaps = []
+    for bit in (2, 1, 0):
+        gaps.append(level)
+        level += 4.0
+        side = BANK_CAPS[bit]
+        size = side + 1.2
+        for node, column, suffix in (("P", TIP_COLUMN, "p"), ("N", TIN_COLUMN, "n")):
+            x0 = column[0] + (COLUMN - side) / 2
+            mim(cv, x0, level + 0.6, side, node, f"b{bit}{suffix}")
+        # bottom plates out to their lanes, each under its own plate first
+        x_p = TIP_COLUMN[0] + (COLUMN - side) / 2
+        x_n = TIN_COLUMN[0] + (COLUMN - side) / 2
+        cv.wire("m4", f"b{bit}p", x_p, level + size - 1.2, LANE_X[f"b{bit}p"] + 0.5, level + size - 0.2)
+        cv.wire("m4", f"b{bit}n", x_n, level + 0.2, LANE_X[f"b{bit}n"] + 0.5, level + 1.2)
+        note(f"b{bit}p", level + size - 1.2, level + size - 0.2)
+        note(f"b{bit}n", level + 0.2, level + 1.2)
+        level += size
+    caps_top = level
+
+    # tank stacks in the column gaps, joined to the tank lanes beside the rows
+    for gap_y, node, column in ((gaps[0], "P", TIP_COLUMN), (gaps[1], "N", TIN_COLUMN), (gaps[2], "P", TIP_COLUMN)):
+        stack(cv, node, "m4", "tm2", column[0] + 2.0, gap_y + 1.0, column[1] - 2.0, gap_y + 3.0)
+        reach = LEFT_LANES + (1.0 if node == "P" else 3.5)
+        cv.wire("m4", node, column[0] + 2.0, gap_y + 1.0, reach, gap_y + 3.0)
+        note(f"{node}_left", gap_y + 1.0, gap_y + 3.0)
+    for node, x in (("P", LEFT_LANES), ("N", LEFT_LANES + 2.5)):
+        low = min(spans[node][0], spans[f"{node}_left"][0])
+        high = max(spans[node][1], spans[f"{node}_left"][1])
+        lane(cv, node, x, low, high, 1.0)
+
+    # TopMetal2 buses over the columns, the N port reached over the P column
+    top = max(caps_top, rows_top) + 8.0
+    cv.wire("tm2", "P", TIP_COLUMN[0], ROWS_Y, TIP_COLUMN[1], top - 7.5)
+    cv.wire("tm2", "N", TIN_COLUMN[0], ROWS_Y, TIN_COLUMN[1], top)
+    cv.wire("tm2", "N", 0.0, top - 5.0, TIN_COLUMN[1], top)
+
+    # ---- lanes ---------------------------------------------------------------
+    for net in LANES:
+        low, high = spans.get(net, [None, None])
+        if net in GLOBALS:
+            low = BUS_Y[net][0]
+        if net in line_levels:
+            level = line_levels[net]
+            low, high = (level, high) if low is None else (min(low, level), max(high, level + 0.5))
+        if low is None:
+            raise RuntimeError(f"lane {net} joins nothing")
+        lane(cv, net, LANE_X[net], low, high, LANE_WIDTH.get(net, 0.5))
+    return top
+
+
+# ------------------------------------------------------------------------------
+#  Whole core
+# ------------------------------------------------------------------------------
+
+# tank lines: each tank's P and N reach the other coupler's L and U inputs
+HALVES = {
+    "I": dict(flip=False, names={"P": "TIP", "N": "TIN", "U": "TQN", "L": "TQP"}, crossed=True,
+              levels={"P": LINE_Y[3], "N": LINE_Y[2], "L": LINE_Y[1], "U": LINE_Y[0]}),
+    "Q": dict(flip=True, names={"P": "TQP", "N": "TQN", "U": "TIN", "L": "TIP"}, crossed=False,
+              levels={"P": LINE_Y[1], "N": LINE_Y[0], "L": LINE_Y[3], "U": LINE_Y[2]}),
+}
+
+
+def lane_edges(half, net):
+    """Global x of a lane's two edges."""
+    local = LANE_X[net]
+    width = LANE_WIDTH.get(net, 0.5)
+    if half == "I":
+        return -HALF_WIDTH + local, -HALF_WIDTH + local + width
+    return HALF_WIDTH - local - width, HALF_WIDTH - local
+
+
+def draw_core(layout):
+    cell = layout.create_cell("troq_qvco")
+    cv = Canvas(layout, cell)
+
+    # halves
+    top = 0.0
+    for name, half in HALVES.items():
+        cv.flip, cv.shift = half["flip"], (HALF_WIDTH if half["flip"] else -HALF_WIDTH)
+        cv.names, cv.prefix = half["names"], name + "_"
+        top = draw_half(cv, half["crossed"], half["levels"])
+    cv.flip, cv.shift, cv.names, cv.prefix = False, 0.0, {}, ""
+
+    # tank lines across the axis, each from a tank lane to the other coupler's input
+    for source, source_net, target, target_net, level in (
+            ("I", "P", "Q", "L", LINE_Y[3]), ("I", "N", "Q", "U", LINE_Y[2]),
+            ("Q", "P", "I", "L", LINE_Y[1]), ("Q", "N", "I", "U", LINE_Y[0])):
+        net = HALVES[source]["names"][source_net]
+        edges = lane_edges(source, source_net) + lane_edges(target, target_net)
+        cv.wire("m4", net, min(edges), level, max(edges), level + 0.5)
+
+    # control buses along the bottom edge, each with its pin
+    for index, net in enumerate(GLOBALS):
+        low, high = BUS_Y[net]
+        cv.wire("m4", net, -HALF_WIDTH, low, HALF_WIDTH, high)
+        x = -4.0 + index * 0.9
+        cv.wire("m3", net, x, 0.0, x + 0.5, high)
+        cv.label("m3", net, x + 0.25, 0.25)
+
+    # tank ports at the outer edges
+    for name, half in HALVES.items():
+        side = -1 if name == "I" else 1
+        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 10.0)
+        cv.label("tm2", half["names"]["N"], side * (HALF_WIDTH - 1.0), top - 2.5)
+
+    cv.check_shorts()
+    cv.make_vias()
+    return cell
+
+
+def main():
+    layout = pya.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    draw_core(layout)
+    folder = os.path.dirname(OUTPUT)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    layout.write(OUTPUT)
+
+
+main()
