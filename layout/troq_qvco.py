@@ -227,12 +227,12 @@ def row_height(units, above, below):
             0.9 + sum(width + TRACK_SPACE for _, width in below) - TRACK_SPACE)
 
 
-def mos_row(cv, x, y, units, above, below, right, tie=None, gap=0.6, stubs=3.0, left=None):
+def mos_row(cv, x, y, units, above, below, reach, tie=None, gap=0.6, stubs=3.0, left=None):
     """A row of transistors with M2 tracks above (drains, sources) and below (gates).
 
     above and below are lists of (net, width). tie is "ptap" (a VSS tie under the lowest
-    track, which must be VSS) or the net of an n-well tie at the row's start. Tracks run
-    from the row's start, or from left[net], to right. Returns the tracks by net."""
+    track, which must be VSS) or the net of an n-well tie at the row's start. Each track
+    runs from its first terminal, or from left[net], to reach(net). Returns the tracks."""
     tallest = max(unit.finger for unit in units)
     tracks = {}
     level = y + tallest + 0.5
@@ -253,15 +253,19 @@ def mos_row(cv, x, y, units, above, below, right, tie=None, gap=0.6, stubs=3.0, 
         cursor += 1.0 + 0.9
 
     # devices and gate stubs
+    starts = dict(left or {})
     for unit in units:
         strips, bar = mos_unit(cv, unit, cursor, y)
         terminals += [(start, net, 0.16) for start, net in strips]
         span = bar[1] - bar[0] - STRIP_PAD
         steps = max(1, int(span / stubs))
+        points = [bar[0] + span * index / steps for index in range(steps + 1)]
+        if span < STRIP_PAD + 0.2:
+            points = [bar[0] + span / 2]
         low, _ = min(tracks[unit.gate])
-        for index in range(steps + 1):
-            start = bar[0] + span * index / steps
+        for start in points:
             cv.wire("m1", unit.gate, start, low, start + STRIP_PAD, y - 0.24)
+        starts[unit.gate] = min(starts.get(unit.gate, bar[0]), bar[0])
         cursor += unit.width + gap
     end = cursor - gap
     if tie != "ptap":
@@ -276,11 +280,12 @@ def mos_row(cv, x, y, units, above, below, right, tie=None, gap=0.6, stubs=3.0, 
         centre = start + width / 2
         cv.wire("m1", net, centre - width / 2, y + 0.1, centre + width / 2, high)
         cv.wire("m1", net, centre - pad / 2, low, centre + pad / 2, high)
+        starts[net] = min(starts.get(net, centre - pad / 2), centre - pad / 2)
 
     # tracks
     for net, spans in tracks.items():
         for low, high in spans:
-            cv.wire("m2", net, min(x, (left or {}).get(net, x)), low, right, high)
+            cv.wire("m2", net, x if net == "VSS" else starts.get(net, x), low, reach(net), high)
 
     # substrate tie under the lowest track
     if tie == "ptap":
@@ -324,49 +329,160 @@ def lane(cv, net, x, y1, y2, width=0.5):
 
 
 # ------------------------------------------------------------------------------
-#  Block sizes (finger width um, length um, fingers) as in cells/
+#  Block sizes as in cells/ (finger width um, length um, fingers)
 # ------------------------------------------------------------------------------
 
-CORE_PAIR       = (2.0, 0.13, 10)      # troq_lc_core XM1, XM2
-CORE_TAIL       = (4.0, 0.50, 36)      # troq_lc_core XMT
-CORE_SWITCH     = (4.0, 0.13, 9)       # troq_lc_core XMS
-CORE_CAP        = 21.5                 # troq_lc_core XCF side
-COUPLER_PAIR    = (2.0, 0.13, 10)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL    = (4.0, 0.50, 16)      # troq_coupler XMT
-COUPLER_SWITCH  = (4.0, 0.13, 4)       # troq_coupler XMS
-COUPLER_CASCODE = (2.0, 0.13, 20)      # troq_coupler XKP, XKN
-COUPLER_SERIES  = 16.0                 # troq_coupler XRSP, XRSN length
-COUPLER_BIAS    = 40.0                 # troq_coupler XRBP, XRBN length
-COUPLER_CAP     = 6.0                  # troq_coupler XCAP, XCAN side
-VARACTOR        = (2.0, 0.50, 30)      # troq_varactor XM1
-BANK_CAPS       = (8.1, 11.5, 16.2)    # troq_bank XC0P ... XC2N sides
-BANK_SWITCHES   = ((3.0, 0.13, 4), (3.0, 0.13, 8), (3.0, 0.13, 16))
-BANK_PULLDOWN   = (1.0, 0.13, 1)       # troq_bank XD*
-BANK_PULLUP     = (0.5, 1.00, 1)       # troq_bank XU*
-TAIL_UNIT       = 4                    # fingers of one tail unit in the interleaved row
+CORE_PAIR         = (2.0, 0.13, 10)     # troq_lc_core XM1, XM2
+CORE_TAIL         = (4.0, 0.50, 16)     # troq_lc_core XMT
+CORE_SEGMENTS     = (1, 2, 4)           # troq_lc_core XMT0, XMT1, XMT2 fingers
+CORE_BAND_SWITCH  = (2.0, 0.13, (1, 2, 4))   # troq_lc_core XMS0, XMS1, XMS2
+CORE_SWITCH       = (2.0, 0.13, 23)     # troq_lc_core XMS
+CORE_CAP          = 30.4                # troq_lc_core XCFP, XCFN side
+COUPLER_PAIR      = (2.0, 0.13, 12)     # troq_coupler XMCP, XMCN
+COUPLER_TAIL      = (4.0, 0.50, 22)     # troq_coupler XMT
+COUPLER_SEGMENTS  = (1, 2, 4)           # troq_coupler XMT0, XMT1, XMT2 fingers
+COUPLER_BAND_SWITCH = (2.0, 0.13, (1, 2, 4))  # troq_coupler XMS0, XMS1, XMS2
+COUPLER_SWITCH    = (2.0, 0.13, 29)     # troq_coupler XMS
+COUPLER_CASCODE   = (2.0, 0.13, 32)     # troq_coupler XKP, XKN
+COUPLER_SERIES    = 3.9                 # troq_coupler XRSP, XRSN length
+COUPLER_BIAS      = 40.0                # troq_coupler XRBP, XRBN length
+COUPLER_CAP       = 6.0                 # troq_coupler XCAP, XCAN side
+VARACTOR          = (2.0, 0.50, 30)     # troq_varactor XM1
+BANK_CAPS         = (8.1, 11.5, 16.2)   # troq_bank XC0P ... XC2N sides
+BANK_SWITCHES     = ((3.0, 0.13, 4), (3.0, 0.13, 8), (3.0, 0.13, 16))  # troq_bank XS0 ... XS2
+BANK_PULLDOWN     = (1.0, 0.13, 1)      # troq_bank XD*
+BANK_PULLUP       = (1.0, 0.13, 1)      # troq_bank XU*
+TAIL_UNIT         = 2                   # tail fingers in one unit of the interleaved rows
+
+
+# ------------------------------------------------------------------------------
+#  Rows of one half
+# ------------------------------------------------------------------------------
+
+def tail_units(finger, length, fingers, drain, source, key):
+    """A tail device as units of TAIL_UNIT fingers (one shorter unit for a remainder)."""
+    units = [(key, Unit("n", finger, length, TAIL_UNIT, drain, "NB", source)) for _ in range(fingers // TAIL_UNIT)]
+    if fingers % TAIL_UNIT:
+        units.append((key + "r", Unit("n", finger, length, fingers % TAIL_UNIT, drain, "NB", source)))
+    return units
+
+
+def symmetric(items):
+    """Order keyed units as a palindrome, each key spread evenly over the row."""
+    groups = {}
+    for key, unit in items:
+        groups.setdefault(key, []).append(unit)
+    pairs = {key: len(units) // 2 for key, units in groups.items()}
+    total = sum(pairs.values())
+    placed = {key: 0 for key in groups}
+    left = []
+    for index in range(total):
+        key = max((key for key in groups if placed[key] < pairs[key]),
+                  key=lambda key: (pairs[key] * (index + 1) / total - placed[key], pairs[key]))
+        placed[key] += 1
+        left.append(groups[key][placed[key] - 1])
+    centre = [units[-1] for units in groups.values() if len(units) % 2]
+    return left + centre + left[::-1]
+
+
+def plan_rows(crossed):
+    """Each row as (units, tracks above, tracks below, tie, gap, nets reaching left)."""
+    rows = []
+
+    # tails: core and coupler units shared out over two rows, each a palindrome
+    finger, length, fingers = CORE_TAIL
+    items = tail_units(finger, length, fingers, "tail", "ts", "core")
+    for bit, count in enumerate(CORE_SEGMENTS):
+        items += tail_units(finger, length, count, "tail", f"s{bit}", f"core{bit}")
+    finger, length, fingers = COUPLER_TAIL
+    items += tail_units(finger, length, fingers, "cs", "cts", "coupler")
+    for bit, count in enumerate(COUPLER_SEGMENTS):
+        items += tail_units(finger, length, count, "cs", f"cs{bit}", f"coupler{bit}")
+    shares = ([], [])
+    first, placed = {}, {}
+    for key, unit in items:
+        first.setdefault(key, len(first) % 2)
+        shares[(first[key] + placed.get(key, 0)) % 2].append((key, unit))
+        placed[key] = placed.get(key, 0) + 1
+    for share in shares:
+        units = symmetric(share)
+        sources = sorted({unit.source for unit in units}, key=lambda net: (len(net), net))
+        above = [("tail", 0.8), ("cs", 0.8)] + [(net, 0.8 if net in ("ts", "cts") else 0.5) for net in sources]
+        rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3, {}))
+
+    # tail switches: band segments and enables
+    units = []
+    for prefix, drain, sizes, enable in (("s", "ts", CORE_BAND_SWITCH, CORE_SWITCH),
+                                         ("cs", "cts", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
+        finger, length, counts = sizes
+        units += [Unit("n", finger, length, count, f"{prefix}{bit}", f"B{bit}", drain) for bit, count in enumerate(counts)]
+        units.append(Unit("n", *enable, drain, "ENT", "VSS"))
+    above = [("ts", 0.8), ("cts", 0.8)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 0.8)]
+    rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6, {}))
+
+    # coupling pair ABBA
+    finger, length, fingers = COUPLER_PAIR
+    pair_u = Unit("n", finger, length, fingers // 2, "cu", "gu", "cs")
+    pair_l = Unit("n", finger, length, fingers // 2, "cl", "gl", "cs")
+    rows.append(([pair_u, pair_l, pair_l, pair_u], [("cu", 0.6), ("cl", 0.6), ("cs", 0.8)],
+                 [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6, {}))
+
+    # tank row: core pair ABBA between the cascode quarters
+    finger, length, fingers = CORE_PAIR
+    pair_p = Unit("n", finger, length, fingers // 2, "P", "N", "tail")
+    pair_n = Unit("n", finger, length, fingers // 2, "N", "P", "tail")
+    finger, length, fingers = COUPLER_CASCODE
+    cascode_p = Unit("n", finger, length, fingers // 4, "P", "VDD", "cl" if crossed else "cu")
+    cascode_n = Unit("n", finger, length, fingers // 4, "N", "VDD", "cu" if crossed else "cl")
+    cascodes = [cascode_p, cascode_n, cascode_n, cascode_p]
+    rows.append((cascodes + [pair_p, pair_n, pair_n, pair_p] + cascodes,
+                 [("P", 1.0), ("N", 1.0), ("tail", 1.0), ("cu", 0.6), ("cl", 0.6)],
+                 [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6, {"P", "N"}))
+
+    # varactors
+    for node in ("N", "P"):
+        rows.append(([Unit("n", *VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
+                     [(node, 0.6), ("VSS", 0.8)], "ptap", 0.6, {node}))
+
+    # bank pull-ups, then switches and pull-downs
+    bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
+    pullups = [Unit("p", *BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
+    rows.append((pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
+                 [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0, {}))
+    switches = [Unit("n", *BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
+    pulldowns = [Unit("n", *BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
+    rows.append((switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
+                 [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)], "ptap", 0.6, {}))
+    return rows
+
+
+def row_width(units, tie, gap):
+    return sum(unit.width for unit in units) + gap * (len(units) - 1) + (0.0 if tie == "ptap" else 1.9)
 
 
 # ------------------------------------------------------------------------------
 #  Floorplan of one half (local x from the outer edge toward the axis)
 # ------------------------------------------------------------------------------
 
-COLUMN     = 19.0        # width of each tank column (MIMs under the TopMetal2 bus)
-COLUMN_GAP = 5.0         # TopMetal2 spacing of wide parallel buses
-DEVICES    = 58.0        # width of the transistor rows
+COLUMN     = CORE_CAP + 2.2    # width of each tank column (MIMs under the TopMetal2 bus)
+COLUMN_GAP = 5.0               # TopMetal2 spacing of wide parallel buses
+BUS_TM2    = 8.0               # width of the TopMetal2 tank bus over a column
 ROW_GAP    = 0.8
 LANE_SPACE = 0.4
 LINE_PITCH = 1.1
-GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VTUNE", "B2", "B1", "B0"]
+GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"]
 WIDE       = {"VSS": 2.0, "VDD": 2.0}
-LANES      = ["U", "L", "N", "P", "VSS", "VDD", "tail", "ts", "cs", "cts", "cu", "cl", "gu", "gl",
-              "su", "sl", "NB", "ENT", "VBC", "VTUNE", "B2", "B1", "B0",
-              "b0p", "b0n", "b1p", "b1n", "b2p", "b2n"]
-LANE_WIDTH = {"P": 1.0, "N": 1.0, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "ts": 0.8}
 
+# lanes from the axis outward: the other tank's inputs first, the own tank last
+LANES      = ["U", "L"] + GLOBALS + ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "gu", "gl", "su", "sl",
+              "cu", "cl", "cs0", "cs1", "cs2", "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "P"]
+LANE_WIDTH = {"P": 1.0, "N": 1.0, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
+
+DEVICES     = max(row_width(units, tie, gap) for units, _, _, tie, gap, _ in plan_rows(False)) + 1.0
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
-LEFT_LANES  = TIN_COLUMN[1] + 2.0
-DEVICES_X   = LEFT_LANES + 5.0
+LEFT_LANES  = TIN_COLUMN[1] + 1.5
+DEVICES_X   = LEFT_LANES + 4.5
 LANES_X     = DEVICES_X + DEVICES
 HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
 LANE_X      = {}
@@ -374,7 +490,12 @@ _x = HALF_WIDTH - 0.6
 for _net in LANES:
     _x -= LANE_WIDTH.get(_net, 0.5) + LANE_SPACE
     LANE_X[_net] = _x
-TRACK_END   = HALF_WIDTH - 0.4
+
+
+def lane_end(net):
+    """Right end of the tracks of net: the far edge of its lane."""
+    return LANE_X[net] + LANE_WIDTH.get(net, 0.5)
+
 
 BUS_Y = {}
 _level = 1.0
@@ -383,24 +504,12 @@ for _net in GLOBALS:
     _level += WIDE.get(_net, 0.8) + 0.6
 ROWS_Y = _level + 1.0
 
-
-# passives: four resistor levels, seven tracks, two stacked MIMs
-PASSIVES_TOP = max(ROWS_Y + 0.5 + 1.4 * 4 + 0.6 + 7 * 0.9, ROWS_Y + 0.5 + 2 * COUPLER_CAP + 2.2 + 0.6) + 0.6
-LINE_Y       = [PASSIVES_TOP + 0.5 + LINE_PITCH * index for index in range(4)]
-
-
-def interleave(count_a, count_b):
-    """A palindrome of count_a units A and count_b units B, the B spread evenly."""
-    total = count_a + count_b
-    slots = ["A"] * total
-    for index in range(count_b // 2):
-        position = int((index + 0.5) * total / count_b)
-        slots[position] = slots[total - 1 - position] = "B"
-    if count_b % 2:
-        slots[total // 2] = "B"
-    if slots.count("B") != count_b:
-        raise RuntimeError(f"cannot interleave {count_a} and {count_b} units symmetrically")
-    return slots
+# coupler passives: four resistor levels under seven tracks, two MIMs over them
+RESISTOR_Y   = [ROWS_Y + 0.5 + 1.4 * index for index in range(4)]
+PASSIVE_NETS = ["U", "L", "su", "sl", "gu", "gl", "VBC"]
+TRACKS_TOP   = RESISTOR_Y[-1] + 0.5 + 0.6 + 0.9 * len(PASSIVE_NETS) - 0.4
+CAP_Y        = [ROWS_Y + 0.6 + (COUPLER_CAP + 2.4) * index for index in range(2)]
+LINE_Y       = [max(TRACKS_TOP, CAP_Y[-1] + 3.7) + 0.8 + LINE_PITCH * index for index in range(4)]
 
 
 def draw_half(cv, crossed, line_levels):
@@ -415,112 +524,61 @@ def draw_half(cv, crossed, line_levels):
         span = spans.setdefault(net, [low, high])
         span[0], span[1] = min(span[0], low), max(span[1], high)
 
-    def note_tracks(tracks):
-        for net, items in tracks.items():
-            for low, high in items:
-                note(net, low, high)
-
-    # ---- coupler passives: four resistors, their tracks, two MIMs ----------
-    series, bias, side = COUPLER_SERIES, COUPLER_BIAS, COUPLER_CAP
-    base = ROWS_Y + 0.5
-    layout = (("VBC", "gu", 1.0, bias), ("VBC", "gl", 2.0, bias), ("U", "su", 3.0, series), ("L", "sl", 4.0, series))
+    # ---- coupler passives: bias and series resistors under their tracks ----
+    placement = (("VBC", "gu", 1.0, COUPLER_BIAS), ("VBC", "gl", 0.0, COUPLER_BIAS),
+                 ("su", "U", DEVICES - 2.0 - COUPLER_SERIES, COUPLER_SERIES),
+                 ("sl", "L", DEVICES - 3.0 - COUPLER_SERIES, COUPLER_SERIES))
     heads = []
-    for level, (first, second, offset, length) in enumerate(layout):
-        y = base + 1.4 * level
+    for level, (first, second, offset, length) in enumerate(placement):
+        y = RESISTOR_Y[level]
         start = DEVICES_X + offset
         resistor(cv, start, y, length, first, second)
         heads += [(start - 0.43, y + 0.48, first), (start + length + 0.13, y + 0.48, second)]
-    track_y = base + 1.4 * 4 + 0.6
+    track_y = RESISTOR_Y[-1] + 0.5 + 0.6
     tracks = {}
-    for net in ("U", "L", "su", "sl", "gu", "gl", "VBC"):
-        tracks[net] = [(track_y, track_y + 0.5)]
-        cv.wire("m2", net, DEVICES_X, track_y, TRACK_END, track_y + 0.5)
+    for net in PASSIVE_NETS:
+        tracks[net] = (track_y, track_y + 0.5)
+        note(net, *tracks[net])
         track_y += 0.9
-    note_tracks(tracks)
     for x, y, net in heads:
-        low, high = tracks[net][0]
-        cv.wire("m1", net, x, y - 0.2, x + 0.3, high)
+        cv.wire("m1", net, x, y - 0.2, x + 0.3, tracks[net][1])
+    for net in PASSIVE_NETS:
+        start = min(x for x, _, name in heads if name == net)
+        cv.wire("m2", net, start, tracks[net][0], lane_end(net), tracks[net][1])
 
-    cap_x = DEVICES_X + 44.0
+    # coupling MIMs over the bias resistors, plates out to their lanes on M4
+    cap_x = DEVICES_X + COUPLER_BIAS + 2.0
     for index, (top, bottom) in enumerate((("sl", "gl"), ("su", "gu"))):
-        y = base + index * (side + 2.2)
-        plate, _ = mim(cv, cap_x, y, side, top, bottom)
-        cv.wire("m4", bottom, plate[0] + 0.5, y, LANE_X[bottom] + 0.5, y + 1.0)
+        y = CAP_Y[index]
+        plate, _ = mim(cv, cap_x, y, COUPLER_CAP, top, bottom)
+        cv.wire("m4", bottom, plate[0] + 0.5, y, lane_end(bottom), y + 1.0)
         note(bottom, y, y + 1.0)
         land = (plate[2] + 0.8, y + 2.2, plate[2] + 2.8, y + 4.4)
         cv.wire("tm1", top, cap_x + 2.0, y + 2.2, land[2], land[3])
         stack(cv, top, "m4", "m5", *land)
-        cv.wire("m4", top, land[0], y + 2.7, LANE_X[top] + 0.5, y + 3.7)
+        cv.wire("m4", top, land[0], y + 2.7, lane_end(top), y + 3.7)
         note(top, y + 2.7, y + 3.7)
-    passives_top = max(track_y, base + 2 * side + 2.2 + 0.6) + 0.6
-
-    if abs(passives_top - PASSIVES_TOP) > 1e-6:
-        raise RuntimeError("the passives' height does not match PASSIVES_TOP")
 
     # ---- transistor rows -----------------------------------------------------
-    cursor = passives_top + 4 * LINE_PITCH + 1.0
-
-    def add_row(units, above, below, tie="ptap", gap=0.6, left=None):
-        nonlocal cursor
+    cursor = LINE_Y[-1] + 1.5
+    for units, above, below, tie, gap, reaching in plan_rows(crossed):
         high, low = row_height(units, above, below)
         y = cursor + low
-        note_tracks(mos_row(cv, DEVICES_X, y, units, above, below, TRACK_END, tie=tie, gap=gap, left=left))
+        tracks = mos_row(cv, DEVICES_X, y, units, above, below, lane_end, tie=tie, gap=gap,
+                         left={net: LEFT_LANES for net in reaching})
+        for net, items in tracks.items():
+            for low_y, high_y in items:
+                note(net, low_y, high_y)
         cursor = y + high + ROW_GAP
-
-    # tails: core and coupler units interleaved about the row centre
-    core_finger, core_length, core_fingers = CORE_TAIL
-    coupler_finger, coupler_length, coupler_fingers = COUPLER_TAIL
-    core_tail = Unit("n", core_finger, core_length, TAIL_UNIT, "tail", "NB", "ts")
-    coupler_tail = Unit("n", coupler_finger, coupler_length, TAIL_UNIT, "cs", "NB", "cts")
-    pattern = interleave(core_fingers // TAIL_UNIT, coupler_fingers // TAIL_UNIT)
-    add_row([core_tail if item == "A" else coupler_tail for item in pattern],
-            [("tail", 1.0), ("ts", 1.0), ("cs", 0.6), ("cts", 0.6)], [("NB", 0.6), ("VSS", 0.8)], gap=0.3)
-
-    # coupling pair ABBA and the tail switches
-    finger, length, fingers = COUPLER_PAIR
-    pair_u = Unit("n", finger, length, fingers // 2, "cu", "gu", "cs")
-    pair_l = Unit("n", finger, length, fingers // 2, "cl", "gl", "cs")
-    switch_core = Unit("n", *CORE_SWITCH, "ts", "ENT", "VSS")
-    switch_coupler = Unit("n", *COUPLER_SWITCH, "cts", "ENT", "VSS")
-    add_row([pair_u, pair_l, pair_l, pair_u, switch_core, switch_coupler],
-            [("cu", 0.6), ("cl", 0.6), ("cs", 0.6), ("ts", 0.8), ("cts", 0.6), ("VSS", 0.8)],
-            [("gu", 0.5), ("gl", 0.5), ("ENT", 0.5), ("VSS", 0.8)])
-
-    # core pair ABBA and the cascodes, split in quarters
-    finger, length, fingers = CORE_PAIR
-    pair_p = Unit("n", finger, length, fingers // 2, "P", "N", "tail")
-    pair_n = Unit("n", finger, length, fingers // 2, "N", "P", "tail")
-    finger, length, fingers = COUPLER_CASCODE
-    cascode_p = Unit("n", finger, length, fingers // 4, "P", "VDD", "cl" if crossed else "cu")
-    cascode_n = Unit("n", finger, length, fingers // 4, "N", "VDD", "cu" if crossed else "cl")
-    add_row([pair_p, pair_n, pair_n, pair_p] + [cascode_p, cascode_n, cascode_n, cascode_p] * 2,
-            [("P", 1.2), ("N", 1.2), ("tail", 1.0), ("cu", 0.6), ("cl", 0.6)],
-            [("N", 0.6), ("P", 0.6), ("VDD", 0.6), ("VSS", 0.8)],
-            left={"P": LEFT_LANES, "N": LEFT_LANES})
-
-    # varactors
-    for node in ("N", "P"):
-        add_row([Unit("n", *VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
-                [(node, 0.8), ("VSS", 0.8)], left={node: LEFT_LANES})
-
-    # bank pull-ups, then switches and pull-downs
-    bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
-    pullups = [Unit("p", *BANK_PULLUP, net, f"B{net[1]}", "VDD") for net in bottoms]
-    add_row(pullups, [(net, 0.5) for net in bottoms] + [("VDD", 0.8)],
-            [(f"B{bit}", 0.5) for bit in range(3)], tie="VDD", gap=1.0)
-    switches = [Unit("n", *BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
-    pulldowns = [Unit("n", *BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
-    add_row(switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
-            [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)])
     rows_top = cursor
 
-    # ---- tank columns: core capacitor and the bank MIMs ----------------------
+    # ---- tank columns: fixed capacitors and the bank MIMs --------------------
     level = ROWS_Y
-    plate, _ = mim(cv, TIP_COLUMN[0] + (COLUMN - CORE_CAP) / 2, level + 0.6, CORE_CAP, "P", "N")
-    n_stack = (TIN_COLUMN[0] + 2.0, level + 2.0, TIN_COLUMN[1] - 2.0, level + 6.0)
-    stack(cv, "N", "m4", "tm2", *n_stack)
-    cv.wire("m4", "N", plate[0] + 1.0, n_stack[1], LEFT_LANES + 3.5, n_stack[3])
-    note("N_left", n_stack[1], n_stack[3])
+    for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN)):
+        x0 = column[0] + (COLUMN - CORE_CAP) / 2
+        plate, _ = mim(cv, x0, level + 0.6, CORE_CAP, node, "VSS")
+        cv.wire("m4", "VSS", plate[0] + 1.0, level + 1.0, plate[0] + 3.0, level + CORE_CAP)
+        cv.wire("m3", "VSS", plate[0] + 1.0, BUS_Y["VSS"][0], plate[0] + 3.0, level + CORE_CAP)
     level += CORE_CAP + 1.2
     gaps = []
     for bit in (2, 1, 0):
@@ -529,23 +587,24 @@ def draw_half(cv, crossed, line_levels):
         side = BANK_CAPS[bit]
         size = side + 1.2
         for node, column, suffix in (("P", TIP_COLUMN, "p"), ("N", TIN_COLUMN, "n")):
-            x0 = column[0] + (COLUMN - side) / 2
-            mim(cv, x0, level + 0.6, side, node, f"b{bit}{suffix}")
-        # bottom plates out to their lanes, each under its own plate first
+            mim(cv, column[0] + (COLUMN - side) / 2, level + 0.6, side, node, f"b{bit}{suffix}")
+        # bottom plates out to their lanes, each first under its own plate
         x_p = TIP_COLUMN[0] + (COLUMN - side) / 2
         x_n = TIN_COLUMN[0] + (COLUMN - side) / 2
-        cv.wire("m4", f"b{bit}p", x_p, level + size - 1.2, LANE_X[f"b{bit}p"] + 0.5, level + size - 0.2)
-        cv.wire("m4", f"b{bit}n", x_n, level + 0.2, LANE_X[f"b{bit}n"] + 0.5, level + 1.2)
+        cv.wire("m4", f"b{bit}p", x_p, level + size - 1.2, lane_end(f"b{bit}p"), level + size - 0.2)
+        cv.wire("m4", f"b{bit}n", x_n, level + 0.2, lane_end(f"b{bit}n"), level + 1.2)
         note(f"b{bit}p", level + size - 1.2, level + size - 0.2)
         note(f"b{bit}n", level + 0.2, level + 1.2)
         level += size
     caps_top = level
 
     # tank stacks in the column gaps, joined to the tank lanes beside the rows
-    for gap_y, node, column in ((gaps[0], "P", TIP_COLUMN), (gaps[1], "N", TIN_COLUMN), (gaps[2], "P", TIP_COLUMN)):
-        stack(cv, node, "m4", "tm2", column[0] + 2.0, gap_y + 1.0, column[1] - 2.0, gap_y + 3.0)
+    bus = {node: (column[0] + (COLUMN - BUS_TM2) / 2, column[0] + (COLUMN + BUS_TM2) / 2)
+           for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN))}
+    for gap_y, node in ((gaps[0], "P"), (gaps[1], "N"), (gaps[2], "P")):
+        stack(cv, node, "m4", "tm2", bus[node][0], gap_y + 1.0, bus[node][1], gap_y + 3.0)
         reach = LEFT_LANES + (1.0 if node == "P" else 3.5)
-        cv.wire("m4", node, column[0] + 2.0, gap_y + 1.0, reach, gap_y + 3.0)
+        cv.wire("m4", node, bus[node][0], gap_y + 1.0, reach, gap_y + 3.0)
         note(f"{node}_left", gap_y + 1.0, gap_y + 3.0)
     for node, x in (("P", LEFT_LANES), ("N", LEFT_LANES + 2.5)):
         low = min(spans[node][0], spans[f"{node}_left"][0])
@@ -554,9 +613,10 @@ def draw_half(cv, crossed, line_levels):
 
     # TopMetal2 buses over the columns, the N port reached over the P column
     top = max(caps_top, rows_top) + 8.0
-    cv.wire("tm2", "P", TIP_COLUMN[0], ROWS_Y, TIP_COLUMN[1], top - 7.5)
-    cv.wire("tm2", "N", TIN_COLUMN[0], ROWS_Y, TIN_COLUMN[1], top)
-    cv.wire("tm2", "N", 0.0, top - 5.0, TIN_COLUMN[1], top)
+    cv.wire("tm2", "P", 0.0, ROWS_Y + 2.0, bus["P"][1], ROWS_Y + 8.0)
+    cv.wire("tm2", "P", bus["P"][0], ROWS_Y, bus["P"][1], top - 8.0)
+    cv.wire("tm2", "N", bus["N"][0], ROWS_Y, bus["N"][1], top)
+    cv.wire("tm2", "N", 0.0, top - 5.0, bus["N"][1], top)
 
     # ---- lanes ---------------------------------------------------------------
     for net in LANES:
@@ -565,7 +625,7 @@ def draw_half(cv, crossed, line_levels):
             low = BUS_Y[net][0]
         if net in line_levels:
             level = line_levels[net]
-            low, high = (level, high) if low is None else (min(low, level), max(high, level + 0.5))
+            low, high = (level, level + 0.5) if low is None else (min(low, level), max(high, level + 0.5))
         if low is None:
             raise RuntimeError(f"lane {net} joins nothing")
         lane(cv, net, LANE_X[net], low, high, LANE_WIDTH.get(net, 0.5))
@@ -618,14 +678,14 @@ def draw_core(layout):
     for index, net in enumerate(GLOBALS):
         low, high = BUS_Y[net]
         cv.wire("m4", net, -HALF_WIDTH, low, HALF_WIDTH, high)
-        x = -4.0 + index * 0.9
+        x = -HALF_WIDTH + DEVICES_X + 2.0 + index * 0.9
         cv.wire("m3", net, x, 0.0, x + 0.5, high)
         cv.label("m3", net, x + 0.25, 0.25)
 
     # tank ports at the outer edges
     for name, half in HALVES.items():
         side = -1 if name == "I" else 1
-        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 10.0)
+        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 5.0)
         cv.label("tm2", half["names"]["N"], side * (HALF_WIDTH - 1.0), top - 2.5)
 
     cv.check_shorts()
