@@ -329,41 +329,58 @@ def lane(cv, net, x, y1, y2, width=0.5):
 
 
 # ------------------------------------------------------------------------------
-#  Block sizes as in cells/ (finger width um, length um, fingers)
+#  Block sizes: width and length (um) as in cells/, and the fingers drawn
 # ------------------------------------------------------------------------------
+# Fingers are drawn wide, because Magic extracts every finger as a device of its
+# own and the simulation cost follows the device count.
 
-CORE_PAIR         = (2.0, 0.13, 10)     # troq_lc_core XM1, XM2
-CORE_TAIL         = (4.0, 0.50, 16)     # troq_lc_core XMT
-CORE_SEGMENTS     = (1, 2, 4)           # troq_lc_core XMT0, XMT1, XMT2 fingers
-CORE_BAND_SWITCH  = (2.0, 0.13, (1, 2, 4))   # troq_lc_core XMS0, XMS1, XMS2
-CORE_SWITCH       = (2.0, 0.13, 23)     # troq_lc_core XMS
-CORE_CAP          = 30.4                # troq_lc_core XCFP, XCFN side
-COUPLER_PAIR      = (2.0, 0.13, 12)     # troq_coupler XMCP, XMCN
-COUPLER_TAIL      = (4.0, 0.50, 22)     # troq_coupler XMT
-COUPLER_SEGMENTS  = (1, 2, 4)           # troq_coupler XMT0, XMT1, XMT2 fingers
-COUPLER_BAND_SWITCH = (2.0, 0.13, (1, 2, 4))  # troq_coupler XMS0, XMS1, XMS2
-COUPLER_SWITCH    = (2.0, 0.13, 29)     # troq_coupler XMS
-COUPLER_CASCODE   = (2.0, 0.13, 32)     # troq_coupler XKP, XKN
-COUPLER_SERIES    = 3.9                 # troq_coupler XRSP, XRSN length
-COUPLER_BIAS      = 40.0                # troq_coupler XRBP, XRBN length
-COUPLER_CAP       = 6.0                 # troq_coupler XCAP, XCAN side
-VARACTOR          = (2.0, 0.50, 30)     # troq_varactor XM1
-BANK_CAPS         = (8.1, 11.5, 16.2)   # troq_bank XC0P ... XC2N sides
-BANK_SWITCHES     = ((3.0, 0.13, 4), (3.0, 0.13, 8), (3.0, 0.13, 16))  # troq_bank XS0 ... XS2
-BANK_PULLDOWN     = (1.0, 0.13, 1)      # troq_bank XD*
-BANK_PULLUP       = (1.0, 0.13, 1)      # troq_bank XU*
-TAIL_UNIT         = 2                   # tail fingers in one unit of the interleaved rows
+CORE_PAIR        = (20.0, 0.13, 2)      # troq_lc_core XM1, XM2
+CORE_TAIL        = (64.0, 0.50, 4)      # troq_lc_core XMT
+CORE_SEGMENTS    = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
+CORE_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))     # XMS0, XMS1, XMS2
+CORE_SWITCH      = (46.0, 0.13, 4)      # troq_lc_core XMS
+CORE_CAP         = 30.4                 # troq_lc_core XCFP, XCFN side
+COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
+COUPLER_TAIL     = (88.0, 0.50, 6)      # troq_coupler XMT, five 16u fingers and one 8u
+COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
+COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
+COUPLER_SWITCH   = (58.0, 0.13, 4)      # troq_coupler XMS
+COUPLER_CASCODE  = (64.0, 0.13, 4)      # troq_coupler XKP, XKN
+COUPLER_SERIES   = 3.9                  # troq_coupler XRSP, XRSN length
+COUPLER_BIAS     = 40.0                 # troq_coupler XRBP, XRBN length
+COUPLER_CAP      = 6.0                  # troq_coupler XCAP, XCAN side
+VARACTOR         = (60.0, 0.50, 4)      # troq_varactor XM1
+BANK_CAPS        = (8.1, 11.5, 16.2)    # troq_bank XC0P ... XC2N sides
+BANK_SWITCHES    = ((12.0, 0.13, 1), (24.0, 0.13, 2), (48.0, 0.13, 4))  # troq_bank XS0 ... XS2
+BANK_PULLDOWN    = (1.0, 0.13, 1)       # troq_bank XD*
+BANK_PULLUP      = (1.0, 0.13, 1)       # troq_bank XU*
+TAIL_FINGER      = 16.0                 # widest tail finger
+
+
+def device(kind, size, drain, gate, source, fingers=None):
+    """One transistor of total width and length size[:2], in size[2] (or fingers) fingers."""
+    width, length, count = size
+    count = fingers or count
+    return Unit(kind, width / count, length, count, drain, gate, source)
+
+
+def singles(kind, size, drain, gate, source):
+    """A transistor as single-finger units, for interleaving."""
+    return [Unit(kind, size[0] / size[2], size[1], 1, drain, gate, source) for _ in range(size[2])]
 
 
 # ------------------------------------------------------------------------------
 #  Rows of one half
 # ------------------------------------------------------------------------------
 
-def tail_units(finger, length, fingers, drain, source, key):
-    """A tail device as units of TAIL_UNIT fingers (one shorter unit for a remainder)."""
-    units = [(key, Unit("n", finger, length, TAIL_UNIT, drain, "NB", source)) for _ in range(fingers // TAIL_UNIT)]
-    if fingers % TAIL_UNIT:
-        units.append((key + "r", Unit("n", finger, length, fingers % TAIL_UNIT, drain, "NB", source)))
+def tail_units(width, length, drain, source, key):
+    """A tail device as single fingers of TAIL_FINGER, the remainder one shorter finger."""
+    units = []
+    while width > 1e-6:
+        finger = min(TAIL_FINGER, width)
+        units.append((key if finger == TAIL_FINGER else f"{key}{finger:g}",
+                      Unit("n", finger, length, 1, drain, "NB", source)))
+        width -= finger
     return units
 
 
@@ -389,68 +406,56 @@ def plan_rows(crossed):
     """Each row as (units, tracks above, tracks below, tie, gap, nets reaching left)."""
     rows = []
 
-    # tails: core and coupler units shared out over two rows, each a palindrome
-    finger, length, fingers = CORE_TAIL
-    items = tail_units(finger, length, fingers, "tail", "ts", "core")
-    for bit, count in enumerate(CORE_SEGMENTS):
-        items += tail_units(finger, length, count, "tail", f"s{bit}", f"core{bit}")
-    finger, length, fingers = COUPLER_TAIL
-    items += tail_units(finger, length, fingers, "cs", "cts", "coupler")
-    for bit, count in enumerate(COUPLER_SEGMENTS):
-        items += tail_units(finger, length, count, "cs", f"cs{bit}", f"coupler{bit}")
-    shares = ([], [])
-    first, placed = {}, {}
-    for key, unit in items:
-        first.setdefault(key, len(first) % 2)
-        shares[(first[key] + placed.get(key, 0)) % 2].append((key, unit))
-        placed[key] = placed.get(key, 0) + 1
-    for share in shares:
-        units = symmetric(share)
-        sources = sorted({unit.source for unit in units}, key=lambda net: (len(net), net))
-        above = [("tail", 0.8), ("cs", 0.8)] + [(net, 0.8 if net in ("ts", "cts") else 0.5) for net in sources]
-        rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3, {}))
+    # tails: core and coupler fingers interleaved as one palindrome
+    items = tail_units(CORE_TAIL[0], CORE_TAIL[1], "tail", "ts", "core")
+    for bit, (width, length, _) in enumerate(CORE_SEGMENTS):
+        items += tail_units(width, length, "tail", f"s{bit}", f"core{bit}")
+    items += tail_units(COUPLER_TAIL[0], COUPLER_TAIL[1], "cs", "cts", "coupler")
+    for bit, (width, length, _) in enumerate(COUPLER_SEGMENTS):
+        items += tail_units(width, length, "cs", f"cs{bit}", f"coupler{bit}")
+    units = symmetric(items)
+    sources = ["ts", "cts"] + [f"{prefix}{bit}" for prefix in ("s", "cs") for bit in range(3)]
+    above = [("tail", 0.8), ("cs", 0.8)] + [(net, 0.8 if net in ("ts", "cts") else 0.5) for net in sources]
+    rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3, {}))
 
     # tail switches: band segments and enables
     units = []
     for prefix, drain, sizes, enable in (("s", "ts", CORE_BAND_SWITCH, CORE_SWITCH),
                                          ("cs", "cts", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
-        finger, length, counts = sizes
-        units += [Unit("n", finger, length, count, f"{prefix}{bit}", f"B{bit}", drain) for bit, count in enumerate(counts)]
-        units.append(Unit("n", *enable, drain, "ENT", "VSS"))
+        units += [device("n", size, f"{prefix}{bit}", f"B{bit}", drain) for bit, size in enumerate(sizes)]
+        units.append(device("n", enable, drain, "ENT", "VSS"))
     above = [("ts", 0.8), ("cts", 0.8)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 0.8)]
     rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6, {}))
 
     # coupling pair ABBA
-    finger, length, fingers = COUPLER_PAIR
-    pair_u = Unit("n", finger, length, fingers // 2, "cu", "gu", "cs")
-    pair_l = Unit("n", finger, length, fingers // 2, "cl", "gl", "cs")
-    rows.append(([pair_u, pair_l, pair_l, pair_u], [("cu", 0.6), ("cl", 0.6), ("cs", 0.8)],
+    pair_u = singles("n", COUPLER_PAIR, "cu", "gu", "cs")
+    pair_l = singles("n", COUPLER_PAIR, "cl", "gl", "cs")
+    rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.6), ("cl", 0.6), ("cs", 0.8)],
                  [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6, {}))
 
-    # tank row: core pair ABBA between the cascode quarters
-    finger, length, fingers = CORE_PAIR
-    pair_p = Unit("n", finger, length, fingers // 2, "P", "N", "tail")
-    pair_n = Unit("n", finger, length, fingers // 2, "N", "P", "tail")
-    finger, length, fingers = COUPLER_CASCODE
-    cascode_p = Unit("n", finger, length, fingers // 4, "P", "VDD", "cl" if crossed else "cu")
-    cascode_n = Unit("n", finger, length, fingers // 4, "N", "VDD", "cu" if crossed else "cl")
-    cascodes = [cascode_p, cascode_n, cascode_n, cascode_p]
-    rows.append((cascodes + [pair_p, pair_n, pair_n, pair_p] + cascodes,
+    # tank row: core pair ABBA between the cascodes
+    pair_p = singles("n", CORE_PAIR, "P", "N", "tail")
+    pair_n = singles("n", CORE_PAIR, "N", "P", "tail")
+    cascode_p = singles("n", COUPLER_CASCODE, "P", "VDD", "cl" if crossed else "cu")
+    cascode_n = singles("n", COUPLER_CASCODE, "N", "VDD", "cu" if crossed else "cl")
+    half = len(cascode_p) // 2
+    left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
+    rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
                  [("P", 1.0), ("N", 1.0), ("tail", 1.0), ("cu", 0.6), ("cl", 0.6)],
                  [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6, {"P", "N"}))
 
     # varactors
     for node in ("N", "P"):
-        rows.append(([Unit("n", *VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
+        rows.append(([device("n", VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
                      [(node, 0.6), ("VSS", 0.8)], "ptap", 0.6, {node}))
 
     # bank pull-ups, then switches and pull-downs
     bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
-    pullups = [Unit("p", *BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
+    pullups = [device("p", BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
     rows.append((pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
                  [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0, {}))
-    switches = [Unit("n", *BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
-    pulldowns = [Unit("n", *BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
+    switches = [device("n", BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
+    pulldowns = [device("n", BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
     rows.append((switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
                  [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)], "ptap", 0.6, {}))
     return rows
@@ -478,7 +483,8 @@ LANES      = ["U", "L"] + GLOBALS + ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "
               "cu", "cl", "cs0", "cs1", "cs2", "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "P"]
 LANE_WIDTH = {"P": 1.0, "N": 1.0, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
 
-DEVICES     = max(row_width(units, tie, gap) for units, _, _, tie, gap, _ in plan_rows(False)) + 1.0
+DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap, _ in plan_rows(False)]
+                  + [COUPLER_BIAS + COUPLER_CAP + 8.0])
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
 LEFT_LANES  = TIN_COLUMN[1] + 1.5
