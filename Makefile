@@ -43,6 +43,20 @@ $(COUNT_DIR)/test_count_rtl_long.vvp: $(COUNT_BENCH) $(COUNT_RTL)
 	$(IVERILOG) -g2012 -Wall -DLONG_CASES -s test_count_rtl -o $@ $^
 
 # ==============================================================================
+#  Drawn QVCO core: KLayout script with the kit's PCells
+# ==============================================================================
+
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+
+# Always redrawn (about 6 s), so a patched script never meets an older GDS
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd output=$(BUILD)/layout/troq_qvco.gds -r layout/troq_qvco.py
+
+# ==============================================================================
 #  Set-up, main job and tests
 # ==============================================================================
 

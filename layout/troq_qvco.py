@@ -8,7 +8,7 @@ import pya
 
 TECHNOLOGY = "sg13g2"
 LIBRARY    = "SG13_dev"
-OUTPUT     = "build/layout/troq_qvco.gds"
+OUTPUT     = globals().get("output", "build/layout/troq_qvco.gds")    # klayout -rd output=PATH
 
 # ------------------------------------------------------------------------------
 #  Layers and rules (um)
