@@ -338,13 +338,13 @@ CORE_PAIR        = (20.0, 0.13, 2)      # troq_lc_core XM1, XM2
 CORE_TAIL        = (64.0, 0.50, 4)      # troq_lc_core XMT
 CORE_SEGMENTS    = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
 CORE_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))     # XMS0, XMS1, XMS2
-CORE_SWITCH      = (46.0, 0.13, 4)      # troq_lc_core XMS
+CORE_SWITCH      = (46.0, 0.13, 8)      # troq_lc_core XMS
 CORE_CAP         = 30.4                 # troq_lc_core XCFP, XCFN side
 COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
 COUPLER_TAIL     = (88.0, 0.50, 6)      # troq_coupler XMT, five 16u fingers and one 8u
 COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
 COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
-COUPLER_SWITCH   = (58.0, 0.13, 4)      # troq_coupler XMS
+COUPLER_SWITCH   = (58.0, 0.13, 8)      # troq_coupler XMS
 COUPLER_CASCODE  = (64.0, 0.13, 4)      # troq_coupler XKP, XKN
 COUPLER_SERIES   = 3.9                  # troq_coupler XRSP, XRSN length
 COUPLER_BIAS     = 40.0                 # troq_coupler XRBP, XRBN length
@@ -441,7 +441,7 @@ def plan_rows(crossed):
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
     rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
-                 [("P", 1.0), ("N", 1.0), ("tail", 1.0), ("cu", 0.6), ("cl", 0.6)],
+                 [("P", 1.0), ("VDD", 0.5), ("N", 1.0), ("cu", 0.6), ("cl", 0.6), ("tail", 1.0)],
                  [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6, {"P", "N"}))
 
     # varactors
@@ -471,7 +471,7 @@ def row_width(units, tie, gap):
 
 COLUMN     = CORE_CAP + 2.2    # width of each tank column (MIMs under the TopMetal2 bus)
 COLUMN_GAP = 5.0               # TopMetal2 spacing of wide parallel buses
-BUS_TM2    = 8.0               # width of the TopMetal2 tank bus over a column
+BUS_TM2    = 5.0               # width of the TopMetal2 tank bus over a column
 ROW_GAP    = 0.8
 LANE_SPACE = 0.4
 LINE_PITCH = 1.1
@@ -479,16 +479,16 @@ GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"
 WIDE       = {"VSS": 2.0, "VDD": 2.0}
 
 # lanes from the axis outward: the other tank's inputs first, the own tank last
-LANES      = ["U", "L"] + GLOBALS + ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "gu", "gl", "su", "sl",
-              "cu", "cl", "cs0", "cs1", "cs2", "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "P"]
+LANES      = ["U", "L"] + GLOBALS + ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
+              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "gu", "gl", "su", "sl", "cu", "cl", "N", "P"]
 LANE_WIDTH = {"P": 1.0, "N": 1.0, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
 
 DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap, _ in plan_rows(False)]
-                  + [COUPLER_BIAS + COUPLER_CAP + 8.0])
+                  + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
 LEFT_LANES  = TIN_COLUMN[1] + 1.5
-DEVICES_X   = LEFT_LANES + 4.5
+DEVICES_X   = LEFT_LANES + 3.0
 LANES_X     = DEVICES_X + DEVICES
 HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
 LANE_X      = {}
@@ -509,13 +509,82 @@ for _net in GLOBALS:
     BUS_Y[_net] = (_level, _level + WIDE.get(_net, 0.8))
     _level += WIDE.get(_net, 0.8) + 0.6
 ROWS_Y = _level + 1.0
+PORT_Y = ROWS_Y - 2.5          # the N port's TopMetal2, under the P column over the buses
 
 # coupler passives: four resistor levels under seven tracks, two MIMs over them
-RESISTOR_Y   = [ROWS_Y + 0.5 + 1.4 * index for index in range(4)]
-PASSIVE_NETS = ["U", "L", "su", "sl", "gu", "gl", "VBC"]
-TRACKS_TOP   = RESISTOR_Y[-1] + 0.5 + 0.6 + 0.9 * len(PASSIVE_NETS) - 0.4
-CAP_Y        = [ROWS_Y + 0.6 + (COUPLER_CAP + 2.4) * index for index in range(2)]
-LINE_Y       = [max(TRACKS_TOP, CAP_Y[-1] + 3.7) + 0.8 + LINE_PITCH * index for index in range(4)]
+RESISTOR_PITCH = 1.4
+PASSIVE_NETS   = ["U", "L", "su", "sl", "gu", "gl", "VBC"]
+PASSIVE_HEIGHT = 2 * COUPLER_CAP + 4.4
+FOLDED         = COUPLER_BIAS / 2      # the bias resistors are drawn as two halves in series
+
+
+def stack_rows():
+    """Heights of the rows and of the passives with the tank lines above them."""
+    rows = plan_rows(False)
+    cursor, ys = ROWS_Y, []
+    passives, lines = None, None
+    for index, (units, above, below, _, _, _) in enumerate(rows):
+        if index == 3:
+            passives = cursor
+            lines = [cursor + PASSIVE_HEIGHT + 0.6 + LINE_PITCH * step for step in range(4)]
+            cursor = lines[-1] + 1.5
+        high, low = row_height(units, above, below)
+        ys.append(cursor + low)
+        cursor = ys[-1] + high + ROW_GAP
+    return ys, passives, lines, cursor
+
+
+ROW_Y, PASSIVES_Y, LINE_Y, ROWS_TOP = stack_rows()
+
+
+def draw_passives(cv, y0, note):
+    """Bias and series resistors of the coupler under their tracks, the coupling MIMs over them."""
+    x0 = DEVICES_X + 0.5
+    levels = [y0 + 0.5 + RESISTOR_PITCH * level for level in range(4)]
+    heads = []
+
+    # bias resistors, each as two halves joined at the right
+    for pair, (gate, middle) in enumerate((("gu", "mu"), ("gl", "ml"))):
+        low, high = 2 * pair, 2 * pair + 1
+        resistor(cv, x0 + low, levels[low], FOLDED, gate, middle)
+        resistor(cv, x0 + high, levels[high], FOLDED, "VBC", middle)
+        heads += [(x0 + low - 0.43, levels[low] + 0.48, gate), (x0 + high - 0.43, levels[high] + 0.48, "VBC")]
+        joint = x0 + low + FOLDED + 0.13
+        cv.wire("m1", middle, joint, levels[low] + 0.02, joint + 0.3, levels[high] + 0.48)
+        cv.wire("m1", middle, joint, levels[high] + 0.02, joint + 1.3, levels[high] + 0.48)
+
+    # series resistors beside them
+    for level, (middle, port) in enumerate((("su", "U"), ("sl", "L"))):
+        start = x0 + FOLDED + 5.0 + level
+        resistor(cv, start, levels[level], COUPLER_SERIES, middle, port)
+        heads += [(start - 0.43, levels[level] + 0.48, middle),
+                  (start + COUPLER_SERIES + 0.13, levels[level] + 0.48, port)]
+
+    # tracks
+    track_y = levels[-1] + 0.5 + 0.6
+    tracks = {}
+    for net in PASSIVE_NETS:
+        tracks[net] = (track_y, track_y + 0.5)
+        note(net, *tracks[net])
+        track_y += 0.9
+    for x, y, net in heads:
+        cv.wire("m1", net, x, y - 0.2, x + 0.3, tracks[net][1])
+    for net in PASSIVE_NETS:
+        start = min(x for x, _, name in heads if name == net)
+        cv.wire("m2", net, start, tracks[net][0], lane_end(net), tracks[net][1])
+
+    # coupling MIMs, plates out to their lanes on M4
+    cap_x = x0 + FOLDED + 1.0
+    for index, (top, bottom) in enumerate((("sl", "gl"), ("su", "gu"))):
+        y = y0 + 0.6 + index * (COUPLER_CAP + 2.4)
+        plate, _ = mim(cv, cap_x, y, COUPLER_CAP, top, bottom)
+        cv.wire("m4", bottom, plate[0] + 0.5, y, lane_end(bottom), y + 1.0)
+        note(bottom, y, y + 1.0)
+        land = (plate[2] + 0.8, y + 2.2, plate[2] + 2.8, y + 4.4)
+        cv.wire("tm1", top, cap_x + 2.0, y + 2.2, land[2], land[3])
+        stack(cv, top, "m4", "m5", *land)
+        cv.wire("m4", top, land[0], y + 2.7, lane_end(top), y + 3.7)
+        note(top, y + 2.7, y + 3.7)
 
 
 def draw_half(cv, crossed, line_levels):
@@ -530,53 +599,14 @@ def draw_half(cv, crossed, line_levels):
         span = spans.setdefault(net, [low, high])
         span[0], span[1] = min(span[0], low), max(span[1], high)
 
-    # ---- coupler passives: bias and series resistors under their tracks ----
-    placement = (("VBC", "gu", 1.0, COUPLER_BIAS), ("VBC", "gl", 0.0, COUPLER_BIAS),
-                 ("su", "U", DEVICES - 2.0 - COUPLER_SERIES, COUPLER_SERIES),
-                 ("sl", "L", DEVICES - 3.0 - COUPLER_SERIES, COUPLER_SERIES))
-    heads = []
-    for level, (first, second, offset, length) in enumerate(placement):
-        y = RESISTOR_Y[level]
-        start = DEVICES_X + offset
-        resistor(cv, start, y, length, first, second)
-        heads += [(start - 0.43, y + 0.48, first), (start + length + 0.13, y + 0.48, second)]
-    track_y = RESISTOR_Y[-1] + 0.5 + 0.6
-    tracks = {}
-    for net in PASSIVE_NETS:
-        tracks[net] = (track_y, track_y + 0.5)
-        note(net, *tracks[net])
-        track_y += 0.9
-    for x, y, net in heads:
-        cv.wire("m1", net, x, y - 0.2, x + 0.3, tracks[net][1])
-    for net in PASSIVE_NETS:
-        start = min(x for x, _, name in heads if name == net)
-        cv.wire("m2", net, start, tracks[net][0], lane_end(net), tracks[net][1])
-
-    # coupling MIMs over the bias resistors, plates out to their lanes on M4
-    cap_x = DEVICES_X + COUPLER_BIAS + 2.0
-    for index, (top, bottom) in enumerate((("sl", "gl"), ("su", "gu"))):
-        y = CAP_Y[index]
-        plate, _ = mim(cv, cap_x, y, COUPLER_CAP, top, bottom)
-        cv.wire("m4", bottom, plate[0] + 0.5, y, lane_end(bottom), y + 1.0)
-        note(bottom, y, y + 1.0)
-        land = (plate[2] + 0.8, y + 2.2, plate[2] + 2.8, y + 4.4)
-        cv.wire("tm1", top, cap_x + 2.0, y + 2.2, land[2], land[3])
-        stack(cv, top, "m4", "m5", *land)
-        cv.wire("m4", top, land[0], y + 2.7, lane_end(top), y + 3.7)
-        note(top, y + 2.7, y + 3.7)
-
-    # ---- transistor rows -----------------------------------------------------
-    cursor = LINE_Y[-1] + 1.5
-    for units, above, below, tie, gap, reaching in plan_rows(crossed):
-        high, low = row_height(units, above, below)
-        y = cursor + low
+    # ---- transistor rows and the coupler passives --------------------------
+    draw_passives(cv, PASSIVES_Y, note)
+    for (units, above, below, tie, gap, reaching), y in zip(plan_rows(crossed), ROW_Y):
         tracks = mos_row(cv, DEVICES_X, y, units, above, below, lane_end, tie=tie, gap=gap,
                          left={net: LEFT_LANES for net in reaching})
         for net, items in tracks.items():
-            for low_y, high_y in items:
-                note(net, low_y, high_y)
-        cursor = y + high + ROW_GAP
-    rows_top = cursor
+            for low, high in items:
+                note(net, low, high)
 
     # ---- tank columns: fixed capacitors and the bank MIMs --------------------
     level = ROWS_Y
@@ -585,7 +615,8 @@ def draw_half(cv, crossed, line_levels):
         plate, _ = mim(cv, x0, level + 0.6, CORE_CAP, node, "VSS")
         cv.wire("m4", "VSS", plate[0] + 1.0, level + 1.0, plate[0] + 3.0, level + CORE_CAP)
         cv.wire("m3", "VSS", plate[0] + 1.0, BUS_Y["VSS"][0], plate[0] + 3.0, level + CORE_CAP)
-    level += CORE_CAP + 1.2
+    # the bank's M4 wires cross the rows above the passives and the tank lines
+    level = max(level + CORE_CAP + 1.2, LINE_Y[-1] + 1.5)
     gaps = []
     for bit in (2, 1, 0):
         gaps.append(level)
@@ -607,22 +638,22 @@ def draw_half(cv, crossed, line_levels):
     # tank stacks in the column gaps, joined to the tank lanes beside the rows
     bus = {node: (column[0] + (COLUMN - BUS_TM2) / 2, column[0] + (COLUMN + BUS_TM2) / 2)
            for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN))}
-    for gap_y, node in ((gaps[0], "P"), (gaps[1], "N"), (gaps[2], "P")):
+    for gap_y, node in ((gaps[0], "P"), (gaps[1], "N")):
         stack(cv, node, "m4", "tm2", bus[node][0], gap_y + 1.0, bus[node][1], gap_y + 3.0)
-        reach = LEFT_LANES + (1.0 if node == "P" else 3.5)
+        reach = LEFT_LANES + (0.6 if node == "P" else 2.1)
         cv.wire("m4", node, bus[node][0], gap_y + 1.0, reach, gap_y + 3.0)
         note(f"{node}_left", gap_y + 1.0, gap_y + 3.0)
-    for node, x in (("P", LEFT_LANES), ("N", LEFT_LANES + 2.5)):
+    for node, x in (("P", LEFT_LANES), ("N", LEFT_LANES + 1.5)):
         low = min(spans[node][0], spans[f"{node}_left"][0])
         high = max(spans[node][1], spans[f"{node}_left"][1])
-        lane(cv, node, x, low, high, 1.0)
+        lane(cv, node, x, low, high, 0.6)
 
-    # TopMetal2 buses over the columns, the N port reached over the P column
-    top = max(caps_top, rows_top) + 8.0
-    cv.wire("tm2", "P", 0.0, ROWS_Y + 2.0, bus["P"][1], ROWS_Y + 8.0)
-    cv.wire("tm2", "P", bus["P"][0], ROWS_Y, bus["P"][1], top - 8.0)
-    cv.wire("tm2", "N", bus["N"][0], ROWS_Y, bus["N"][1], top)
-    cv.wire("tm2", "N", 0.0, top - 5.0, bus["N"][1], top)
+    # TopMetal2 buses over the columns, the N port reached under the P column
+    top = max(caps_top, ROWS_TOP) + 1.0
+    cv.wire("tm2", "P", 0.0, ROWS_Y + 4.0, bus["P"][1], ROWS_Y + 8.0)
+    cv.wire("tm2", "P", bus["P"][0], ROWS_Y + 2.0, bus["P"][1], caps_top)
+    cv.wire("tm2", "N", bus["N"][0], PORT_Y - 2.0, bus["N"][1], caps_top)
+    cv.wire("tm2", "N", 0.0, PORT_Y - 2.0, bus["N"][1], PORT_Y + 2.0)
 
     # ---- lanes ---------------------------------------------------------------
     for net in LANES:
@@ -691,8 +722,8 @@ def draw_core(layout):
     # tank ports at the outer edges
     for name, half in HALVES.items():
         side = -1 if name == "I" else 1
-        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 5.0)
-        cv.label("tm2", half["names"]["N"], side * (HALF_WIDTH - 1.0), top - 2.5)
+        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 6.0)
+        cv.label("tm2", half["names"]["N"], side * (HALF_WIDTH - 1.0), PORT_Y)
 
     cv.check_shorts()
     cv.make_vias()
@@ -700,6 +731,8 @@ def draw_core(layout):
 
 
 def main():
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
     layout = pya.Layout()
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
