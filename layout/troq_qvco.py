@@ -403,7 +403,7 @@ def symmetric(items):
 
 
 def plan_rows(crossed):
-    """Each row as (units, tracks above, tracks below, tie, gap, nets reaching left)."""
+    """Each row as (units, tracks above, tracks below, tie, gap)."""
     rows = []
 
     # tails: core and coupler fingers interleaved as one palindrome
@@ -416,7 +416,7 @@ def plan_rows(crossed):
     units = symmetric(items)
     sources = ["ts", "cts"] + [f"{prefix}{bit}" for prefix in ("s", "cs") for bit in range(3)]
     above = [("tail", 0.8), ("cs", 0.8)] + [(net, 0.8 if net in ("ts", "cts") else 0.5) for net in sources]
-    rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3, {}))
+    rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3))
 
     # tail switches: band segments and enables
     units = []
@@ -425,13 +425,13 @@ def plan_rows(crossed):
         units += [device("n", size, f"{prefix}{bit}", f"B{bit}", drain) for bit, size in enumerate(sizes)]
         units.append(device("n", enable, drain, "ENT", "VSS"))
     above = [("ts", 0.8), ("cts", 0.8)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 0.8)]
-    rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6, {}))
+    rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # coupling pair ABBA
     pair_u = singles("n", COUPLER_PAIR, "cu", "gu", "cs")
     pair_l = singles("n", COUPLER_PAIR, "cl", "gl", "cs")
     rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.6), ("cl", 0.6), ("cs", 0.8)],
-                 [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6, {}))
+                 [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # tank row: core pair ABBA between the cascodes
     pair_p = singles("n", CORE_PAIR, "P", "N", "tail")
@@ -441,23 +441,23 @@ def plan_rows(crossed):
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
     rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
-                 [("P", 1.0), ("VDD", 0.5), ("N", 1.0), ("cu", 0.6), ("cl", 0.6), ("tail", 1.0)],
-                 [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6, {"P", "N"}))
+                 [("P", 0.6), ("VDD", 0.5), ("N", 0.6), ("cu", 0.6), ("cl", 0.6), ("tail", 0.8)],
+                 [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # varactors
     for node in ("N", "P"):
         rows.append(([device("n", VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
-                     [(node, 0.6), ("VSS", 0.8)], "ptap", 0.6, {node}))
+                     [(node, 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # bank pull-ups, then switches and pull-downs
     bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
     pullups = [device("p", BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
     rows.append((pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
-                 [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0, {}))
+                 [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0))
     switches = [device("n", BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
     pulldowns = [device("n", BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
     rows.append((switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
-                 [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)], "ptap", 0.6, {}))
+                 [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)], "ptap", 0.6))
     return rows
 
 
@@ -471,24 +471,25 @@ def row_width(units, tie, gap):
 
 COLUMN     = CORE_CAP + 2.2    # width of each tank column (MIMs under the TopMetal2 bus)
 COLUMN_GAP = 5.0               # TopMetal2 spacing of wide parallel buses
-BUS_TM2    = 5.0               # width of the TopMetal2 tank bus over a column
+BUS_TM2    = 3.0               # width of the TopMetal2 tank bus over a column
 ROW_GAP    = 0.8
 LANE_SPACE = 0.4
 LINE_PITCH = 1.1
 GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"]
 WIDE       = {"VSS": 2.0, "VDD": 2.0}
 
-# lanes from the axis outward: the other tank's inputs first, the own tank last
-LANES      = ["U", "L"] + GLOBALS + ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
-              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "gu", "gl", "su", "sl", "cu", "cl", "N", "P"]
-LANE_WIDTH = {"P": 1.0, "N": 1.0, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
+# lanes from the axis outward: the other tank's inputs first, the own tank last with
+# VSS between its two nodes
+LANES      = ["U", "L"] + [net for net in GLOBALS if net != "VSS"] + [
+              "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
+              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "gu", "gl", "su", "sl", "cu", "cl", "N", "VSS", "P"]
+LANE_WIDTH = {"P": 0.8, "N": 0.8, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
 
-DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap, _ in plan_rows(False)]
+DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap in plan_rows(False)]
                   + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
-LEFT_LANES  = TIN_COLUMN[1] + 1.5
-DEVICES_X   = LEFT_LANES + 3.0
+DEVICES_X   = TIN_COLUMN[1] + 2.0
 LANES_X     = DEVICES_X + DEVICES
 HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
 LANE_X      = {}
@@ -523,7 +524,7 @@ def stack_rows():
     rows = plan_rows(False)
     cursor, ys = ROWS_Y, []
     passives, lines = None, None
-    for index, (units, above, below, _, _, _) in enumerate(rows):
+    for index, (units, above, below, _, _) in enumerate(rows):
         if index == 3:
             passives = cursor
             lines = [cursor + PASSIVE_HEIGHT + 0.6 + LINE_PITCH * step for step in range(4)]
@@ -601,9 +602,9 @@ def draw_half(cv, crossed, line_levels):
 
     # ---- transistor rows and the coupler passives --------------------------
     draw_passives(cv, PASSIVES_Y, note)
-    for (units, above, below, tie, gap, reaching), y in zip(plan_rows(crossed), ROW_Y):
-        tracks = mos_row(cv, DEVICES_X, y, units, above, below, lane_end, tie=tie, gap=gap,
-                         left={net: LEFT_LANES for net in reaching})
+    for (units, above, below, tie, gap), y in zip(plan_rows(crossed), ROW_Y):
+        start = DEVICES_X + DEVICES - 1.0 - row_width(units, tie, gap)
+        tracks = mos_row(cv, start, y, units, above, below, lane_end, tie=tie, gap=gap)
         for net, items in tracks.items():
             for low, high in items:
                 note(net, low, high)
@@ -640,13 +641,8 @@ def draw_half(cv, crossed, line_levels):
            for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN))}
     for gap_y, node in ((gaps[0], "P"), (gaps[1], "N")):
         stack(cv, node, "m4", "tm2", bus[node][0], gap_y + 1.0, bus[node][1], gap_y + 3.0)
-        reach = LEFT_LANES + (0.6 if node == "P" else 2.1)
-        cv.wire("m4", node, bus[node][0], gap_y + 1.0, reach, gap_y + 3.0)
-        note(f"{node}_left", gap_y + 1.0, gap_y + 3.0)
-    for node, x in (("P", LEFT_LANES), ("N", LEFT_LANES + 1.5)):
-        low = min(spans[node][0], spans[f"{node}_left"][0])
-        high = max(spans[node][1], spans[f"{node}_left"][1])
-        lane(cv, node, x, low, high, 0.6)
+        cv.wire("m4", node, bus[node][0], gap_y + 1.5, lane_end(node), gap_y + 2.5)
+        note(node, gap_y + 1.5, gap_y + 2.5)
 
     # TopMetal2 buses over the columns, the N port reached under the P column
     top = max(caps_top, ROWS_TOP) + 1.0
