@@ -436,12 +436,13 @@ def plan_rows(crossed):
     # tank row: core pair ABBA between the cascodes
     pair_p = singles("n", CORE_PAIR, "P", "N", "tail")
     pair_n = singles("n", CORE_PAIR, "N", "P", "tail")
-    cascode_p = singles("n", COUPLER_CASCODE, "P", "VDD", "cl" if crossed else "cu")
-    cascode_n = singles("n", COUPLER_CASCODE, "N", "VDD", "cu" if crossed else "cl")
+    source_p, source_n = ("cl", "cu") if crossed else ("cu", "cl")
+    cascode_p = singles("n", COUPLER_CASCODE, "P", "VDD", source_p)
+    cascode_n = singles("n", COUPLER_CASCODE, "N", "VDD", source_n)
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
     rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
-                 [("P", 0.6), ("VDD", 0.5), ("N", 0.6), ("cu", 0.6), ("cl", 0.6), ("tail", 0.8)],
+                 [("P", 0.6), ("VDD", 0.5), ("N", 0.6), (source_p, 0.6), (source_n, 0.6), ("tail", 0.8)],
                  [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # varactors
@@ -478,11 +479,13 @@ LINE_PITCH = 1.1
 GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"]
 WIDE       = {"VSS": 2.0, "VDD": 2.0}
 
-# lanes from the axis outward: the other tank's inputs first, the own tank last with
-# VSS between its two nodes
-LANES      = ["U", "L"] + [net for net in GLOBALS if net != "VSS"] + [
-              "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
-              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "gu", "gl", "su", "sl", "cu", "cl", "N", "VSS", "P"]
+# Lanes from the axis outward: the other tank's inputs first, the own tank last with
+# VSS between its two nodes. The coupler's inner nodes sit by the inputs, away from
+# the own tank: the crossing swaps them between the halves, so a tank lane beside
+# one of them would couple unequally to I and Q.
+LANES      = ["U", "L", "VDD", "cu", "cl", "gu", "gl", "su", "sl", "NB", "ENT", "VBC", "VPK", "VTUNE",
+              "B2", "B1", "B0", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
+              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "VSS", "P"]
 LANE_WIDTH = {"P": 0.8, "N": 0.8, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
 
 DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap in plan_rows(False)]
