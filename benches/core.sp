@@ -6,16 +6,16 @@
 * bias block fed from a bench reference, and the four buffers and the peak
 * detector as the tank loads, as troq_top places them.
 * Start: 0.9 pC across TIP-TIN at 0.2 ns (about 0.85 V differential on I
-* alone), so Q builds up through the coupling. Band 0 lasts 14 ns, bands 1 to 7
-* follow at 7 ns each with 1 ns edges on the bits, and the last 4 ns of each
-* band are measured. 63 ns in all.
+* alone), so Q builds up through the coupling. Band 0 lasts 12 ns, bands 1 to 7
+* follow at 6 ns each with 1 ns edges on the bits, and the last 4 ns of each
+* band are measured. 54 ns in all.
 
 .include cells/troq_ind.spice
 .include cells/troq_bias.spice
 .include cells/troq_buf.spice
 .include cells/troq_pkdet.spice
 
-.param iref=50u first=14n pitch=7n edge=1n
+.param iref=50u first=12n pitch=6n edge=1n
 .csparam tstop={first+7*pitch}
 
 * supply through package and bond

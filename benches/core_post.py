@@ -8,8 +8,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from troq import waveform  # noqa: E402
 
-FIRST      = 14e-9     # band 0, from the start
-PITCH      = 7e-9      # bands 1 to 7
+FIRST      = 12e-9     # band 0, from the start
+PITCH      = 6e-9      # bands 1 to 7
 BANDS      = 8
 MEASURED   = 4e-9      # last part of each band
 MIN_CYCLES = 6
