@@ -334,23 +334,23 @@ def lane(cv, net, x, y1, y2, width=0.5):
 # Fingers are drawn wide, because Magic extracts every finger as a device of its
 # own and the simulation cost follows the device count.
 
-CORE_PAIR        = (20.0, 0.13, 2)      # troq_lc_core XM1, XM2
-CORE_TAIL        = (64.0, 0.50, 4)      # troq_lc_core XMT
-CORE_SEGMENTS    = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
-CORE_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))     # XMS0, XMS1, XMS2
-CORE_SWITCH      = (46.0, 0.13, 8)      # troq_lc_core XMS
-CORE_CAP         = 30.4                 # troq_lc_core XCFP, XCFN side
+CORE_PAIR        = (32.0, 0.13, 2)      # troq_lc_core XM1, XM2
+CORE_TAIL        = (48.0, 0.50, 3)      # troq_lc_core XMT
+CORE_SEGMENTS    = ((8.0, 0.50, 1), (16.0, 0.50, 1), (32.0, 0.50, 2))   # XMT0, XMT1, XMT2
+CORE_BAND_SWITCH = ((4.0, 0.13, 1), (8.0, 0.13, 1), (16.0, 0.13, 2))    # XMS0, XMS1, XMS2
+CORE_SWITCH      = (52.0, 0.13, 8)      # troq_lc_core XMS
+CORE_CAP         = 29.7                 # troq_lc_core XCFP, XCFN side
 COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL     = (88.0, 0.50, 6)      # troq_coupler XMT, five 16u fingers and one 8u
+COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 12u
 COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
 COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
-COUPLER_SWITCH   = (58.0, 0.13, 8)      # troq_coupler XMS
+COUPLER_SWITCH   = (52.0, 0.13, 8)      # troq_coupler XMS
 COUPLER_CASCODE  = (64.0, 0.13, 4)      # troq_coupler XKP, XKN
 COUPLER_SERIES   = 3.9                  # troq_coupler XRSP, XRSN length
 COUPLER_BIAS     = 40.0                 # troq_coupler XRBP, XRBN length
 COUPLER_CAP      = 6.0                  # troq_coupler XCAP, XCAN side
 VARACTOR         = (60.0, 0.50, 4)      # troq_varactor XM1
-BANK_CAPS        = (8.1, 11.5, 16.2)    # troq_bank XC0P ... XC2N sides
+BANK_CAPS        = (9.1, 12.9, 18.2)    # troq_bank XC0P ... XC2N sides
 BANK_SWITCHES    = ((12.0, 0.13, 1), (24.0, 0.13, 2), (48.0, 0.13, 4))  # troq_bank XS0 ... XS2
 BANK_PULLDOWN    = (1.0, 0.13, 1)       # troq_bank XD*
 BANK_PULLUP      = (1.0, 0.13, 1)       # troq_bank XU*
