@@ -227,12 +227,12 @@ def row_height(units, above, below):
             0.9 + sum(width + TRACK_SPACE for _, width in below) - TRACK_SPACE)
 
 
-def mos_row(cv, x, y, units, above, below, reach, tie=None, gap=0.6, stubs=3.0, left=None):
+def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0):
     """A row of transistors with M2 tracks above (drains, sources) and below (gates).
 
     above and below are lists of (net, width). tie is "ptap" (a VSS tie under the lowest
     track, which must be VSS) or the net of an n-well tie at the row's start. Each track
-    runs from its first terminal, or from left[net], to reach(net). Returns the tracks."""
+    runs from its first terminal to reach(net). Returns the tracks by net."""
     tallest = max(unit.finger for unit in units)
     tracks = {}
     level = y + tallest + 0.5
@@ -253,7 +253,7 @@ def mos_row(cv, x, y, units, above, below, reach, tie=None, gap=0.6, stubs=3.0, 
         cursor += 1.0 + 0.9
 
     # devices and gate stubs
-    starts = dict(left or {})
+    starts = {}
     for unit in units:
         strips, bar = mos_unit(cv, unit, cursor, y)
         terminals += [(start, net, 0.16) for start, net in strips]
@@ -357,10 +357,9 @@ BANK_PULLUP      = (1.0, 0.13, 1)       # troq_bank XU*
 TAIL_FINGER      = 16.0                 # widest tail finger
 
 
-def device(kind, size, drain, gate, source, fingers=None):
-    """One transistor of total width and length size[:2], in size[2] (or fingers) fingers."""
+def device(kind, size, drain, gate, source):
+    """One transistor of total width and length size[:2] in size[2] fingers."""
     width, length, count = size
-    count = fingers or count
     return Unit(kind, width / count, length, count, drain, gate, source)
 
 
