@@ -414,7 +414,7 @@ def plan_rows(crossed):
         items += tail_units(width, length, "cs", f"cs{bit}", f"coupler{bit}")
     units = symmetric(items)
     sources = ["ts", "cts"] + [f"{prefix}{bit}" for prefix in ("s", "cs") for bit in range(3)]
-    above = [("tail", 0.8), ("cs", 0.8)] + [(net, 0.8 if net in ("ts", "cts") else 0.5) for net in sources]
+    above = [("tail", 1.4), ("cs", 1.4)] + [(net, 1.4 if net in ("ts", "cts") else 0.5) for net in sources]
     rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3))
 
     # tail switches: band segments and enables
@@ -423,13 +423,13 @@ def plan_rows(crossed):
                                          ("cs", "cts", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
         units += [device("n", size, f"{prefix}{bit}", f"B{bit}", drain) for bit, size in enumerate(sizes)]
         units.append(device("n", enable, drain, "ENT", "VSS"))
-    above = [("ts", 0.8), ("cts", 0.8)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 0.8)]
+    above = [("ts", 1.4), ("cts", 1.4)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 2.0)]
     rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # coupling pair ABBA
     pair_u = singles("n", COUPLER_PAIR, "cu", "gu", "cs")
     pair_l = singles("n", COUPLER_PAIR, "cl", "gl", "cs")
-    rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.6), ("cl", 0.6), ("cs", 0.8)],
+    rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.8), ("cl", 0.8), ("cs", 1.4)],
                  [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # tank row: core pair ABBA between the cascodes
@@ -441,7 +441,7 @@ def plan_rows(crossed):
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
     rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
-                 [("P", 0.6), ("VDD", 0.5), ("N", 0.6), (source_p, 0.6), (source_n, 0.6), ("tail", 0.8)],
+                 [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4)],
                  [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # varactors
@@ -476,7 +476,7 @@ ROW_GAP    = 0.8
 LANE_SPACE = 0.4
 LINE_PITCH = 1.1
 GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"]
-WIDE       = {"VSS": 2.0, "VDD": 2.0}
+WIDE       = {"VSS": 6.0, "VDD": 1.0}   # VSS returns every tail current, about 5 mA
 
 # Lanes from the axis outward: the other tank's inputs first, the own tank last with
 # VSS between its two nodes. The coupler's inner nodes sit by the inputs, away from
@@ -485,7 +485,8 @@ WIDE       = {"VSS": 2.0, "VDD": 2.0}
 LANES      = ["U", "L", "VDD", "cu", "cl", "gu", "gl", "su", "sl", "NB", "ENT", "VBC", "VPK", "VTUNE",
               "B2", "B1", "B0", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
               "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "VSS", "P"]
-LANE_WIDTH = {"P": 0.8, "N": 0.8, "VSS": 1.0, "VDD": 0.8, "tail": 0.8, "cs": 0.8, "ts": 0.8, "cts": 0.8}
+LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "tail": 1.4, "cs": 1.4, "ts": 1.4, "cts": 1.4,
+              "cu": 0.8, "cl": 0.8}
 
 DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap in plan_rows(False)]
                   + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
@@ -643,8 +644,8 @@ def draw_half(cv, crossed, line_levels):
            for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN))}
     for gap_y, node in ((gaps[0], "P"), (gaps[1], "N")):
         stack(cv, node, "m4", "tm2", bus[node][0], gap_y + 1.0, bus[node][1], gap_y + 3.0)
-        cv.wire("m4", node, bus[node][0], gap_y + 1.5, lane_end(node), gap_y + 2.5)
-        note(node, gap_y + 1.5, gap_y + 2.5)
+        cv.wire("m4", node, bus[node][0], gap_y + 1.0, lane_end(node), gap_y + 3.0)
+        note(node, gap_y + 1.0, gap_y + 3.0)
 
     # TopMetal2 buses over the columns, the N port reached under the P column
     top = max(caps_top, ROWS_TOP) + 1.0
@@ -710,12 +711,14 @@ def draw_core(layout):
         cv.wire("m4", net, min(edges), level, max(edges), level + 0.5)
 
     # control buses along the bottom edge, each with its pin
-    for index, net in enumerate(GLOBALS):
+    x = -HALF_WIDTH + DEVICES_X + 2.0
+    for net in GLOBALS:
         low, high = BUS_Y[net]
+        width = WIDE.get(net, 0.5)
         cv.wire("m4", net, -HALF_WIDTH, low, HALF_WIDTH, high)
-        x = -HALF_WIDTH + DEVICES_X + 2.0 + index * 0.9
-        cv.wire("m3", net, x, 0.0, x + 0.5, high)
-        cv.label("m3", net, x + 0.25, 0.25)
+        cv.wire("m3", net, x, 0.0, x + width, high)
+        cv.label("m3", net, x + width / 2, 0.25)
+        x += width + 0.4
 
     # tank ports at the outer edges
     for name, half in HALVES.items():
