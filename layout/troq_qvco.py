@@ -334,13 +334,13 @@ def lane(cv, net, x, y1, y2, width=0.5):
 # Fingers are drawn wide, because Magic extracts every finger as a device of its
 # own and the simulation cost follows the device count.
 
-CORE_PAIR        = (32.0, 0.13, 2)      # troq_lc_core XM1, XM2
+CORE_PAIR        = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
 CORE_TAIL        = (48.0, 0.50, 3)      # troq_lc_core XMT
 CORE_SEGMENTS    = ((8.0, 0.50, 1), (16.0, 0.50, 1), (32.0, 0.50, 2))   # XMT0, XMT1, XMT2
 CORE_BAND_SWITCH = ((4.0, 0.13, 1), (8.0, 0.13, 1), (16.0, 0.13, 2))    # XMS0, XMS1, XMS2
 CORE_SWITCH      = (52.0, 0.13, 8)      # troq_lc_core XMS
 CORE_CAP         = 29.7                 # troq_lc_core XCFP, XCFN side
-COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
+COUPLER_PAIR     = (24.0, 0.13, 4)      # troq_coupler XMCP, XMCN
 COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 12u
 COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
 COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
@@ -363,9 +363,11 @@ def device(kind, size, drain, gate, source):
     return Unit(kind, width / count, length, count, drain, gate, source)
 
 
-def singles(kind, size, drain, gate, source):
-    """A transistor as single-finger units, for interleaving."""
-    return [Unit(kind, size[0] / size[2], size[1], 1, drain, gate, source) for _ in range(size[2])]
+def halves(kind, size, drain, gate, source):
+    """A transistor as two equal units for interleaving, each with its drain strips
+    shared between fingers (an even finger count puts the drains inside)."""
+    width, length, count = size
+    return [Unit(kind, width / count, length, count // 2, drain, gate, source) for _ in range(2)]
 
 
 # ------------------------------------------------------------------------------
@@ -427,17 +429,17 @@ def plan_rows(crossed):
     rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # coupling pair ABBA
-    pair_u = singles("n", COUPLER_PAIR, "cu", "gu", "cs")
-    pair_l = singles("n", COUPLER_PAIR, "cl", "gl", "cs")
+    pair_u = halves("n", COUPLER_PAIR, "cu", "gu", "cs")
+    pair_l = halves("n", COUPLER_PAIR, "cl", "gl", "cs")
     rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.8), ("cl", 0.8), ("cs", 1.4)],
                  [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6))
 
     # tank row: core pair ABBA between the cascodes
-    pair_p = singles("n", CORE_PAIR, "P", "N", "tail")
-    pair_n = singles("n", CORE_PAIR, "N", "P", "tail")
+    pair_p = halves("n", CORE_PAIR, "P", "N", "tail")
+    pair_n = halves("n", CORE_PAIR, "N", "P", "tail")
     source_p, source_n = ("cl", "cu") if crossed else ("cu", "cl")
-    cascode_p = singles("n", COUPLER_CASCODE, "P", "VDD", source_p)
-    cascode_n = singles("n", COUPLER_CASCODE, "N", "VDD", source_n)
+    cascode_p = halves("n", COUPLER_CASCODE, "P", "VDD", source_p)
+    cascode_n = halves("n", COUPLER_CASCODE, "N", "VDD", source_n)
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
     rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
