@@ -1,0 +1,749 @@
+# ------------------------------------------------------------------------------
+#  troq_qvco.py   Drawn QVCO core, cores, couplers, varactors and banks
+# ------------------------------------------------------------------------------
+
+import os
+
+import pya
+
+TECHNOLOGY = "sg13g2"
+LIBRARY    = "SG13_dev"
+OUTPUT     = globals().get("output", "build/layout/troq_qvco.gds")    # klayout -rd output=PATH
+
+# ------------------------------------------------------------------------------
+#  Layers and rules (um)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
+    "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+}
+METALS     = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+LABEL_TYPE = 25
+
+# cut layer above each metal: size, space, narrow and endcap enclosure below and above
+CUTS = {
+    "m1":  ("via1", 0.19, 0.29, (0.01, 0.05), (0.005, 0.05)),
+    "m2":  ("via2", 0.19, 0.29, (0.005, 0.05), (0.005, 0.05)),
+    "m3":  ("via3", 0.19, 0.29, (0.005, 0.05), (0.005, 0.05)),
+    "m4":  ("via4", 0.19, 0.29, (0.005, 0.05), (0.005, 0.05)),
+    "m5":  ("tv1", 0.42, 0.42, (0.10, 0.10), (0.42, 0.42)),
+    "tm1": ("tv2", 0.90, 1.06, (0.50, 0.50), (0.50, 0.50)),
+}
+MIN_WIDTH = {"m1": 0.16, "m2": 0.2, "m3": 0.2, "m4": 0.2, "m5": 0.2, "tm1": 1.64, "tm2": 2.0}
+
+CONTACT       = 0.16
+CONTACT_SPACE = 0.20
+
+
+def nm(value):
+    return 5 * int(round(value * 200))
+
+
+# ------------------------------------------------------------------------------
+#  Canvas: shapes by net, shorts check and vias where a net's metals overlap
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.library = pya.Library.library_by_name(LIBRARY)
+        if self.library is None:
+            raise RuntimeError(f"PCell library {LIBRARY} not found (set KLAYOUT_PATH to the kit's klayout folder)")
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.wires = {metal: [] for metal in METALS}
+        self.flip = False
+        self.shift = 0.0
+        self.names = {}
+        self.prefix = ""
+        self.variants = {}
+
+    def net(self, name):
+        if name in self.names:
+            return self.names[name]
+        return name if name in GLOBALS else self.prefix + name
+
+    # coordinates of the half being drawn: mirrored about x = 0 for the Q half
+    def x(self, value):
+        return self.shift - value if self.flip else self.shift + value
+
+    def box(self, x1, y1, x2, y2):
+        left, right = sorted((self.x(x1), self.x(x2)))
+        return pya.Box(nm(left), nm(min(y1, y2)), nm(right), nm(max(y1, y2)))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        shape = self.box(x1, y1, x2, y2)
+        self.cell.shapes(self.index[layer]).insert(shape)
+        return shape
+
+    def wire(self, layer, net, x1, y1, x2, y2):
+        shape = self.rect(layer, x1, y1, x2, y2)
+        self.wires[layer].append((self.net(net), shape))
+        return shape
+
+    def pcell(self, name, x, y, rotation=0, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            pid = self.library.layout().pcell_id(name)
+            self.variants[key] = self.layout.add_pcell_variant(self.library, pid, params)
+        trans = pya.Trans(rotation, False, nm(x), nm(y))
+        if self.flip:
+            trans = pya.Trans(pya.Trans.M90, nm(self.shift), 0) * trans
+        else:
+            trans = pya.Trans(nm(self.shift), 0) * trans
+        self.cell.insert(pya.CellInstArray(self.variants[key], trans))
+        return self.layout.cell(self.variants[key])
+
+    def label(self, layer, net, x, y):
+        number = LAYERS[layer][0]
+        text_layer = self.layout.layer(number, LABEL_TYPE)
+        self.cell.shapes(text_layer).insert(pya.Text(net, nm(self.x(x)), nm(y)))
+
+    # --------------------------------------------------------------------------
+    #  finishing
+    # --------------------------------------------------------------------------
+
+    def check_shorts(self):
+        problems = []
+        for layer, items in self.wires.items():
+            nets = {}
+            for net, shape in items:
+                nets.setdefault(net, pya.Region()).insert(shape)
+            names = sorted(nets)
+            for net in names:
+                nets[net].merge()
+            for first in range(len(names)):
+                for second in range(first + 1, len(names)):
+                    touching = nets[names[first]].interacting(nets[names[second]])
+                    if not touching.is_empty():
+                        problems.append(f"{layer}: {names[first]} touches {names[second]} at {touching.bbox()}")
+        if problems:
+            raise RuntimeError("shorts in the drawing:\n  " + "\n  ".join(problems[:20]))
+
+    def make_vias(self):
+        for lower, (cut, size, space, enclose_low, enclose_high) in CUTS.items():
+            upper = METALS[METALS.index(lower) + 1]
+            tops = {}
+            for net, shape in self.wires[upper]:
+                tops.setdefault(net, []).append(shape)
+            accepted = []
+            grid = {}
+            pitch = nm(size + space)
+            for net, shape in self.wires[lower]:
+                for other in tops.get(net, []):
+                    overlap = shape & other
+                    if overlap.empty():
+                        continue
+                    for point in via_points(overlap, size, space, enclose_low, enclose_high):
+                        cell_key = (point[0] // pitch, point[1] // pitch)
+                        near = [grid.get((cell_key[0] + i, cell_key[1] + j), []) for i in (-1, 0, 1) for j in (-1, 0, 1)]
+                        if any(abs(p[0] - point[0]) < pitch and abs(p[1] - point[1]) < pitch for group in near for p in group):
+                            continue
+                        grid.setdefault(cell_key, []).append(point)
+                        accepted.append(point)
+            half = nm(size) // 2
+            for cx, cy in accepted:
+                self.cell.shapes(self.index[cut]).insert(pya.Box(cx - half, cy - half, cx - half + nm(size), cy - half + nm(size)))
+
+
+def via_points(box, size, space, enclose_low, enclose_high):
+    """Via centres in nm inside box, every via enclosed by both metals."""
+    narrow = max(enclose_low[0], enclose_high[0])
+    endcap = max(enclose_low[1], enclose_high[1])
+    width, height = box.width() / 1000, box.height() / 1000
+    best = []
+    for ex, ey in ((narrow, endcap), (endcap, narrow)):
+        usable_x, usable_y = width - 2 * ex, height - 2 * ey
+        if usable_x < size - 1e-9 or usable_y < size - 1e-9:
+            continue
+        count_x = int((usable_x + space) / (size + space) + 1e-9)
+        count_y = int((usable_y + space) / (size + space) + 1e-9)
+        if count_x * count_y > len(best):
+            centre_x, centre_y = 5 * (box.center().x // 5), 5 * (box.center().y // 5)
+            pitch = nm(size + space)
+            best = [(centre_x + int((i - (count_x - 1) / 2) * pitch), centre_y + int((j - (count_y - 1) / 2) * pitch))
+                    for i in range(count_x) for j in range(count_y)]
+    return best
+
+
+# ------------------------------------------------------------------------------
+#  Transistor rows
+# ------------------------------------------------------------------------------
+
+class Unit:
+    """One PCell transistor: finger width, length, fingers and nets."""
+
+    def __init__(self, kind, finger, length, fingers, drain, gate, source):
+        self.kind, self.finger, self.length, self.fingers = kind, finger, length, fingers
+        self.drain, self.gate, self.source = drain, gate, source
+
+    @property
+    def pitch(self):
+        return self.length + 0.38
+
+    @property
+    def width(self):
+        return self.fingers * self.pitch + 0.3
+
+
+TRACK_SPACE = 0.4
+STRIP_PAD   = 0.21
+
+
+def mos_unit(cv, unit, x, y):
+    """Place one transistor with its gate fingers joined below; returns strip x positions and nets."""
+    cv.pcell("nmos" if unit.kind == "n" else "pmos", x, y, model="sg13_lv_nmos" if unit.kind == "n" else "sg13_lv_pmos",
+             w=f"{unit.finger * unit.fingers:.3f}u", l=f"{unit.length:.3f}u", ng=str(unit.fingers))
+
+    # gate bar
+    first = x + 0.34
+    last = x + 0.34 + (unit.fingers - 1) * unit.pitch + unit.length
+    if last - first < CONTACT + 0.14:
+        middle = (first + last) / 2
+        first, last = middle - 0.15, middle + 0.15
+    cv.rect("poly", first, y - 0.56, last, y - 0.18)
+    count = max(1, int((last - first - 0.14 - CONTACT) / (CONTACT + CONTACT_SPACE)) + 1)
+    start = (first + last) / 2 - (count - 1) * (CONTACT + CONTACT_SPACE) / 2 - CONTACT / 2
+    for index in range(count):
+        left = start + index * (CONTACT + CONTACT_SPACE)
+        cv.rect("cont", left, y - 0.45, left + CONTACT, y - 0.29)
+    bar = (min(first, start - 0.05), max(last, start + (count - 1) * (CONTACT + CONTACT_SPACE) + CONTACT + 0.05))
+    cv.wire("m1", unit.gate, bar[0], y - 0.50, bar[1], y - 0.24)
+
+    strips = []
+    for index in range(unit.fingers + 1):
+        net = unit.source if index % 2 == 0 else unit.drain
+        strips.append((x + 0.07 + index * unit.pitch, net))
+    return strips, bar
+
+
+def row_height(units, above, below):
+    """Heights above and below the active bottom of a row."""
+    tallest = max(unit.finger for unit in units)
+    return (tallest + 0.5 + sum(width + TRACK_SPACE for _, width in above) - TRACK_SPACE,
+            0.9 + sum(width + TRACK_SPACE for _, width in below) - TRACK_SPACE)
+
+
+def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0):
+    """A row of transistors with M2 tracks above (drains, sources) and below (gates).
+
+    above and below are lists of (net, width). tie is "ptap" (a VSS tie under the lowest
+    track, which must be VSS) or the net of an n-well tie at the row's start. Each track
+    runs from its first terminal to reach(net). Returns the tracks by net."""
+    tallest = max(unit.finger for unit in units)
+    tracks = {}
+    level = y + tallest + 0.5
+    for net, width in above:
+        tracks.setdefault(net, []).append((level, level + width))
+        level += width + TRACK_SPACE
+    level = y - 0.9
+    for net, width in below:
+        tracks.setdefault(net, []).append((level - width, level))
+        level -= width + TRACK_SPACE
+
+    # n-well and its tie
+    cursor = x
+    terminals = []
+    if tie != "ptap":
+        cv.pcell("ntap1", cursor, y, w="1u", l=f"{max(tallest, 1.0):.3f}u")
+        terminals.append((cursor + 0.08, tie, 0.84))
+        cursor += 1.0 + 0.9
+
+    # devices and gate stubs
+    starts = {}
+    for unit in units:
+        strips, bar = mos_unit(cv, unit, cursor, y)
+        terminals += [(start, net, 0.16) for start, net in strips]
+        span = bar[1] - bar[0] - STRIP_PAD
+        steps = max(1, int(span / stubs))
+        points = [bar[0] + span * index / steps for index in range(steps + 1)]
+        if span < STRIP_PAD + 0.2:
+            points = [bar[0] + span / 2]
+        low, _ = min(tracks[unit.gate])
+        for start in points:
+            cv.wire("m1", unit.gate, start, low, start + STRIP_PAD, y - 0.24)
+        starts[unit.gate] = min(starts.get(unit.gate, bar[0]), bar[0])
+        cursor += unit.width + gap
+    end = cursor - gap
+    if tie != "ptap":
+        cv.rect("nwell", x - 0.4, y - 0.4, end + 0.4, y + tallest + 0.4)
+
+    # drain and source strips up to their track
+    for start, net, width in terminals:
+        if net not in tracks:
+            raise RuntimeError(f"no track above the row for {net}")
+        low, high = max(tracks[net])
+        pad = max(width, STRIP_PAD)
+        centre = start + width / 2
+        cv.wire("m1", net, centre - width / 2, y + 0.1, centre + width / 2, high)
+        cv.wire("m1", net, centre - pad / 2, low, centre + pad / 2, high)
+        starts[net] = min(starts.get(net, centre - pad / 2), centre - pad / 2)
+
+    # tracks
+    for net, spans in tracks.items():
+        for low, high in spans:
+            cv.wire("m2", net, x if net == "VSS" else starts.get(net, x), low, reach(net), high)
+
+    # substrate tie under the lowest track
+    if tie == "ptap":
+        low, high = tracks["VSS"][-1]
+        cv.pcell("ptap1", x, low, w=f"{end - x:.3f}u", l=f"{high - low:.3f}u")
+        cv.wire("m1", "VSS", x + 0.1, low + 0.1, end - 0.1, high - 0.1)
+    return tracks
+
+
+# ------------------------------------------------------------------------------
+#  Passives and stacks
+# ------------------------------------------------------------------------------
+
+def stack(cv, net, low, high, x1, y1, x2, y2):
+    """Pads of one net on every metal from low to high over one box; vias follow."""
+    for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
+        grow = max(0.0, (MIN_WIDTH[metal] - min(abs(x2 - x1), abs(y2 - y1))) / 2)
+        cv.wire(metal, net, min(x1, x2) - grow, min(y1, y2) - grow, max(x1, x2) + grow, max(y1, y2) + grow)
+
+
+def resistor(cv, x, y, length, first, second):
+    """Horizontal rppd of 0.5 um width, body from x to x + length; M1 heads at both ends."""
+    cv.pcell("rppd", x + length, y, rotation=1, w="0.5u", l=f"{length:.3f}u", b="0")
+    cv.wire("m1", first, x - 0.43, y + 0.02, x - 0.13, y + 0.48)
+    cv.wire("m1", second, x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+    return (x - 0.43, y + 0.02, x - 0.13, y + 0.48), (x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+
+
+def mim(cv, x, y, side, top, bottom):
+    """cmim of side um at (x, y); returns the bottom plate and the top plate boxes."""
+    cell = cv.pcell("cmim", x, y, w=f"{side:.3f}u", l=f"{side:.3f}u")
+    plate = cell.dbbox_per_layer(cv.index["tm1"])
+    cv.wire("m5", bottom, x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+    cv.wire("tm1", top, x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)
+    return (x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6), (x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)
+
+
+def lane(cv, net, x, y1, y2, width=0.5):
+    """Vertical M3 joining every track of net that it crosses."""
+    cv.wire("m3", net, x, min(y1, y2), x + width, max(y1, y2))
+
+
+# ------------------------------------------------------------------------------
+#  Block sizes: width and length (um) as in cells/, and the fingers drawn
+# ------------------------------------------------------------------------------
+# Fingers are drawn wide, because Magic extracts every finger as a device of its
+# own and the simulation cost follows the device count.
+
+CORE_PAIR        = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
+CORE_TAIL        = (48.0, 0.50, 3)      # troq_lc_core XMT
+CORE_SEGMENTS    = ((8.0, 0.50, 1), (16.0, 0.50, 1), (32.0, 0.50, 2))   # XMT0, XMT1, XMT2
+CORE_BAND_SWITCH = ((4.0, 0.13, 1), (8.0, 0.13, 1), (16.0, 0.13, 2))    # XMS0, XMS1, XMS2
+CORE_SWITCH      = (52.0, 0.13, 8)      # troq_lc_core XMS
+CORE_CAP         = 29.7                 # troq_lc_core XCFP, XCFN side
+COUPLER_PAIR     = (24.0, 0.13, 4)      # troq_coupler XMCP, XMCN
+COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 12u
+COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
+COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
+COUPLER_SWITCH   = (52.0, 0.13, 8)      # troq_coupler XMS
+COUPLER_CASCODE  = (64.0, 0.13, 4)      # troq_coupler XKP, XKN
+COUPLER_SERIES   = 3.9                  # troq_coupler XRSP, XRSN length
+COUPLER_BIAS     = 40.0                 # troq_coupler XRBP, XRBN length
+COUPLER_CAP      = 6.0                  # troq_coupler XCAP, XCAN side
+VARACTOR         = (60.0, 0.50, 4)      # troq_varactor XM1
+BANK_CAPS        = (9.1, 12.9, 18.2)    # troq_bank XC0P ... XC2N sides
+BANK_SWITCHES    = ((12.0, 0.13, 1), (24.0, 0.13, 2), (48.0, 0.13, 4))  # troq_bank XS0 ... XS2
+BANK_PULLDOWN    = (1.0, 0.13, 1)       # troq_bank XD*
+BANK_PULLUP      = (1.0, 0.13, 1)       # troq_bank XU*
+TAIL_FINGER      = 16.0                 # widest tail finger
+
+
+def device(kind, size, drain, gate, source):
+    """One transistor of total width and length size[:2] in size[2] fingers."""
+    width, length, count = size
+    return Unit(kind, width / count, length, count, drain, gate, source)
+
+
+def halves(kind, size, drain, gate, source):
+    """A transistor as two equal units for interleaving, each with its drain strips
+    shared between fingers (an even finger count puts the drains inside)."""
+    width, length, count = size
+    return [Unit(kind, width / count, length, count // 2, drain, gate, source) for _ in range(2)]
+
+
+# ------------------------------------------------------------------------------
+#  Rows of one half
+# ------------------------------------------------------------------------------
+
+def tail_units(width, length, drain, source, key):
+    """A tail device as single fingers of TAIL_FINGER, the remainder one shorter finger."""
+    units = []
+    while width > 1e-6:
+        finger = min(TAIL_FINGER, width)
+        units.append((key if finger == TAIL_FINGER else f"{key}{finger:g}",
+                      Unit("n", finger, length, 1, drain, "NB", source)))
+        width -= finger
+    return units
+
+
+def symmetric(items):
+    """Order keyed units as a palindrome, each key spread evenly over the row."""
+    groups = {}
+    for key, unit in items:
+        groups.setdefault(key, []).append(unit)
+    pairs = {key: len(units) // 2 for key, units in groups.items()}
+    total = sum(pairs.values())
+    placed = {key: 0 for key in groups}
+    left = []
+    for index in range(total):
+        key = max((key for key in groups if placed[key] < pairs[key]),
+                  key=lambda key: (pairs[key] * (index + 1) / total - placed[key], pairs[key]))
+        placed[key] += 1
+        left.append(groups[key][placed[key] - 1])
+    centre = [units[-1] for units in groups.values() if len(units) % 2]
+    return left + centre + left[::-1]
+
+
+def plan_rows(crossed):
+    """Each row as (units, tracks above, tracks below, tie, gap)."""
+    rows = []
+
+    # tails: core and coupler fingers interleaved as one palindrome
+    items = tail_units(CORE_TAIL[0], CORE_TAIL[1], "tail", "ts", "core")
+    for bit, (width, length, _) in enumerate(CORE_SEGMENTS):
+        items += tail_units(width, length, "tail", f"s{bit}", f"core{bit}")
+    items += tail_units(COUPLER_TAIL[0], COUPLER_TAIL[1], "cs", "cts", "coupler")
+    for bit, (width, length, _) in enumerate(COUPLER_SEGMENTS):
+        items += tail_units(width, length, "cs", f"cs{bit}", f"coupler{bit}")
+    units = symmetric(items)
+    sources = ["ts", "cts"] + [f"{prefix}{bit}" for prefix in ("s", "cs") for bit in range(3)]
+    above = [("tail", 1.4), ("cs", 1.4)] + [(net, 1.4 if net in ("ts", "cts") else 0.5) for net in sources]
+    rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3))
+
+    # tail switches: band segments and enables
+    units = []
+    for prefix, drain, sizes, enable in (("s", "ts", CORE_BAND_SWITCH, CORE_SWITCH),
+                                         ("cs", "cts", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
+        units += [device("n", size, f"{prefix}{bit}", f"B{bit}", drain) for bit, size in enumerate(sizes)]
+        units.append(device("n", enable, drain, "ENT", "VSS"))
+    above = [("ts", 1.4), ("cts", 1.4)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 2.0)]
+    rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6))
+
+    # coupling pair ABBA
+    pair_u = halves("n", COUPLER_PAIR, "cu", "gu", "cs")
+    pair_l = halves("n", COUPLER_PAIR, "cl", "gl", "cs")
+    rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.8), ("cl", 0.8), ("cs", 1.4)],
+                 [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6))
+
+    # tank row: core pair ABBA between the cascodes
+    pair_p = halves("n", CORE_PAIR, "P", "N", "tail")
+    pair_n = halves("n", CORE_PAIR, "N", "P", "tail")
+    source_p, source_n = ("cl", "cu") if crossed else ("cu", "cl")
+    cascode_p = halves("n", COUPLER_CASCODE, "P", "VDD", source_p)
+    cascode_n = halves("n", COUPLER_CASCODE, "N", "VDD", source_n)
+    half = len(cascode_p) // 2
+    left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
+    rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
+                 [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4)],
+                 [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6))
+
+    # varactors
+    for node in ("N", "P"):
+        rows.append(([device("n", VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
+                     [(node, 0.5), ("VSS", 0.8)], "ptap", 0.6))
+
+    # bank pull-ups, then switches and pull-downs
+    bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
+    pullups = [device("p", BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
+    rows.append((pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
+                 [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0))
+    switches = [device("n", BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
+    pulldowns = [device("n", BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
+    rows.append((switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
+                 [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)], "ptap", 0.6))
+    return rows
+
+
+def row_width(units, tie, gap):
+    return sum(unit.width for unit in units) + gap * (len(units) - 1) + (0.0 if tie == "ptap" else 1.9)
+
+
+# ------------------------------------------------------------------------------
+#  Floorplan of one half (local x from the outer edge toward the axis)
+# ------------------------------------------------------------------------------
+
+COLUMN     = CORE_CAP + 2.2    # width of each tank column (MIMs under the TopMetal2 bus)
+COLUMN_GAP = 5.0               # TopMetal2 spacing of wide parallel buses
+BUS_TM2    = 3.0               # width of the TopMetal2 tank bus over a column
+ROW_GAP    = 0.8
+LANE_SPACE = 0.4
+LINE_PITCH = 1.1
+GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"]
+WIDE       = {"VSS": 6.0, "VDD": 1.0}   # VSS returns every tail current, about 5 mA
+
+# Lanes from the axis outward: the other tank's inputs first, the own tank last with
+# VSS between its two nodes. The coupler's inner nodes sit by the inputs, away from
+# the own tank: the crossing swaps them between the halves, so a tank lane beside
+# one of them would couple unequally to I and Q.
+LANES      = ["U", "L", "VDD", "cu", "cl", "gu", "gl", "su", "sl", "NB", "ENT", "VBC", "VPK", "VTUNE",
+              "B2", "B1", "B0", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
+              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "VSS", "P"]
+LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "tail": 1.4, "cs": 1.4, "ts": 1.4, "cts": 1.4,
+              "cu": 0.8, "cl": 0.8}
+
+DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap in plan_rows(False)]
+                  + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
+TIP_COLUMN  = (0.0, COLUMN)
+TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
+DEVICES_X   = TIN_COLUMN[1] + 2.0
+LANES_X     = DEVICES_X + DEVICES
+HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
+LANE_X      = {}
+_x = HALF_WIDTH - 0.6
+for _net in LANES:
+    _x -= LANE_WIDTH.get(_net, 0.5) + LANE_SPACE
+    LANE_X[_net] = _x
+
+
+def lane_end(net):
+    """Right end of the tracks of net: the far edge of its lane."""
+    return LANE_X[net] + LANE_WIDTH.get(net, 0.5)
+
+
+BUS_Y = {}
+_level = 1.0
+for _net in GLOBALS:
+    BUS_Y[_net] = (_level, _level + WIDE.get(_net, 0.8))
+    _level += WIDE.get(_net, 0.8) + 0.6
+ROWS_Y = _level + 1.0
+PORT_Y = ROWS_Y - 2.5          # the N port's TopMetal2, under the P column over the buses
+
+# coupler passives: four resistor levels under seven tracks, two MIMs over them
+RESISTOR_PITCH = 1.4
+PASSIVE_NETS   = ["U", "L", "su", "sl", "gu", "gl", "VBC"]
+PASSIVE_HEIGHT = 2 * COUPLER_CAP + 4.4
+FOLDED         = COUPLER_BIAS / 2      # the bias resistors are drawn as two halves in series
+
+
+def stack_rows():
+    """Heights of the rows and of the passives with the tank lines above them."""
+    rows = plan_rows(False)
+    cursor, ys = ROWS_Y, []
+    passives, lines = None, None
+    for index, (units, above, below, _, _) in enumerate(rows):
+        if index == 3:
+            passives = cursor
+            lines = [cursor + PASSIVE_HEIGHT + 0.6 + LINE_PITCH * step for step in range(4)]
+            cursor = lines[-1] + 1.5
+        high, low = row_height(units, above, below)
+        ys.append(cursor + low)
+        cursor = ys[-1] + high + ROW_GAP
+    return ys, passives, lines, cursor
+
+
+ROW_Y, PASSIVES_Y, LINE_Y, ROWS_TOP = stack_rows()
+
+
+def draw_passives(cv, y0, note):
+    """Bias and series resistors of the coupler under their tracks, the coupling MIMs over them."""
+    x0 = DEVICES_X + 0.5
+    levels = [y0 + 0.5 + RESISTOR_PITCH * level for level in range(4)]
+    heads = []
+
+    # bias resistors, each as two halves joined at the right
+    for pair, (gate, middle) in enumerate((("gu", "mu"), ("gl", "ml"))):
+        low, high = 2 * pair, 2 * pair + 1
+        resistor(cv, x0 + low, levels[low], FOLDED, gate, middle)
+        resistor(cv, x0 + high, levels[high], FOLDED, "VBC", middle)
+        heads += [(x0 + low - 0.43, levels[low] + 0.48, gate), (x0 + high - 0.43, levels[high] + 0.48, "VBC")]
+        joint = x0 + low + FOLDED + 0.13
+        cv.wire("m1", middle, joint, levels[low] + 0.02, joint + 0.3, levels[high] + 0.48)
+        cv.wire("m1", middle, joint, levels[high] + 0.02, joint + 1.3, levels[high] + 0.48)
+
+    # series resistors beside them
+    for level, (middle, port) in enumerate((("su", "U"), ("sl", "L"))):
+        start = x0 + FOLDED + 5.0 + level
+        resistor(cv, start, levels[level], COUPLER_SERIES, middle, port)
+        heads += [(start - 0.43, levels[level] + 0.48, middle),
+                  (start + COUPLER_SERIES + 0.13, levels[level] + 0.48, port)]
+
+    # tracks
+    track_y = levels[-1] + 0.5 + 0.6
+    tracks = {}
+    for net in PASSIVE_NETS:
+        tracks[net] = (track_y, track_y + 0.5)
+        note(net, *tracks[net])
+        track_y += 0.9
+    for x, y, net in heads:
+        cv.wire("m1", net, x, y - 0.2, x + 0.3, tracks[net][1])
+    for net in PASSIVE_NETS:
+        start = min(x for x, _, name in heads if name == net)
+        cv.wire("m2", net, start, tracks[net][0], lane_end(net), tracks[net][1])
+
+    # coupling MIMs, plates out to their lanes on M4
+    cap_x = x0 + FOLDED + 1.0
+    for index, (top, bottom) in enumerate((("sl", "gl"), ("su", "gu"))):
+        y = y0 + 0.6 + index * (COUPLER_CAP + 2.4)
+        plate, _ = mim(cv, cap_x, y, COUPLER_CAP, top, bottom)
+        cv.wire("m4", bottom, plate[0] + 0.5, y, lane_end(bottom), y + 1.0)
+        note(bottom, y, y + 1.0)
+        land = (plate[2] + 0.8, y + 2.2, plate[2] + 2.8, y + 4.4)
+        cv.wire("tm1", top, cap_x + 2.0, y + 2.2, land[2], land[3])
+        stack(cv, top, "m4", "m5", *land)
+        cv.wire("m4", top, land[0], y + 2.7, lane_end(top), y + 3.7)
+        note(top, y + 2.7, y + 3.7)
+
+
+def draw_half(cv, crossed, line_levels):
+    """One core with its coupler, varactors and bank, in local coordinates.
+
+    crossed swaps the coupling nodes between the pair drains and the cascode sources
+    (the I coupler), which restores the sign of the crossed tank lines. line_levels
+    gives the height at which each tank line leaves its lane. Returns the top edge."""
+    spans = {}
+
+    def note(net, low, high):
+        span = spans.setdefault(net, [low, high])
+        span[0], span[1] = min(span[0], low), max(span[1], high)
+
+    # ---- transistor rows and the coupler passives --------------------------
+    draw_passives(cv, PASSIVES_Y, note)
+    for (units, above, below, tie, gap), y in zip(plan_rows(crossed), ROW_Y):
+        start = DEVICES_X + DEVICES - 1.0 - row_width(units, tie, gap)
+        tracks = mos_row(cv, start, y, units, above, below, lane_end, tie=tie, gap=gap)
+        for net, items in tracks.items():
+            for low, high in items:
+                note(net, low, high)
+
+    # ---- tank columns: fixed capacitors and the bank MIMs --------------------
+    level = ROWS_Y
+    for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN)):
+        x0 = column[0] + (COLUMN - CORE_CAP) / 2
+        plate, _ = mim(cv, x0, level + 0.6, CORE_CAP, node, "VSS")
+        cv.wire("m4", "VSS", plate[0] + 1.0, level + 1.0, plate[0] + 3.0, level + CORE_CAP)
+        cv.wire("m3", "VSS", plate[0] + 1.0, BUS_Y["VSS"][0], plate[0] + 3.0, level + CORE_CAP)
+    # the bank's M4 wires cross the rows above the passives and the tank lines
+    level = max(level + CORE_CAP + 1.2, LINE_Y[-1] + 1.5)
+    gaps = []
+    for bit in (2, 1, 0):
+        gaps.append(level)
+        level += 4.0
+        side = BANK_CAPS[bit]
+        size = side + 1.2
+        for node, column, suffix in (("P", TIP_COLUMN, "p"), ("N", TIN_COLUMN, "n")):
+            mim(cv, column[0] + (COLUMN - side) / 2, level + 0.6, side, node, f"b{bit}{suffix}")
+        # bottom plates out to their lanes, each first under its own plate
+        x_p = TIP_COLUMN[0] + (COLUMN - side) / 2
+        x_n = TIN_COLUMN[0] + (COLUMN - side) / 2
+        cv.wire("m4", f"b{bit}p", x_p, level + size - 1.2, lane_end(f"b{bit}p"), level + size - 0.2)
+        cv.wire("m4", f"b{bit}n", x_n, level + 0.2, lane_end(f"b{bit}n"), level + 1.2)
+        note(f"b{bit}p", level + size - 1.2, level + size - 0.2)
+        note(f"b{bit}n", level + 0.2, level + 1.2)
+        level += size
+    caps_top = level
+
+    # tank stacks in the column gaps, joined to the tank lanes beside the rows
+    bus = {node: (column[0] + (COLUMN - BUS_TM2) / 2, column[0] + (COLUMN + BUS_TM2) / 2)
+           for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN))}
+    for gap_y, node in ((gaps[0], "P"), (gaps[1], "N")):
+        stack(cv, node, "m4", "tm2", bus[node][0], gap_y + 1.0, bus[node][1], gap_y + 3.0)
+        cv.wire("m4", node, bus[node][0], gap_y + 1.0, lane_end(node), gap_y + 3.0)
+        note(node, gap_y + 1.0, gap_y + 3.0)
+
+    # TopMetal2 buses over the columns, the N port reached under the P column
+    top = max(caps_top, ROWS_TOP) + 1.0
+    cv.wire("tm2", "P", 0.0, ROWS_Y + 4.0, bus["P"][1], ROWS_Y + 8.0)
+    cv.wire("tm2", "P", bus["P"][0], ROWS_Y + 2.0, bus["P"][1], caps_top)
+    cv.wire("tm2", "N", bus["N"][0], PORT_Y - 2.0, bus["N"][1], caps_top)
+    cv.wire("tm2", "N", 0.0, PORT_Y - 2.0, bus["N"][1], PORT_Y + 2.0)
+
+    # ---- lanes ---------------------------------------------------------------
+    for net in LANES:
+        low, high = spans.get(net, [None, None])
+        if net in GLOBALS:
+            low = BUS_Y[net][0]
+        if net in line_levels:
+            level = line_levels[net]
+            low, high = (level, level + 0.5) if low is None else (min(low, level), max(high, level + 0.5))
+        if low is None:
+            raise RuntimeError(f"lane {net} joins nothing")
+        lane(cv, net, LANE_X[net], low, high, LANE_WIDTH.get(net, 0.5))
+    return top
+
+
+# ------------------------------------------------------------------------------
+#  Whole core
+# ------------------------------------------------------------------------------
+
+# tank lines: each tank's P and N reach the other coupler's L and U inputs
+HALVES = {
+    "I": dict(flip=False, names={"P": "TIP", "N": "TIN", "U": "TQN", "L": "TQP"}, crossed=True,
+              levels={"P": LINE_Y[3], "N": LINE_Y[2], "L": LINE_Y[1], "U": LINE_Y[0]}),
+    "Q": dict(flip=True, names={"P": "TQP", "N": "TQN", "U": "TIN", "L": "TIP"}, crossed=False,
+              levels={"P": LINE_Y[1], "N": LINE_Y[0], "L": LINE_Y[3], "U": LINE_Y[2]}),
+}
+
+
+def lane_edges(half, net):
+    """Global x of a lane's two edges."""
+    local = LANE_X[net]
+    width = LANE_WIDTH.get(net, 0.5)
+    if half == "I":
+        return -HALF_WIDTH + local, -HALF_WIDTH + local + width
+    return HALF_WIDTH - local - width, HALF_WIDTH - local
+
+
+def draw_core(layout):
+    cell = layout.create_cell("troq_qvco")
+    cv = Canvas(layout, cell)
+
+    # halves
+    top = 0.0
+    for name, half in HALVES.items():
+        cv.flip, cv.shift = half["flip"], (HALF_WIDTH if half["flip"] else -HALF_WIDTH)
+        cv.names, cv.prefix = half["names"], name + "_"
+        top = draw_half(cv, half["crossed"], half["levels"])
+    cv.flip, cv.shift, cv.names, cv.prefix = False, 0.0, {}, ""
+
+    # tank lines across the axis, each from a tank lane to the other coupler's input
+    for source, source_net, target, target_net, level in (
+            ("I", "P", "Q", "L", LINE_Y[3]), ("I", "N", "Q", "U", LINE_Y[2]),
+            ("Q", "P", "I", "L", LINE_Y[1]), ("Q", "N", "I", "U", LINE_Y[0])):
+        net = HALVES[source]["names"][source_net]
+        edges = lane_edges(source, source_net) + lane_edges(target, target_net)
+        cv.wire("m4", net, min(edges), level, max(edges), level + 0.5)
+
+    # control buses along the bottom edge, each with its pin
+    x = -HALF_WIDTH + DEVICES_X + 2.0
+    for net in GLOBALS:
+        low, high = BUS_Y[net]
+        width = WIDE.get(net, 0.5)
+        cv.wire("m4", net, -HALF_WIDTH, low, HALF_WIDTH, high)
+        cv.wire("m3", net, x, 0.0, x + width, high)
+        cv.label("m3", net, x + width / 2, 0.25)
+        x += width + 0.4
+
+    # tank ports at the outer edges
+    for name, half in HALVES.items():
+        side = -1 if name == "I" else 1
+        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 6.0)
+        cv.label("tm2", half["names"]["N"], side * (HALF_WIDTH - 1.0), PORT_Y)
+
+    cv.check_shorts()
+    cv.make_vias()
+    return cell
+
+
+def main():
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
+    layout = pya.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    draw_core(layout)
+    folder = os.path.dirname(OUTPUT)
+    if folder:
+        os.makedirs(folder, exist_ok=True)
+    layout.write(OUTPUT)
+
+
+main()
