@@ -17,8 +17,9 @@ start at full amplitude in the right sequence at band 4 and VTUNE 0.6 V, simulat
 2 ns and for 12 ns through ``signoff sim``, with the ngspice process timed (user plus
 sys). The difference of the two runs over 10 ns is the cost per nanosecond, and the
 2 ns run (about 6 CPU-seconds) is the fixed cost of a run: loading the models, the
-operating point and signoff itself. The machine was shared with other simulations, so
-single figures scatter by about 15 %.
+operating point and signoff itself. The trapezoidal runs also set ``.option bypass=1``,
+which changes nothing in these decks (doc/methods.rst). The machine was shared with
+other simulations, so single figures scatter by about 15 %.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,90 @@ from the figures above (gear) and the count bench's measured runs.
      - chain and converter
      - 775 ns
      - 5
-     - about 150 s
-     - 13 min
+     - about 140 s
+     - 12 min
 
-The sum, about 334 CPU-minutes, agrees with the 345 CPU-minutes of the first circuit's
-CI run.
+The sum, about 333 CPU-minutes, agrees with the 345 CPU-minutes of the first circuit's
+CI run. The divider figure is scaled from the 479 ns run of section 3.
+
+3. Benches
+==========
+
+The benches were then cut to what each row needs. The mismatch samples moved from osc to
+the quad bench, which runs on the core with its loads rather than the whole circuit.
+Every oscillating bench integrates with the trapezoidal rule at a 5 ps limit, which
+costs less than gear at 5 ps and, unlike it, holds the frequency within 0.1 % of a 2 ps
+gear run. The count bench alone uses a 50 ps limit (doc/methods.rst).
+
+The table below gives each bench as it stands, with the CPU time (user plus sys of
+``signoff sim`` and its children, post script included) of one run at tt on the
+schematic of the first circuit, on this machine while it was shared. The total assumes
+that every run costs what the tt run cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Simulated per run
+     - Runs
+     - CPU of one run at tt
+     - CPU in all
+   * - osc
+     - whole
+     - 3 x 45 ns
+     - 5 corners, fault at tt: 6
+     - 191 s
+     - 19.1 min
+   * - quad
+     - core with its loads
+     - 150 ns
+     - 5 corners, 10 samples: 15
+     - 156 s (two runs)
+     - 39.0 min
+   * - tune
+     - core with its loads
+     - 185 ns
+     - 5
+     - 210 s
+     - 17.5 min
+   * - skew
+     - core with its loads
+     - 2 x 27 ns
+     - tt, ss_cold: 2
+     - 92 s
+     - 3.1 min
+   * - startup
+     - whole
+     - 4 x 78 ns
+     - 5
+     - 443 s
+     - 36.9 min
+   * - count
+     - whole, test mode, counter in d_cosim
+     - 640 ns, of which 240 ns oscillate
+     - 5
+     - 324 s
+     - 27.0 min
+   * - countidle
+     - whole, test mode, counter in d_cosim
+     - 1200 ns, nothing oscillates
+     - 5
+     - 44 s
+     - 3.7 min
+   * - divider
+     - chain and converter
+     - 479 ns
+     - 5
+     - 89 s
+     - 7.4 min
+
+The benches add to about 154 CPU-minutes. ``make pytest`` (the Python tests and the
+counter's Icarus bench) took 103 CPU-seconds, so ``make test`` comes to about
+156 CPU-minutes with ``signoff/troq.toml`` alone. The longest single run is the startup
+run at tt, 7.4 CPU-minutes. The corners scatter about the tt figure: at ss_hot, osc cost
+0.88, startup 0.84 and count 0.93 of tt. The configuration of the drawn core and the
+layout checks are not counted yet, and have about 44 CPU-minutes left to them.
+
+``.ci/run`` prints the CPU time of the whole of ``make test`` (user plus sys of every
+child) beside its wall time, which is the figure to compare with 200 CPU-minutes.

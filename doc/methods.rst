@@ -1,0 +1,86 @@
+==========================
+TROQ simulation methods
+==========================
+
+1. Integration
+==============
+
+Every bench with a running oscillator integrates with the trapezoidal rule and a step
+limit of 5 ps, at the project's reltol of 1e-4 (``signoff/troq.toml``). Gear
+integration at 5 ps reads the frequency 0.16 % low against a 2 ps limit (TROQ design
+review of the architecture, section 4, finding L4), which is more than the 0.1 % that
+the tuning margins and the model agreement allow. Each deck states its method in an
+``.option`` line, so the configuration names none.
+
+The table below gives each bench's method and step limit, and the run that shows its
+frequency within 0.1 % of gear with a 2 ps limit. Every comparison run was made once at
+tt on the schematic of the first circuit, through ``signoff sim`` on a copy of the deck
+that differed only in its method and step limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method, step limit
+     - Comparison run
+     - Frequency against gear, 2 ps
+   * - quad, tune, skew
+     - trapezoidal, 5 ps
+     - tune deck cut after its third point (24 ns: band 0 at 0.2 and 0.6 V, band 7 at
+       0.6 V), measured over the last 4 ns of each point
+     - -0.018 %, -0.013 %, -0.014 %
+   * - osc, startup
+     - trapezoidal, 5 ps
+     - whole circuit, normal mode, band 4 at 0.6 V, 20 ns from a full-amplitude start in
+       the right sequence, measured from 10 to 20 ns
+     - -0.016 %
+   * - count
+     - trapezoidal, 50 ps
+     - as for osc, in test mode
+     - -0.142 % (-0.016 % with a 5 ps limit)
+   * - countidle
+     - trapezoidal, 200 ps
+     - none: nothing oscillates, and its figures are logic levels
+     - none
+   * - divider
+     - gear, 10 ps
+     - none: the input frequency is set by the bench's phase source, and the figures
+       count output periods against input periods
+     - none
+
+The lag of Q behind I moved by 0.012 degree or less between the methods in the same
+runs.
+
+The count bench is the one exception to the 0.1 %. With a 5 ps limit the steps of the
+idle part of its counter settle, where the VCO is off, cost as much as those of the
+oscillating part, and one run at tt took 690 CPU-seconds against 390 with a 50 ps
+limit. Its printed frequencies (``f_lo_ghz``, ``f_hi_ghz``) therefore read about
+0.14 % low. Its row does not depend on them, because the latched count and the
+frequency that it is judged against are taken from the same simulated waveform.
+
+2. Options not used
+===================
+
+Cheaper settings were tried on the same runs and are not used. The table below
+gives what each did.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Frequency against gear, 2 ps
+     - Reason it is not used
+   * - trapezoidal, 10 ps limit
+     - -0.164 % to -0.087 % (core)
+     - outside 0.1 %
+   * - trapezoidal, 20 ps limit
+     - -0.242 % to -0.088 % (core)
+     - outside 0.1 %
+   * - ``.option bypass=1``
+     - tables equal, byte for byte, to those of ``bypass=0`` and of the default
+     - no effect on these decks, so it is left out
+   * - reltol 1e-3
+     - -0.022 % to -0.014 % (core)
+     - within 0.1 %, but no clear saving (26.6 against 26.0 CPU-seconds for the 5 ps
+       run), so the project keeps 1e-4, with which the kit's MOS models avoid 'timestep
+       too small' stops
