@@ -13,10 +13,11 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 * The window opens 17 to 18 reference cycles after TEST rises, at about 202
 * and 512 ns. EN rises 77 ns before that, with a full-amplitude start in the
 * right sequence 1 ns later, and falls about 28 ns after the window closes,
-* once the DIV4 domain has handed the word back. The tails are not yet on when
-* the start is given, so DIV4 runs true only from 22 to 26 ns after EN at tt
-* and from 38 ns at ss_hot, and the 20 ns of DIV4 checked before the window
-* need the 77 ns. The VCO is off for the rest of the settle, which keeps the
+* once the DIV4 domain has handed the word back. NB is still recovering from
+* the enable kick when the start is given, so the start decays and the VCO
+* grows again. DIV4 then runs true only from 22 to 26 ns after EN at tt and
+* from 38 ns at ss_hot, and the 20 ns of DIV4 checked before the window need
+* the 77 ns. The VCO is off for the rest of the settle, which keeps the
 * oscillating part of the run to 290 ns. Runs without IREF and with EN low
 * are in countidle.sp.
 

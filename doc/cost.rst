@@ -135,8 +135,8 @@ that every run costs what the tt run cost.
      - core with its loads
      - 2 x 27 ns
      - tt, ss_cold: 2
-     - 92 s
-     - 3.1 min
+     - 81 s (two runs)
+     - 2.7 min
    * - startup
      - whole
      - 4 x 78 ns
@@ -153,8 +153,8 @@ that every run costs what the tt run cost.
      - whole, test mode, counter in d_cosim
      - 1200 ns, nothing oscillates
      - 5
-     - 44 s
-     - 3.7 min
+     - 46 s (two runs)
+     - 3.8 min
    * - divider
      - chain and converter
      - 479 ns
@@ -162,12 +162,12 @@ that every run costs what the tt run cost.
      - 89 s
      - 7.4 min
 
-The benches add to about 154 CPU-minutes. ``make pytest`` (the Python tests and the
+The benches add to about 153 CPU-minutes. ``make pytest`` (the Python tests and the
 counter's Icarus bench) took 103 CPU-seconds, so ``make test`` comes to about
-156 CPU-minutes with ``signoff/troq.toml`` alone. The longest single run is the startup
+155 CPU-minutes with ``signoff/troq.toml`` alone. The longest single run is the startup
 run at tt, 7.4 CPU-minutes. The corners scatter about the tt figure: at ss_hot, osc cost
 0.88, startup 0.84 and count 0.93 of tt. The configuration of the drawn core and the
-layout checks are not counted yet, and have about 44 CPU-minutes left to them.
+layout checks are not counted yet, and have about 45 CPU-minutes left to them.
 
 ``.ci/run`` prints the CPU time of the whole of ``make test`` (user plus sys of every
 child) beside its wall time, which is the figure to compare with 200 CPU-minutes.
