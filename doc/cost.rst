@@ -164,10 +164,45 @@ that every run costs what the tt run cost.
 
 The benches add to about 153 CPU-minutes. ``make pytest`` (the Python tests and the
 counter's Icarus bench) took 103 CPU-seconds, so ``make test`` comes to about
-155 CPU-minutes with ``signoff/troq.toml`` alone. The longest single run is the startup
-run at tt, 7.4 CPU-minutes. The corners scatter about the tt figure: at ss_hot, osc cost
-0.88, startup 0.84 and count 0.93 of tt. The configuration of the drawn core and the
-layout checks are not counted yet, and have about 45 CPU-minutes left to them.
+155 CPU-minutes with ``signoff/troq.toml`` alone. The corners scatter about the tt
+figure, as the runs at other corners listed below show, which adds a few minutes. The
+longest single run is the count run at ss_cold, 7.5 CPU-minutes. The configuration of
+the drawn core and the layout checks are not counted yet, and have about 40
+CPU-minutes left to them.
+
+The table below gives the runs made at other corners, against the same bench at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU of the run
+     - Against tt
+   * - osc (3 x 50 ns form)
+     - ss_hot
+     - 198 s
+     - 0.88
+   * - startup
+     - ss_hot
+     - 372 s
+     - 0.84
+   * - count
+     - ss_hot
+     - 301 s
+     - 0.93
+   * - count
+     - ss_cold
+     - 452 s
+     - 1.39
+   * - quad
+     - ff_hot
+     - 164 s
+     - 1.05
+   * - skew
+     - ss_cold
+     - 95 s
+     - 1.17
 
 ``.ci/run`` prints the CPU time of the whole of ``make test`` (user plus sys of every
 child) beside its wall time, which is the figure to compare with 200 CPU-minutes.
