@@ -83,7 +83,7 @@ osc: setup
 pytest: setup cosim
 	$(PYTHON) -m pytest -q
 
-signoff-run: setup cosim
+signoff-run: setup cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

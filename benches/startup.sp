@@ -48,16 +48,14 @@ set wr_vecnames
 
 * The node list after i(vsup) is that of benches/tank_devices.py.
 set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd)
-+ v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp)
-+ v(xdut.xcore.xbi.b0n) v(xdut.xcore.xbi.b0p) v(xdut.xcore.xbi.b1n)
-+ v(xdut.xcore.xbi.b1p) v(xdut.xcore.xbi.b2n) v(xdut.xcore.xbi.b2p)
-+ v(xdut.xcore.xbq.b0n) v(xdut.xcore.xbq.b0p) v(xdut.xcore.xbq.b1n)
-+ v(xdut.xcore.xbq.b1p) v(xdut.xcore.xbq.b2n) v(xdut.xcore.xbq.b2p)
-+ v(xdut.xcore.xci.tail) v(xdut.xcore.xci.ts) v(xdut.xcore.xcq.tail)
-+ v(xdut.xcore.xcq.ts) v(xdut.xcore.xki.cn) v(xdut.xcore.xki.cp) v(xdut.xcore.xki.cs)
-+ v(xdut.xcore.xki.gaten) v(xdut.xcore.xki.gatep) v(xdut.xcore.xkq.cn)
-+ v(xdut.xcore.xkq.cp) v(xdut.xcore.xkq.cs) v(xdut.xcore.xkq.gaten)
-+ v(xdut.xcore.xkq.gatep) )
++ v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp) v(xdut.vpk)
++ v(xdut.xcore.xbi_b0n) v(xdut.xcore.xbi_b0p) v(xdut.xcore.xbi_b1n) v(xdut.xcore.xbi_b1p)
++ v(xdut.xcore.xbi_b2n) v(xdut.xcore.xbi_b2p) v(xdut.xcore.xbq_b0n) v(xdut.xcore.xbq_b0p)
++ v(xdut.xcore.xbq_b1n) v(xdut.xcore.xbq_b1p) v(xdut.xcore.xbq_b2n) v(xdut.xcore.xbq_b2p)
++ v(xdut.xcore.xci_tail) v(xdut.xcore.xci_ts) v(xdut.xcore.xcq_tail) v(xdut.xcore.xcq_ts)
++ v(xdut.xcore.xki_cn) v(xdut.xcore.xki_cp) v(xdut.xcore.xki_cs) v(xdut.xcore.xki_gaten)
++ v(xdut.xcore.xki_gatep) v(xdut.xcore.xkq_cn) v(xdut.xcore.xkq_cp) v(xdut.xcore.xkq_cs)
++ v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep) )
 save $columns
 
 tran 5p 78n 0 5p

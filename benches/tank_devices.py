@@ -4,6 +4,9 @@
 
 # Each entry is (device, gate, drain, source) as saved by a deck that places
 # the macro as XDUT. "0" is VSS.
+# Nodes inside troq_qvco carry the extracted core's flat names (xci_tail for
+# xci/tail), because signoff does not rename probes that pass through
+# troq_top on their way into the extracted cell.
 
 CORE = "xdut.xcore"
 
@@ -12,37 +15,42 @@ def _column(node):
     return f"v({node})"
 
 
+def _inner(instance, node):
+    return _column(f"{CORE}.{instance}_{node}")
+
+
 def _devices():
     devices = []
     for side, plus, minus in (("i", "tip", "tin"), ("q", "tqp", "tqn")):
         tank_p, tank_n = _column(f"xdut.{plus}"), _column(f"xdut.{minus}")
-        core, coupler, bank = f"{CORE}.xc{side}", f"{CORE}.xk{side}", f"{CORE}.xb{side}"
+        core, coupler, bank = f"xc{side}", f"xk{side}", f"xb{side}"
 
         # cross-coupled pair and tail
-        tail = _column(f"{core}.tail")
-        devices += [(f"{core}.xm1", tank_n, tank_p, tail),
-                    (f"{core}.xm2", tank_p, tank_n, tail),
-                    (f"{core}.xmt", _column("xdut.nb"), tail, _column(f"{core}.ts"))]
+        tail = _inner(core, "tail")
+        devices += [(f"{CORE}.{core}.xm1", tank_n, tank_p, tail),
+                    (f"{CORE}.{core}.xm2", tank_p, tank_n, tail),
+                    (f"{CORE}.{core}.xmt", _column("xdut.nb"), tail, _inner(core, "ts"))]
 
         # coupler pair and cascodes
-        source = _column(f"{coupler}.cs")
-        devices += [(f"{coupler}.xmcp", _column(f"{coupler}.gatep"), _column(f"{coupler}.cp"), source),
-                    (f"{coupler}.xmcn", _column(f"{coupler}.gaten"), _column(f"{coupler}.cn"), source),
-                    (f"{coupler}.xkp", _column("vdd"), tank_p, _column(f"{coupler}.cp")),
-                    (f"{coupler}.xkn", _column("vdd"), tank_n, _column(f"{coupler}.cn"))]
+        source = _inner(coupler, "cs")
+        devices += [(f"{CORE}.{coupler}.xmcp", _inner(coupler, "gatep"), _inner(coupler, "cp"), source),
+                    (f"{CORE}.{coupler}.xmcn", _inner(coupler, "gaten"), _inner(coupler, "cn"), source),
+                    (f"{CORE}.{coupler}.xkp", _column("vdd"), tank_p, _inner(coupler, "cp")),
+                    (f"{CORE}.{coupler}.xkn", _column("vdd"), tank_n, _inner(coupler, "cn"))]
 
         # varactors, source and drain on VTUNE
-        for node, name in ((tank_p, f"{CORE}.xv{side}p"), (tank_n, f"{CORE}.xv{side}n")):
-            devices.append((f"{name}.xm1", node, _column("vtune"), _column("vtune")))
+        for node, name in ((tank_p, f"xv{side}p"), (tank_n, f"xv{side}n")):
+            devices.append((f"{CORE}.{name}.xm1", node, _column("vtune"), _column("vtune")))
 
-        # band switches, pull-downs and pull-ups
+        # band switches, pull-downs and park pull-ups
         for bit in range(3):
-            gate, bottom_p, bottom_n = _column(f"b{bit}"), _column(f"{bank}.b{bit}p"), _column(f"{bank}.b{bit}n")
-            devices += [(f"{bank}.xs{bit}", gate, bottom_p, bottom_n),
-                        (f"{bank}.xd{bit}p", gate, bottom_p, "0"),
-                        (f"{bank}.xd{bit}n", gate, bottom_n, "0"),
-                        (f"{bank}.xu{bit}p", gate, bottom_p, _column("vdd")),
-                        (f"{bank}.xu{bit}n", gate, bottom_n, _column("vdd"))]
+            gate = _column(f"b{bit}")
+            bottom_p, bottom_n = _inner(bank, f"b{bit}p"), _inner(bank, f"b{bit}n")
+            devices += [(f"{CORE}.{bank}.xs{bit}", gate, bottom_p, bottom_n),
+                        (f"{CORE}.{bank}.xd{bit}p", gate, bottom_p, "0"),
+                        (f"{CORE}.{bank}.xd{bit}n", gate, bottom_n, "0"),
+                        (f"{CORE}.{bank}.xu{bit}p", gate, bottom_p, _column("xdut.vpk")),
+                        (f"{CORE}.{bank}.xu{bit}n", gate, bottom_n, _column("xdut.vpk"))]
 
         # detector followers
         for node, name in ((tank_p, "xf1" if side == "i" else "xf3"),

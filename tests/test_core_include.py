@@ -55,6 +55,8 @@ def test_tank_devices_exist():
             if column == "0":
                 continue
             node = re.fullmatch(r"v\((.*)\)", column)[1]
+            if node.startswith("xdut.xcore."):
+                node = node.replace("_", ".", 1)
             if node.startswith("xdut."):
                 _, last, nodes, _ = resolve(node)
                 assert last in nodes, f"{column} of {device}"
