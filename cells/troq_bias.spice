@@ -43,8 +43,8 @@ XMCO  vbcr  enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBC to VSS with
 XRVB  vbcr  VBC   VSS   rppd w=0.5u l=4u                       ; isolates the replica from coupler gate kicks
 XCVB  VBC   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupling
 
-* VBB: buffer replica at 1/11 of 0.55 mA
-XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; buffer device is 12u
+* VBB: buffer replica at 1/16 of the buffer current
+XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; buffer device is 16u
 XMBO  VBB   enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBB to VSS with EN low
 XCBB  VBB   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupling
 

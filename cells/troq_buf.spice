@@ -8,6 +8,6 @@
 XCT   IN    g     cap_cmim w=9u   l=9u                        ; 121 fF tap, about 38 fF on the tank
 XCG   g     VSS   cap_cmim w=5u   l=5u                        ; 37 fF, with the gate a 0.71 tap
 XRB   g     VBB   VSS  rppd w=0.5u l=40u                      ; 20 kohm bias feed
-XM1   OUT   g     VSS   VSS  sg13_lv_nmos w=12u l=0.13u ng=6  ; 12x the VBB replica, 0.8 mA for gain at ss_hot
+XM1   OUT   g     VSS   VSS  sg13_lv_nmos w=16u l=0.13u ng=8  ; 16x the VBB replica, 600 mVpp at ss_hot band 7
 XRL   VDD   OUT   VSS  rppd w=2u   l=3.8u                     ; 495 ohm load
 .ends troq_buf

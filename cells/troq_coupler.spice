@@ -11,8 +11,8 @@
 .subckt troq_coupler TP TN GP GN B2 B1 B0 VBC NB ENT VDD VSS
 
 * gate coupling
-XRSP  GP    gsp   VSS  rppd w=0.5u l=3.9u                   ; 2 kohm, gate lags the tank by about 30 degrees
-XRSN  GN    gsn   VSS  rppd w=0.5u l=3.9u
+XRSP  GP    gsp   VSS  rppd w=0.5u l=1.93u                  ; 1 kohm, least skew; a wrong sequence still ends in 14 ns
+XRSN  GN    gsn   VSS  rppd w=0.5u l=1.93u
 XCAP  gsp   gatep cap_cmim w=6u l=6u                        ; 54 fF
 XCAN  gsn   gaten cap_cmim w=6u l=6u
 XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed, corner far below 2.4 GHz
