@@ -23,14 +23,14 @@ XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12  ; 24x the VBC rep
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 
 * tail: base and band segments of 4u/0.5u units at 50 uA
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=68u  l=0.5u  ng=17  ; 17 units, coupling ratio 1.7 (band 0) to 1.0 (band 7)
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=76u  l=0.5u  ng=19  ; 19 units, coupling ratio 1.6 (band 0) to 1.0 (band 7)
 XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
 XMS0  s0    B0    ts   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
 XMS1  s1    B1    ts   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
 XMS2  s2    B2    ts   VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
-XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=48u  l=0.13u ng=24  ; 2u a unit for all 24 units
+XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=52u  l=0.13u ng=26  ; 2u a unit for all 26 units
 
 * cascodes
 XKP   TP    VDD   cp   VSS  sg13_lv_nmos w=64u  l=0.13u ng=32  ; low Vgs keeps the coupling node high
