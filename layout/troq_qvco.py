@@ -335,16 +335,16 @@ def lane(cv, net, x, y1, y2, width=0.5):
 # own and the simulation cost follows the device count.
 
 CORE_PAIR        = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
-CORE_TAIL        = (40.0, 0.50, 3)      # troq_lc_core XMT
+CORE_TAIL        = (48.0, 0.50, 3)      # troq_lc_core XMT
 CORE_SEGMENTS    = ((8.0, 0.50, 1), (16.0, 0.50, 1), (32.0, 0.50, 2))   # XMT0, XMT1, XMT2
 CORE_BAND_SWITCH = ((4.0, 0.13, 1), (8.0, 0.13, 1), (16.0, 0.13, 2))    # XMS0, XMS1, XMS2
-CORE_SWITCH      = (48.0, 0.13, 2)      # troq_lc_core XMS
+CORE_SWITCH      = (52.0, 0.13, 2)      # troq_lc_core XMS
 CORE_CAP         = 29.7                 # troq_lc_core XCFP, XCFN side
 COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL     = (68.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 4u
+COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 12u
 COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
 COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
-COUPLER_SWITCH   = (48.0, 0.13, 2)      # troq_coupler XMS
+COUPLER_SWITCH   = (52.0, 0.13, 2)      # troq_coupler XMS
 COUPLER_CASCODE  = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
 COUPLER_SERIES   = 1.93                 # troq_coupler XRSP, XRSN length
 COUPLER_BIAS     = 40.0                 # troq_coupler XRBP, XRBN length
