@@ -9,8 +9,8 @@
 .subckt troq_bank P N B2 B1 B0 VPK VDD VSS
 
 * bit 0
-XC0P  P    b0p  cap_cmim w=9.1u  l=9.1u                    ; 124 fF, span of 2.18 to 2.79 GHz at tt
-XC0N  N    b0n  cap_cmim w=9.1u  l=9.1u
+XC0P  P    b0p  cap_cmim w=10.2u l=10.2u                   ; 124 fF, span of 2.18 to 2.79 GHz at tt
+XC0N  N    b0n  cap_cmim w=10.2u l=10.2u
 XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
 XD0P  b0p  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u      ; DC path when on
 XD0N  b0n  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
@@ -18,8 +18,8 @@ XU0P  b0p  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u      ; park when off
 XU0N  b0n  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * bit 1
-XC1P  P    b1p  cap_cmim w=12.9u l=12.9u                   ; twice bit 0
-XC1N  N    b1n  cap_cmim w=12.9u l=12.9u
+XC1P  P    b1p  cap_cmim w=14.4u l=14.4u                   ; twice bit 0
+XC1N  N    b1n  cap_cmim w=14.4u l=14.4u
 XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 ; twice bit 0
 XD1P  b1p  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD1N  b1n  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
@@ -27,8 +27,8 @@ XU1P  b1p  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 XU1N  b1n  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * bit 2
-XC2P  P    b2p  cap_cmim w=18.2u l=18.2u                   ; four times bit 0
-XC2N  N    b2n  cap_cmim w=18.2u l=18.2u
+XC2P  P    b2p  cap_cmim w=20.3u l=20.3u                   ; four times bit 0
+XC2N  N    b2n  cap_cmim w=20.3u l=20.3u
 XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=16 ; four times bit 0
 XD2P  b2p  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD2N  b2n  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
