@@ -27,6 +27,6 @@ XMS2  s2    B2   ts    VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
 XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=52u  l=0.13u ng=26  ; 2u a unit for all 26 units
 
 * fixed tank capacitance
-XCFP  P     VSS  cap_cmim w=24.7u l=24.7u                      ; 0.92 pF a node, sets the span top of the drawn core
-XCFN  N     VSS  cap_cmim w=24.7u l=24.7u
+XCFP  P     VSS  cap_cmim w=24.2u l=24.2u                      ; 0.88 pF a node, sets the span top of the drawn core
+XCFN  N     VSS  cap_cmim w=24.2u l=24.2u
 .ends troq_lc_core
