@@ -37,7 +37,7 @@ XMP2  VBB   pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the VB
 XMPO  pd    ENT   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u       ; shuts the mirror off with EN low
 
 * VBC: coupler replica over 200 mV, so the coupler tail keeps its Vds
-XMCR  vbcr  vbcr  vbcs  VSS  sg13_lv_nmos w=1u   l=0.13u       ; coupler device (24u at 1.2 mA) at 50 uA
+XMCR  vbcr  vbcr  vbcs  VSS  sg13_lv_nmos w=1u   l=0.13u       ; twice the coupler density, tail node 0.19 V or more at ss_cold
 XRCR  vbcs  VSS   VSS   rppd w=0.5u l=7.7u                     ; 4 kohm, 0.2 V at 50 uA
 XMCO  vbcr  enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBC to VSS with EN low
 XRVB  vbcr  VBC   VSS   rppd w=0.5u l=4u                       ; isolates the replica from coupler gate kicks

@@ -27,6 +27,6 @@ XMS2  s2    B2   ts    VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
 XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=52u  l=0.13u ng=26  ; 2u a unit for all 26 units
 
 * fixed tank capacitance
-XCFP  P     VSS  cap_cmim w=29.7u l=29.7u                      ; 1.33 pF a node, sets the span top
-XCFN  N     VSS  cap_cmim w=29.7u l=29.7u
+XCFP  P     VSS  cap_cmim w=30u   l=30u                        ; 1.36 pF a node, centres the span at tt
+XCFN  N     VSS  cap_cmim w=30u   l=30u
 .ends troq_lc_core
