@@ -9,7 +9,7 @@
 .subckt troq_bank P N B2 B1 B0 VPK VDD VSS
 
 * bit 0
-XC0P  P    b0p  cap_cmim w=9.1u  l=9.1u                    ; 124 fF, span of 2.18 to 2.79 GHz at tt
+XC0P  P    b0p  cap_cmim w=9.1u  l=9.1u                    ; 124 fF, span of 2.18 to 2.80 GHz at tt
 XC0N  N    b0n  cap_cmim w=9.1u  l=9.1u
 XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
 XD0P  b0p  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u      ; DC path when on

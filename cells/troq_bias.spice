@@ -56,7 +56,7 @@ XNDO  NBD   teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; NBD to VSS out 
 XCND  NBD   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF against divider tail kicks
 
 * VPK: bank park level near VDD/2
-XRP1  VDD   VPK   VSS   rhigh w=0.5u l=110u                    ; 2 x 0.3 Mohm, 2 uA, also in power-down
-XRP2  VPK   VSS   VSS   rhigh w=0.5u l=110u
+XRP1  VDD   VPK   VSS   rhigh w=0.5u l=220u                    ; 2 x 0.6 Mohm, 1.1 uA, also in power-down
+XRP2  VPK   VSS   VSS   rhigh w=0.5u l=220u
 XCPK  VPK   VSS   cap_cmim w=20u l=20u                         ; 0.6 pF against bank switching kicks
 .ends troq_bias
