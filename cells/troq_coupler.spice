@@ -23,7 +23,7 @@ XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12  ; 24x the VBC rep
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 
 * tail: base and band segments of 4u/0.5u units at 50 uA
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=76u  l=0.5u  ng=19  ; 19 units, coupling ratio 1.6 (band 0) to 1.0 (band 7)
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=76u  l=0.5u  ng=19  ; 19 units, coupling ratio 1.2 (band 0) to 1.1 (band 7)
 XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
 XMS0  s0    B0    ts   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2

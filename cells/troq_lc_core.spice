@@ -17,14 +17,14 @@ XM1   P     N    tail  VSS  sg13_lv_nmos w=32u  l=0.13u ng=16  ; 20u started in 
 XM2   N     P    tail  VSS  sg13_lv_nmos w=32u  l=0.13u ng=16
 
 * tail: base and band segments of 4u/0.5u units at 50 uA
-XMT   tail  NB   ts    VSS  sg13_lv_nmos w=48u  l=0.5u  ng=12  ; 12 units, 0.6 mA at band 0
-XMT0  tail  NB   s0    VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2   ; 2 units a band step
-XMS0  s0    B0   ts    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2   ; half the replica drop, the other half in XMS
-XMT1  tail  NB   s1    VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
-XMS1  s1    B1   ts    VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
-XMT2  tail  NB   s2    VSS  sg13_lv_nmos w=32u  l=0.5u  ng=8
-XMS2  s2    B2   ts    VSS  sg13_lv_nmos w=16u  l=0.13u ng=8
-XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=52u  l=0.13u ng=26  ; 2u a unit for all 26 units
+XMT   tail  NB   ts    VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 16 units, 0.8 mA at band 0
+XMT0  tail  NB   s0    VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
+XMS0  s0    B0   ts    VSS  sg13_lv_nmos w=2u   l=0.13u ng=1   ; half the replica drop, the other half in XMS
+XMT1  tail  NB   s1    VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
+XMS1  s1    B1   ts    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XMT2  tail  NB   s2    VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMS2  s2    B2   ts    VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
+XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=46u  l=0.13u ng=23  ; 2u a unit for all 23 units
 
 * fixed tank capacitance
 XCFP  P     VSS  cap_cmim w=30u   l=30u                        ; 1.36 pF a node, centres the span at tt
