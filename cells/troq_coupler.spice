@@ -11,7 +11,7 @@
 .subckt troq_coupler TP TN GP GN B2 B1 B0 VBC NB ENT VDD VSS
 
 * gate coupling
-XRSP  GP    gsp   VSS  rppd w=0.5u l=1.93u                  ; 1 kohm, least skew; a wrong sequence still ends in 14 ns
+XRSP  GP    gsp   VSS  rppd w=0.5u l=1.93u                  ; 1 kohm for the least skew, a wrong sequence ends within 14 ns
 XRSN  GN    gsn   VSS  rppd w=0.5u l=1.93u
 XCAP  gsp   gatep cap_cmim w=6u l=6u                        ; 54 fF
 XCAN  gsn   gaten cap_cmim w=6u l=6u
