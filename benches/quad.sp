@@ -6,8 +6,8 @@
 * 0.2 ns, then across TQP-TQN a quarter period later (about 0.85 V differential
 * each, Q lagging I). Bands 0 to 7 follow in turn at VTUNE 0.2, 0.6 and 1.0 V,
 * up in even bands and down in odd ones, so each step moves one control.
-* Point 0 lasts 14 ns, the first point of each other band 8 ns and the rest
-* 5 ns, and the last 3 ns of each are measured. 150 ns in all.
+* Point 0 lasts 10 ns, the first point of each other band 6 ns and the rest
+* 4 ns, and the last 2.5 ns of each are measured. 116 ns in all.
 * Controls ramp over 1 ns. A band step of 100 ps switches the I and Q banks at
 * different phases of their swing and kicks the lag, which with the first
 * circuit's coupling still read 0.7 degree 3 to 7 ns after the step at tt.
@@ -49,9 +49,9 @@ compose band    values 0   0   0   1   1   1   2   2   2   3   3   3
 +                      4   4   4   5   5   5   6   6   6   7   7   7
 compose control values 0.2 0.6 1.0 1.0 0.6 0.2 0.2 0.6 1.0 1.0 0.6 0.2
 +                      0.2 0.6 1.0 1.0 0.6 0.2 0.2 0.6 1.0 1.0 0.6 0.2
-let first = 14e-9
-let entry = 8e-9
-let pitch = 5e-9
+let first = 10e-9
+let entry = 6e-9
+let pitch = 4e-9
 let edge  = 1e-9
 
 * ---- stimulus ----------------------------------------------------------------

@@ -8,11 +8,11 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from troq import steps, waveform  # noqa: E402
 
-FIRST      = 14e-9    # point 0, from the start
-ENTRY      = 8e-9     # first point of each other band
-PITCH      = 5e-9     # the others
-MEASURED   = 3e-9
-MIN_CYCLES = 5
+FIRST      = 10e-9    # point 0, from the start
+ENTRY      = 6e-9     # first point of each other band
+PITCH      = 4e-9     # the others
+MEASURED   = 2.5e-9
+MIN_CYCLES = 4
 CONTROLS   = (0.2, 0.6, 1.0)
 COLUMNS    = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "v(vtune)", "v(b2)", "v(b1)", "v(b0)"]
 

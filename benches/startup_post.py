@@ -16,6 +16,7 @@ from troq import stress, waveform  # noqa: E402
 T_ENABLE  = 3e-9
 T_STOP    = 78e-9
 FINAL     = 10e-9     # where the sequence and NB's final value are read
+FINAL_CYCLES = 16     # band 7 at ff_hot runs near 2.1 GHz, 21 periods in FINAL
 MAX_ERROR = 10.0      # degrees from 90 that still count as Q lagging I
 NB_BAND   = 0.01      # of NB's final value
 RUNS      = ("run1", "run2", "run3", "run4")
@@ -29,7 +30,7 @@ def measure(path):
     tank_i = table["v(xdut.tip)"] - table["v(xdut.tin)"]
     tank_q = table["v(xdut.tqp)"] - table["v(xdut.tqn)"]
 
-    lag = waveform.phase_lag_deg(t, tank_i, tank_q, T_STOP - FINAL, T_STOP)
+    lag = waveform.phase_lag_deg(t, tank_i, tank_q, T_STOP - FINAL, T_STOP, min_cycles=FINAL_CYCLES)
     if abs(lag - 90.0) > MAX_ERROR:
         raise waveform.ExtractionError(f"{path}: ends with Q lagging I by {lag:.1f} degrees")
     settle = max(waveform.settle_time(t, tank, T_ENABLE) for tank in (tank_i, tank_q))

@@ -17,6 +17,7 @@ FIRST      = 10e-9
 PITCH      = 7e-9
 MEASURED   = 4e-9
 MIN_CYCLES = 6
+SETTLED    = 2e-9     # the charge that sets the start at 0.2 ns overshoots for about 1 ns
 CENTRE     = 2.43e9
 CONTROLS   = (0.2, 0.6, 1.0)
 VDD_POINT  = "vdd"
@@ -84,9 +85,11 @@ def main():
     print(f"span_hi_ghz = {high / 1e9:.4f}")
     print(f"vpp_min_mv = {1e3 * waveform.worst(swings, bad=min):.1f}")
 
-    # whole run, band steps included
-    excursion = max(np.abs(table[tank] - table["v(vdd)"]).max() for tank in TANKS)
-    worst = stress.worst_voltage(table, TANK_DEVICES)
+    # whole run after the stated start, band steps included
+    after = t >= SETTLED
+    run = {name: values[after] for name, values in table.items()}
+    excursion = max(np.abs(run[tank] - run["v(vdd)"]).max() for tank in TANKS)
+    worst = stress.worst_voltage(run, TANK_DEVICES)
     print(f"excursion_mv = {1e3 * excursion:.1f}")
     print(f"dev_vmax_v = {worst.volts:.4f}")
     print(f"worst device: {worst.device} ({worst.pair}) at {worst.time * 1e9:.3f} ns")

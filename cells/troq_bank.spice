@@ -9,8 +9,8 @@
 .subckt troq_bank P N B2 B1 B0 VPK VDD VSS
 
 * bit 0
-XC0P  P    b0p  cap_cmim w=10.2u l=10.2u                   ; 156 fF, a band step of the drawn core
-XC0N  N    b0n  cap_cmim w=10.2u l=10.2u
+XC0P  P    b0p  cap_cmim w=11.3u l=11.3u                   ; 190 fF, above binary to make up for its off-state share
+XC0N  N    b0n  cap_cmim w=11.3u l=11.3u
 XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
 XD0P  b0p  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u      ; DC path when on
 XD0N  b0n  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
@@ -18,18 +18,18 @@ XU0P  b0p  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u      ; park when off
 XU0N  b0n  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * bit 1
-XC1P  P    b1p  cap_cmim w=14.4u l=14.4u                   ; twice bit 0
-XC1N  N    b1n  cap_cmim w=14.4u l=14.4u
-XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 ; twice bit 0
+XC1P  P    b1p  cap_cmim w=14.8u l=14.8u                   ; near twice bit 0 in effect
+XC1N  N    b1n  cap_cmim w=14.8u l=14.8u
+XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 ; near twice bit 0 in effect
 XD1P  b1p  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD1N  b1n  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XU1P  b1p  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 XU1N  b1n  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
 
 * bit 2
-XC2P  P    b2p  cap_cmim w=20.3u l=20.3u                   ; four times bit 0
-XC2N  N    b2n  cap_cmim w=20.3u l=20.3u
-XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=16 ; four times bit 0
+XC2P  P    b2p  cap_cmim w=19.7u l=19.7u                   ; four times bit 0 in effect
+XC2N  N    b2n  cap_cmim w=19.7u l=19.7u
+XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=16 ; four times bit 0 in effect
 XD2P  b2p  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XD2N  b2n  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
 XU2P  b2p  B2   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u

@@ -90,3 +90,101 @@ The same start settles in 60 ns in the startup bench, whose step limit is 10 ps 
 count deck's 50 ps. The count deck now starts its first band run at full amplitude in the
 right sequence, because it judges the count and not the start-up. The check that DIV4 holds
 exactly four VCO periods before the window opens caught this.
+
+9. Coupling set by the coupler tail, not its gate drive
+=======================================================
+
+With 8.3 kohm series gate resistors the coupler gates saw about a fifth of the tank swing,
+and 10 fF more on each I tank node gave 7.5 degrees at band 3. More gate drive alone did
+not help once the pair switched fully. With the coupler tail at 0.57 of the core's, the
+skew read 0.48 degree per fF at 2 and at 3.5 kohm alike (scratch deck of the core with its
+loads, tt). The coupling ratio is set by the tails, so the coupler tail was made larger
+than the core's (19 against 16 units at band 0, one more unit each per band step). The
+scratch runs then gave 0.27 degree per fF at band 0 and 0.18 at band 3 at tt, and 0.31 and
+0.23 at ss_cold.
+
+10. Less lag than the first circuit needed
+==========================================
+
+Lag did not buy sensitivity either. At ss_cold, band 0, the skew read 0.29, 0.33 and
+0.41 degree per fF with 1, 2 and 3.5 kohm, and the amplitude grew with the lag because the
+coupler current moves into phase with the tank. The strong coupler also selects the
+sequence with far less lag than the first circuit. A full-amplitude wrong-sequence state
+at tt, band 3, ended in 18, 15 and 12 ns with 0.25, 0.5 and 1 kohm, and with 1 kohm in
+9 to 14 ns at ss_cold, ss_hot and ff_hot (band 4, 1.0 V). The coupler gate lags the tank by
+about 18 degrees with 1 kohm, which was kept.
+
+11. Common mode at twice the carrier
+====================================
+
+With the tails cut to hold the excursion, band 0 at tt still reached VDD + 0.44 V with only
+0.60 V of differential peak. The coil halves are not coupled, so the tank's common mode
+sees 2 nH a side and only the single-ended capacitance, and resonates near twice the
+carrier, where the tail's 2f current drives it. The fixed tank capacitor was moved from
+across the tank to two MIMs to VSS with the same differential value. Band 0 then read
+VDD + 0.33 V with 0.68 V of differential peak.
+
+12. Tank swing set by band-weighted tails
+=========================================
+
+The swing follows the coil's parallel resistance, which grows with the square of the
+frequency over the bands. Tail segments of 1, 2 and 4 units switched by B0, B1 and B2 in
+both cores and both couplers flatten it. The off bank plates are parked at VPK, near VDD/2
+from a 1.2 Mohm divider, instead of VDD, so an off switch sees about 0.9 V from gate to
+drain at ff_cold.
+
+13. Varactor at VTUNE 0 V
+=========================
+
+The varactor's gate sits on the tank and its channel on VTUNE, so it sees the tank peak less
+VTUNE. At VTUNE 0 V (below its range, reached by the tune bench at band 7) the first trim of
+the tails gave 1.73 V at ff_cold. The tails were trimmed until the tank peak itself stays
+below 1.65 V at ff_cold, band 7, which holds the varactor within 1.65 V at VTUNE 0 V as well.
+An AC-coupled varactor with its own gate bias would remove this limit and was not tried.
+
+14. NB kick and VBC at enable
+=============================
+
+The tail gates draw their channel charge from NB when the switches close. With 0.15 pF on
+NB it dipped 125 mV at ss_hot and the start took 68 ns. NB now holds 5.4 pF, and 0.22 pF
+from ENT to NB returns the charge that the channels take, which leaves the step near
+20 mV. The start at band 7, ss_hot, is then set by VBC, which rises from VSS in about 15 ns
+because its PMOS feed has little headroom at 1.08 V, and until then the core alone does
+not oscillate at band 7. A capacitor from ENT to VBC sped only the first half of the rise,
+so VBC was left as it is.
+
+15. Tank wiring of the drawn core
+=================================
+
+The first drawing, with 2 um fingers, extracted 652 transistors, because Magic extracts
+every finger as a device of its own. Fingers drawn wide brought it to 178, and the EN
+switches, bank switches, cascodes and coupling pair in fewer fingers to 128. Full-width
+tracks and adjacent tank lanes first put about 150 fF on each tank node. Shorter tracks, a
+VSS lane between P and N and shared drains brought it to about 111 to 115 fF. The drawn core
+at tt then ran 2.11 to 2.37 GHz against 2.18 to 2.80 GHz on the schematic, and 2.105 to
+2.504 GHz over the whole tune bench. The bank's off state lost most, because the bottom
+plates carry more junction and wiring in the layout than in the schematic. The fixed
+capacitors were cut from 30 um to 24.2 um a side, the bank MIMs enlarged by a quarter and
+the varactor from 60 um to 72 um, which restored the span on the extracted core.
+
+16. Crossing inside the I coupler
+=================================
+
+The crossing of the I coupler's coupling nodes first left the two halves unequal, and
+coupler lanes beside the tank lanes gave 1.0 degree on the core bench at tt. Drawing the
+tank row the same in both halves and moving those lanes away gave 0.5 degree.
+
+17. Band steps that kick the quadrature
+=======================================
+
+In the quad bench, band steps with 100 ps edges switch the I and Q banks at different phases
+of their swing and kick the lag, which read 0.72 degree at tt on a nominal circuit 3 to
+7 ns after the step. Control ramps of 1 ns and a longer first point in each band brought it
+to 0.09 degree.
+
+18. Count window before the divider ran true
+============================================
+
+With EN 52 ns before the window, DIV4 at ss_hot held three VCO periods instead of four. The
+start kick decays while NB recovers, and DIV4 ran true only 38 ns after EN. EN now rises
+77 ns before the window.
