@@ -76,7 +76,7 @@ RB2   vb2   b2     1k
 * start: kick on I
 IKI   tin   tip    pulse(0 45m 0.2n 2p 2p 18p 1)
 
-.option method=gear reltol=1e-4
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale

@@ -22,8 +22,8 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 * are in countidle.sp.
 
 * ---- settings ----------------------------------------------------------------
-.param b_lo=4    vt_lo=0.6                     ; nearest 2.36 GHz at tt (2.374 GHz)
-.param b_hi=1    vt_hi=0.2                     ; nearest 2.50 GHz at tt (2.495 GHz)
+.param b_lo=3    vt_lo=0.2                     ; nearest 2.36 GHz at tt (2.370 GHz)
+.param b_hi=1    vt_hi=0.2                     ; nearest 2.50 GHz at tt (2.498 GHz)
 .param win=2                                   ; 4 reference cycles, 40 ns
 .param iref=50u  edge=200p
 

@@ -38,9 +38,9 @@ case today.
      - Serious
      - Oscillation span sized in simulation of the whole QVCO (2.18 to 2.67 GHz at tt),
        varactor swing of about 2.4 band steps, bands overlapping.
-     - tune (tuning_low, tuning_high) at every corner, on the schematic until the core is
-       drawn; count at band 6 (0.2 V) and band 2 (1.0 V), which bracket 2.36 and 2.50 GHz
-       rather than land nearest them. The model's offset is not built yet.
+     - tune (tuning_low, tuning_high) at every corner on the extracted core; count at the
+       band and control settings nearest 2.36 and 2.50 GHz at tt. The model's offset is not
+       built yet.
    * - R3
      - Buffers driven at full tank swing run class AB and push the supply current over 12 mA.
      - Serious
@@ -62,8 +62,8 @@ case today.
      - Serious
      - EN opens the tails at their sources; coupler and core tails are separate
        instances so each draws its own mismatch.
-     - osc mismatch run (quad_error_mismatch, ten samples at tt); startup prints
-       ``nb_settle_ns`` and ``nb_step_mv``.
+     - quad mismatch run (quad_error_mismatch, ten samples at tt, every band code);
+       startup prints ``nb_settle_ns`` and ``nb_step_mv``.
    * - R6
      - The count window opened while the divider chain was still starting.
      - Serious
@@ -74,8 +74,8 @@ case today.
      - Serious
      - Divider bias NBD exists only with EN, TEST and IREF; the tester procedure checks
        the peak detector and the count's move with VTUNE.
-     - count (runs without IREF and with EN low must end in DONE with ERR). The tester
-       procedure is not written yet.
+     - countidle (count_noiref, count_enlow: runs without IREF and with EN low must end
+       in DONE with ERR and COUNT 0). The tester procedure is not written yet.
    * - R8
      - A 24-bit count wraps at WIN 15 and 1 MHz.
      - Serious
@@ -85,14 +85,13 @@ case today.
      - TEST falling mid-window leaves a stale word; a dead DIV4 never raises DONE.
      - Serious
      - DIV4 domain held in reset while TEST is low, toggle hand-back, time-out with ERR.
-     - RTL bench ``make count-rtl``; count bench error runs. The reset test and cocotb
-       sequences are not built yet.
+     - RTL bench ``make count-rtl``; countidle. The reset test and cocotb sequences are
+       not built yet.
    * - R10
      - CI time had little margin.
      - Minor
-     - The mismatch run repeats only the three osc transients; each deck states its length.
-     - README records each bench's run time and the CI total: 61 minutes on 8 cores, over
-       the 30 minutes aimed at, so this stays open (``ci_time`` in ``signoff/pending``).
+     - The mismatch run moved to the shorter quad bench; each deck states its length.
+     - ``doc/cost.rst`` and the CPU time that .ci/run prints (see L3).
    * - R11
      - The divider bench stopped at 2.7 GHz while band 0 runs higher.
      - Minor
@@ -101,13 +100,156 @@ case today.
    * - R12
      - Tank swing grows toward band 0 and passes VDD + 0.5 V.
      - Minor
-     - Tails cut to 1.8 mA (core) and 0.8 mA (coupler). The excursion is still 0.70 V at
-       band 0 at tt, over the 0.5 V budget; see the note on tank excursion.
-     - tune (``excursion_mv``, unlocked). Not met yet.
+     - Tail segments switched by the band bits flatten the swing over the bands (see L2).
+     - tune (``excursion_mv``, unlocked, and the row device_voltage).
    * - H1
      - Coupler stack headroom at ss_cold (coupling node near 0.48 V).
      - Serious
-     - Wide cascodes (40 um) keep the coupling node at 0.61 V at tt and 0.43 V at ss_cold,
-       and the VBC replica puts the coupler source 0.19 V (tt) and 0.16 V (ss_cold) above
-       VSS. The coupler tail runs near the edge of saturation at ss_cold.
+     - Wide cascodes (64 um) keep the coupling node high, and the VBC replica sets the
+       coupler source above VSS. The coupler tail runs near the edge of saturation at
+       ss_cold.
      - osc and startup at ss_cold, in the corner runs of ``signoff run``.
+
+3. Review of the first circuit
+==============================
+
+The first circuit was read as netlists and benches, its CI run was repeated in a fresh clone,
+and a few cases were simulated at tt on its schematic. The table below keeps each finding
+with the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 10 fF more on each I tank node gave 7.5 degrees at band 3, tt; ten mismatch samples
+       gave up to 1.71 degrees at band 4. The coupler gates saw about a fifth of the tank
+       swing, an effective coupling ratio near 0.15.
+     - Serious
+     - The coupler tail was made larger than the core's (19 against 16 units at band 0,
+       one more each per band step), and the series gate resistors cut from 8.3 to
+       1 kohm, about 18 degrees of lag.
+     - skew (quad_sensitivity, ``sens_deg_per_ff``), quad (quad_error and
+       quad_error_mismatch over every band code).
+   * - L2
+     - Tank peak VDD + 0.72 V at tt and VDD + 0.87 V at ff_cold, band 0, so the pair, the
+       varactors and the off bank switches saw 1.9 to 2.2 V.
+     - Serious
+     - Tail segments switched by B2..B0 in step with the bank, the fixed capacitor moved
+       to VSS, the off bank plates parked at VPK near VDD/2, and the tails trimmed so that
+       the tank peak stays under 1.65 V at ff_cold, band 7, even at VTUNE 0 V.
+     - tune (device_voltage, ``excursion_mv``) and startup (device_voltage_startup).
+   * - L3
+     - About 345 CPU-minutes for the sign-off, 175 minutes on a 2-core machine.
+     - Serious
+     - quad, tune and skew run the core with its loads, osc runs no samples, the count
+       error runs moved to countidle, the runs were shortened, the oscillating benches use
+       the trapezoidal rule, and the drawn core is drawn in fewer, wider fingers.
+     - ``doc/cost.rst``; .ci/run prints the CPU time of make test.
+   * - L4
+     - The frequency moved by 0.16 % (gear, 5 ps) and 0.64 % (gear, 10 ps) against gear
+       with a 2 ps limit.
+     - Moderate
+     - Each bench's method and step limit were compared once with gear at 2 ps.
+     - ``doc/methods.rst``.
+   * - L5
+     - With the lag near 90 degrees the oscillation sits at the LC resonance, not m/(2Q)
+       above it.
+     - Moderate
+     - The architecture was corrected. The model's coupling phase and m come from block
+       simulations.
+     - Not built yet: the model bench.
+   * - L6
+     - The reference diode's and mirror's noise reach the tails unfiltered, with a gain of 36.
+     - Minor
+     - The model's noise estimate is to name the tail's share.
+     - Not built yet: the model bench.
+   * - L7
+     - NB stepped by 165 to 215 mV at enable and took 31 to 40 ns to settle.
+     - Moderate
+     - NB holds 5.4 pF, and 0.22 pF from ENT to NB returns the charge that the tail
+       channels take at enable, which leaves a step near 20 mV.
+     - startup (``nb_step_mv``, ``nb_settle_ns``, startup).
+
+4. Review of the revised plan
+=============================
+
+The plan revised after the first circuit was reviewed once more by reading and hand
+calculation. The table below keeps each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A span of 2.64 GHz at tt gives 2.49 GHz at ff_hot, below 2.50 GHz, once extraction
+       lowers it about 1 %.
+     - Serious
+     - Span at tt 2.22 GHz or lower to 2.72 GHz or higher on the extracted core.
+     - tune (tuning_low, tuning_high) at every corner on the extracted core.
+   * - P2
+     - The planned benches added to about 320 CPU-minutes on the schematic.
+     - Serious
+     - As for L3.
+     - ``doc/cost.rst``, the CPU time printed by .ci/run.
+   * - P3
+     - A peak-detector loop reads zero at enable, and a band step from 7 to 0 raises the coil's
+       Rp by 1.46 in nanoseconds; the tune bench read the excursion only at step ends.
+     - Serious
+     - The tail current is selected by the band bits in step with the bank, and there is
+       no amplitude loop. The tune bench steps from band 0 to 7 and back.
+     - tune (device_voltage over the whole run after its stated start), startup
+       (device_voltage_startup over every run).
+   * - P4
+     - m near 0.58 was needed for 0.3 degree per fF at every band.
+     - Serious
+     - Budget 0.4 degree per fF at bands 0 and 3, tt and ss_cold; more gate drive from less lag.
+     - skew.
+   * - P5
+     - Mirror-image cores need one pair of coupler lines to cross and the other not, about
+       0.5 fF between TIP and TIN alone.
+     - Moderate
+     - Both pairs cross once in the same way; the sign is restored at the I coupler's
+       coupling nodes.
+     - core (core_quadrature, extracted); the layout fault ``crossing_dropped`` draws the
+       I coupler without its crossing and must fail lvs.
+
+5. Second review of the plan
+============================
+
+Two more cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Quadrature was judged at band 4 only. 10 fF more on the I core with bits 0 and 1 on
+       gives about 4.5 degrees at band 3, and no bench selects that code.
+     - Serious
+     - The quad bench judges every band code at VTUNE 0.6 V and at the control ends, and the
+       mismatch run repeats it.
+     - quad (quad_error, quad_error_mismatch).
+   * - S2
+     - The rows that name the extracted core could be met by the schematic core, since
+       nothing put the extracted netlist into osc or tune.
+     - Serious
+     - troq_qvco has a configuration of kind analog, and its layout key in
+       ``signoff/troq.toml`` puts the extracted netlist into every whole-circuit bench.
+     - ``signoff/troq_qvco.toml`` (drc, lvs, core_quadrature); every bench of
+       ``signoff/troq.toml`` runs the extracted core.

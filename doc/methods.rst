@@ -38,6 +38,11 @@ that differed only in its method and step limit.
      - trapezoidal, 50 ps
      - as for osc, in test mode
      - -0.142 % (-0.016 % with a 5 ps limit)
+   * - core (``signoff/troq_qvco.toml``)
+     - trapezoidal, 5 ps
+     - none of its own: the drawn core with the same loads as quad, whose comparison
+       above covers the method; its figure is the lag, not the frequency
+     - none
    * - countidle
      - trapezoidal, 200 ps
      - none: nothing oscillates, and its figures are logic levels

@@ -341,7 +341,7 @@ CORE_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))    # XMS0, X
 CORE_SWITCH      = (46.0, 0.13, 2)      # troq_lc_core XMS
 CORE_CAP         = 24.2                 # troq_lc_core XCFP, XCFN side
 COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, two 32u fingers and one 12u
+COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 12u
 COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
 COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
 COUPLER_SWITCH   = (52.0, 0.13, 2)      # troq_coupler XMS
@@ -354,7 +354,7 @@ BANK_CAPS        = (11.3, 14.8, 19.7)   # troq_bank XC0P ... XC2N sides
 BANK_SWITCHES    = ((12.0, 0.13, 1), (24.0, 0.13, 1), (48.0, 0.13, 1))  # troq_bank XS0 ... XS2
 BANK_PULLDOWN    = (1.0, 0.13, 1)       # troq_bank XD*
 BANK_PULLUP      = (1.0, 0.13, 1)       # troq_bank XU*
-TAIL_FINGER      = 32.0                 # widest tail finger
+TAIL_FINGER      = 16.0                 # widest tail finger
 
 
 def device(kind, size, drain, gate, source):
