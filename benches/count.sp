@@ -7,19 +7,18 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 * which resets the counter, and each run is written to its own table.
 *
 *   run  phase         TEST high   EN high     state
-*   lo     0 - 330 ns   30 - 320   125 - 270   band b_lo at vt_lo
-*   hi   330 - 640 ns  340 - 630   435 - 580   band b_hi at vt_hi
+*   lo     0 - 330 ns   30 - 320   147 - 270   band b_lo at vt_lo
+*   hi   330 - 640 ns  340 - 630   457 - 580   band b_hi at vt_hi
 *
 * The window opens 17 to 18 reference cycles after TEST rises, at about 202
-* and 512 ns. EN rises 77 ns before that, with a full-amplitude start in the
+* and 512 ns. EN rises 55 ns before that, with a full-amplitude start in the
 * right sequence 1 ns later, and falls about 28 ns after the window closes,
-* once the DIV4 domain has handed the word back. NB is still recovering from
-* the enable kick when the start is given, so the start decays and the VCO
-* grows again. DIV4 then runs true only from 22 to 26 ns after EN at tt and
-* from 38 ns at ss_hot, and the 20 ns of DIV4 checked before the window need
-* the 77 ns. The VCO is off for the rest of the settle, which keeps the
-* oscillating part of the run to 290 ns. Runs without IREF and with EN low
-* are in countidle.sp.
+* once the DIV4 domain has handed the word back. DIV4 must run true for the
+* 20 ns checked before the window. The first circuit needed 77 ns for that at
+* ss_hot, because NB recovered slowly from the enable kick; with NB now held,
+* 55 ns passed at tt and ss_hot. The VCO is off for the rest of the settle,
+* which keeps the oscillating part of the run to 246 ns. Runs without IREF and
+* with EN low are in countidle.sp.
 
 * ---- settings ----------------------------------------------------------------
 .param b_lo=3    vt_lo=0.2                     ; nearest 2.36 GHz at tt (2.370 GHz)
@@ -57,16 +56,16 @@ CDIV4 DIV4    0       5f                       ; counter clock input
 * 0.9 pC across TIP-TIN 1 ns after each EN rise, and across TQP-TQN a quarter
 * period later (about 0.85 V differential each, Q lagging I). Start-up itself is
 * the startup bench's job.
-IKICK xdut.tin xdut.tip pulse(0 {0.9e-12/20p} 126n     2p 2p 18p 310n)
-IKICQ xdut.tqn xdut.tqp pulse(0 {0.9e-12/20p} 126.102n 2p 2p 18p 310n)
+IKICK xdut.tin xdut.tip pulse(0 {0.9e-12/20p} 148n     2p 2p 18p 310n)
+IKICQ xdut.tqn xdut.tqp pulse(0 {0.9e-12/20p} 148.102n 2p 2p 18p 310n)
 
 * ---- reference current -------------------------------------------------------
 IIREF 0       IREF    {iref}
 RIREF IREF    0       1meg
 
 * ---- analog controls, each through 1 kohm ------------------------------------
-VEN   ven     0       pwl(0 0 125n 0 {125n+edge} {vdd} 270n {vdd} {270n+edge} 0
-+                         435n 0 {435n+edge} {vdd} 580n {vdd} {580n+edge} 0)
+VEN   ven     0       pwl(0 0 147n 0 {147n+edge} {vdd} 270n {vdd} {270n+edge} 0
++                         457n 0 {457n+edge} {vdd} 580n {vdd} {580n+edge} 0)
 REN   ven     EN      1k
 VVT   vvt     0       pwl(0 {vt_lo} {t_hi} {vt_lo} {t_hi+1n} {vt_hi})
 RVT   vvt     VTUNE   1k

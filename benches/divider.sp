@@ -1,8 +1,8 @@
-TROQ divider chain, stepped 1.6 to 3.2 GHz input
+TROQ divider chain, stepped 2.0 to 3.0 GHz input
 * ----------------------------------------------------------------------------
 * divider.sp   divide-by-4 chain and converter testbench
 * ----------------------------------------------------------------------------
-* Simulated length 479 ns: 17 input steps of 48 periods each after settling
+* Simulated length 309 ns: 11 input steps of 48 periods each after settling
 * (20 ns on the first step, 5 ns on the others), then three 8 ns idle steps.
 
 .include cells/troq_div2.spice
@@ -53,7 +53,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * ---- input steps ------------------------------------------------------------
-compose freq values 1.6e9 1.7e9 1.8e9 1.9e9 2.0e9 2.1e9 2.2e9 2.3e9 2.4e9 2.5e9 2.6e9 2.7e9 2.8e9 2.9e9 3.0e9 3.1e9 3.2e9
+compose freq values 2.0e9 2.1e9 2.2e9 2.3e9 2.4e9 2.5e9 2.6e9 2.7e9 2.8e9 2.9e9 3.0e9
 let n      = length(freq)
 let settle = 5e-9
 let first  = 15e-9

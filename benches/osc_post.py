@@ -14,7 +14,7 @@ WINDOW       = 10e-9     # measured at the end of each run
 MIN_VPP      = 0.400     # buffered swing, differential
 MAX_ERROR    = 3.0       # degrees from 90
 REPLICA_AMPS = 1e-3      # current in the bench's load replica
-RUNS         = (("run1", 0.2, 45e-9), ("run2", 0.6, 45e-9), ("run3", 1.0, 45e-9))
+RUNS         = (("run1", 0.2, 40e-9), ("run2", 0.6, 40e-9), ("run3", 1.0, 40e-9))
 COLUMNS      = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)", "v(rrep)"]
 
 

@@ -22,11 +22,15 @@ def limit_text(row):
 def main():
     parser = argparse.ArgumentParser(description="Markdown table of every row at every corner.")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
-    parser.add_argument("--limits", default="signoff/troq.limits.toml")
+    parser.add_argument("--limits", action="append",
+                        help="a file with [[spec]] rows, in table order (default: the locked "
+                             "limits, then the project's own rows of signoff/troq.toml)")
     arguments = parser.parse_args()
 
-    with open(arguments.limits, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+    rows = []
+    for path in arguments.limits or ["signoff/troq.limits.toml", "signoff/troq.toml"]:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     found = {}
     with open(arguments.values, newline="") as handle:
         for record in csv.DictReader(handle):

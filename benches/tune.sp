@@ -1,12 +1,13 @@
 * tune: TROQ tuning span, buffered swing and device voltage over band steps
 *==============================================================================
-* tune.sp : core with its loads, 26 points in one stepped transient
+* tune.sp : core with its loads, 20 points in one stepped transient
 *==============================================================================
 * Start at full amplitude in the right sequence at 0.2 ns, in band 0 at 0.2 V.
 * The points then run: band 0 at 0.6 V, a step to band 7 (0.6, 0.2, 0 V,
-* 1.0 V and VDD), a step back to band 0 at 1.0 V, and bands 1 to 6 at 1.0,
-* 0.6 and 0.2 V in odd bands and the reverse in even ones. Point 0 lasts 10 ns
-* and the others 7 ns, of which the last 4 ns are measured. 185 ns in all.
+* 1.0 V and VDD), a step back to band 0 at 1.0 V, and bands 1 to 6 at 1.0 and
+* 0.2 V in odd bands and the reverse in even ones. The quad bench runs every
+* band at 0.6 V as well. Point 0 lasts 10 ns and the others 7 ns, of which the
+* last 4 ns are measured. 143 ns in all.
 * Every tank device's nodes are saved for the worst voltage over the run.
 
 .include benches/troq_core.inc
@@ -42,10 +43,10 @@ set wr_singlescale
 set wr_vecnames
 
 * ---- points ------------------------------------------------------------------
-compose band    values 0   0   7   7   7   7   7   0   1   1   1   2   2   2
-+                      3   3   3   4   4   4   5   5   5   6   6   6
-compose control values 0.2 0.6 0.6 0.2 0   1.0 1.2 1.0 1.0 0.6 0.2 0.2 0.6 1.0
-+                      1.0 0.6 0.2 0.2 0.6 1.0 1.0 0.6 0.2 0.2 0.6 1.0
+compose band    values 0   0   7   7   7   7   7   0   1   1   2   2   3   3
++                      4   4   5   5   6   6
+compose control values 0.2 0.6 0.6 0.2 0   1.0 1.2 1.0 1.0 0.2 0.2 1.0 1.0 0.2
++                      0.2 1.0 1.0 0.2 0.2 1.0
 let control[6] = vsup
 let first = 10e-9
 let pitch = 7e-9

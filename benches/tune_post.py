@@ -27,7 +27,7 @@ OUTPUTS    = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 # run order, as in the deck
 POINTS = ([(0, 0.2), (0, 0.6), (7, 0.6), (7, 0.2), (7, 0.0), (7, 1.0), (7, VDD_POINT), (0, 1.0)]
           + [(band, control) for band in range(1, 7)
-             for control in (CONTROLS[::-1] if band % 2 else CONTROLS)])
+             for control in ((1.0, 0.2) if band % 2 else (0.2, 1.0))])
 
 
 def contiguous_span(intervals, centre):
@@ -67,8 +67,8 @@ def main():
     # per band
     intervals = []
     for band in range(8):
-        values = [frequencies[band, control] for control in CONTROLS]
-        if not values[0] < values[1] < values[2]:
+        values = [frequencies[band, control] for control in CONTROLS if (band, control) in frequencies]
+        if not all(a < b for a, b in zip(values, values[1:])):
             print(f"tune_post: band {band} is not monotonic in VTUNE: {values}")
         intervals.append((min(values), max(values)))
         print(f"band{band}_lo_ghz = {min(values) / 1e9:.4f}")

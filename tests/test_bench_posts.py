@@ -37,7 +37,7 @@ def test_quad_schedule_matches_deck():
     order = quad_post.points()
     assert len(set(order)) == 24
     assert all(abs(a[0] - b[0]) + (a[1] != b[1]) == 1 for a, b in zip(order, order[1:]))
-    assert sum(quad_post.lengths(order)) == pytest.approx(150e-9)
+    assert sum(quad_post.lengths(order)) == pytest.approx(116e-9)
 
 
 def test_tune_schedule_matches_deck():
