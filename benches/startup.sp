@@ -7,7 +7,7 @@
 * Runs 2 and 4 start from the kT/C level in the wrong sequence: 95 aC into
 * TQP 1 ns after EN, then the same into TIP a quarter period later.
 * EN is low for the first 3 ns, where the power-down current is read. Each run
-* lasts 48 ns, so a settling later than about 35 ns after EN can't be read and
+* lasts 44 ns, so a settling later than about 31 ns after EN can't be read and
 * fails the row rather than pass it. Every tank device's nodes are saved for
 * the worst voltage over each run.
 
@@ -58,12 +58,12 @@ set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd)
 + v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep) )
 save $columns
 
-tran 5p 48n 0 5p
+tran 5p 44n 0 5p
 wrdata startup_run1.txt $columns
 
 alterparam qq=95e-18
 reset
-tran 5p 48n 0 5p
+tran 5p 44n 0 5p
 wrdata startup_run2.txt $columns
 
 alterparam b2=1
@@ -71,12 +71,12 @@ alterparam b1=1
 alterparam b0=1
 alterparam qq=0
 reset
-tran 5p 48n 0 5p
+tran 5p 44n 0 5p
 wrdata startup_run3.txt $columns
 
 alterparam qq=95e-18
 reset
-tran 5p 48n 0 5p
+tran 5p 44n 0 5p
 wrdata startup_run4.txt $columns
 .endc
 .end

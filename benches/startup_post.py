@@ -14,7 +14,7 @@ from tank_devices import COLUMNS as DEVICE_COLUMNS, TANK_DEVICES  # noqa: E402
 from troq import stress, waveform  # noqa: E402
 
 T_ENABLE  = 3e-9
-T_STOP    = 48e-9
+T_STOP    = 44e-9
 FINAL     = 10e-9     # where the sequence and NB's final value are read
 FINAL_CYCLES = 16     # band 7 at ff_hot runs near 2.1 GHz, 21 periods in FINAL
 MAX_ERROR = 10.0      # degrees from 90 that still count as Q lagging I

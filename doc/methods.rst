@@ -89,3 +89,14 @@ gives what each did.
      - within 0.1 %, but no clear saving (26.6 against 26.0 CPU-seconds for the 5 ps
        run), so the project keeps 1e-4, with which the kit's MOS models avoid 'timestep
        too small' stops
+
+3. Probes inside the drawn core
+===============================
+
+The benches reach nets inside ``troq_qvco`` (tails, coupling nodes, coupler gates and bank
+plates) for the worst device voltage. Once the core is extracted its nets carry flat names
+(``xci_tail`` for ``xci/tail``). In a run made while the benches were built, signoff
+renamed a probe only where the extracted cell's instance began the name, and left
+``v(xdut.xcore.xci.tail)`` as it was, so the decks and ``benches/tank_devices.py`` name the
+flat nets directly (``v(xdut.xcore.xci_tail)``). A bench run with ``--schematic`` therefore
+does not find them.
