@@ -93,16 +93,28 @@ CI run. The divider figure is scaled from the 479 ns run of section 3.
 3. Benches
 ==========
 
-The benches were then cut to what each row needs. The mismatch samples moved from osc to
-the quad bench, which runs on the core with its loads rather than the whole circuit.
-Every oscillating bench integrates with the trapezoidal rule at a 5 ps limit, which
-costs less than gear at 5 ps and, unlike it, holds the frequency within 0.1 % of a 2 ps
-gear run. The count bench alone uses a 50 ps limit (doc/methods.rst).
+The benches were then cut to what each row needs, and the drawn core replaced the
+schematic core in every one of them. The mismatch samples moved from osc to the quad
+bench, which runs on the core with its loads rather than the whole circuit. Every
+oscillating bench integrates with the trapezoidal rule at a 5 ps limit, except count
+(50 ps), as ``doc/methods.rst`` shows.
 
-The table below gives each bench as it stands, with the CPU time (user plus sys of
-``signoff sim`` and its children, post script included) of one run at tt on the
-schematic of the first circuit, on this machine while it was shared. The total assumes
-that every run costs what the tt run cost.
+The drawn core raised the cost, because Magic extracts every finger as a device of its
+own. The first drawing extracted 178 transistors against 106 instances in the schematic,
+and the core with its loads then cost 1.9 CPU-seconds a simulated nanosecond at tt against
+1.3 on the schematic. The enable switches, bank switches, cascodes and coupling pairs were
+redrawn in fewer, wider fingers (128 transistors), and the runs were shortened to the
+settling that the final circuit needs: osc to 40 ns a run, start-up to 44 ns, tune to
+20 points, quad to 116 ns, count to a 55 ns lead of the VCO before its window, and the
+divider sweep to 2.0 to 3.0 GHz. Tails drawn in 32 um fingers (120 transistors) were tried
+and dropped, because the tank swing then rose by about 8 % and put 1.667 V on a varactor at
+ff_cold. The wider fingers are likely to move the tail's ratio to the 4 um reference unit,
+but that was not isolated.
+
+The table below gives each bench as it stands, with the wall time of each run in the CI
+run of commit aea8ee0, where eight runs shared the eight cores of the machine, so that a
+run's wall time is close to its CPU time. The CPU time of the whole of ``make test`` is the
+figure that .ci/run prints.
 
 .. list-table::
    :header-rows: 1
@@ -111,98 +123,53 @@ that every run costs what the tt run cost.
      - Circuit
      - Simulated per run
      - Runs
-     - CPU of one run at tt
-     - CPU in all
+     - Wall time of a run in CI
    * - osc
      - whole
-     - 3 x 45 ns
+     - 3 x 40 ns
      - 5 corners, fault at tt: 6
-     - 191 s
-     - 19.1 min
+     - 271 to 327 s
    * - quad
      - core with its loads
-     - 150 ns
+     - 116 ns
      - 5 corners, 10 samples: 15
-     - 156 s (two runs)
-     - 39.0 min
+     - 252 to 324 s
    * - tune
      - core with its loads
-     - 185 ns
+     - 143 ns
      - 5
-     - 210 s
-     - 17.5 min
+     - 281 to 379 s
    * - skew
      - core with its loads
      - 2 x 27 ns
      - tt, ss_cold: 2
-     - 81 s (two runs)
-     - 2.7 min
+     - 127 s
    * - startup
      - whole
-     - 4 x 78 ns
+     - 4 x 44 ns
      - 5
-     - 443 s
-     - 36.9 min
+     - 420 to 534 s
    * - count
      - whole, test mode, counter in d_cosim
-     - 640 ns, of which 240 ns oscillate
+     - 640 ns, 246 ns oscillating
      - 5
-     - 324 s
-     - 27.0 min
+     - 353 to 455 s
    * - countidle
      - whole, test mode, counter in d_cosim
      - 1200 ns, nothing oscillates
      - 5
-     - 46 s (two runs)
-     - 3.8 min
+     - 95 to 111 s
    * - divider
      - chain and converter
-     - 479 ns
+     - 309 ns
      - 5
-     - 89 s
-     - 7.4 min
+     - 72 to 87 s
+   * - core
+     - drawn core alone with its loads
+     - 54 ns
+     - 5
+     - 93 s
 
-The benches add to about 153 CPU-minutes. ``make pytest`` (the Python tests and the
-counter's Icarus bench) took 103 CPU-seconds, so ``make test`` comes to about
-155 CPU-minutes with ``signoff/troq.toml`` alone. The corners scatter about the tt
-figure, as the runs at other corners listed below show, which adds a few minutes. The
-longest single run is the count run at ss_cold, 7.5 CPU-minutes. The configuration of
-the drawn core and the layout checks are not counted yet, and have about 40
-CPU-minutes left to them.
-
-The table below gives the runs made at other corners, against the same bench at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - CPU of the run
-     - Against tt
-   * - osc (3 x 50 ns form)
-     - ss_hot
-     - 198 s
-     - 0.88
-   * - startup
-     - ss_hot
-     - 372 s
-     - 0.84
-   * - count
-     - ss_hot
-     - 301 s
-     - 0.93
-   * - count
-     - ss_cold
-     - 452 s
-     - 1.39
-   * - quad
-     - ff_hot
-     - 164 s
-     - 1.05
-   * - skew
-     - ss_cold
-     - 95 s
-     - 1.17
-
-``.ci/run`` prints the CPU time of the whole of ``make test`` (user plus sys of every
-child) beside its wall time, which is the figure to compare with 200 CPU-minutes.
+``make test`` took 214.5 CPU-minutes in all (user 12792 s, sys 76 s) and 36.8 minutes
+of wall time in that run, with the pytest suite, the counter's RTL bench, the layout and
+its checks, and both planted faults. That is over the 200 CPU-minutes aimed at, and stands in ``signoff/pending``.
