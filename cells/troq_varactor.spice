@@ -5,5 +5,5 @@
 * falls as VTUNE rises and the frequency rises with VTUNE.
 
 .subckt troq_varactor G VT VSS
-XM1  VT  G  VT  VSS  sg13_lv_nmos w=72u l=0.5u ng=36   ; 36 um2: bands overlap by 1.2 steps at ff_hot (tune)
+XM1  VT  G  VT  VSS  sg13_lv_nmos w=72u l=0.5u ng=36   ; 36 um2: adjacent bands overlap at every corner (tune)
 .ends troq_varactor
