@@ -100,3 +100,34 @@ renamed a probe only where the extracted cell's instance began the name, and lef
 ``v(xdut.xcore.xci.tail)`` as it was, so the decks and ``benches/tank_devices.py`` name the
 flat nets directly (``v(xdut.xcore.xci_tail)``). A bench run with ``--schematic`` therefore
 does not find them.
+
+4. Netlist of the drawn core
+============================
+
+``make layout`` draws the core, has ``signoff extract`` write Magic's netlist of it
+(capacitance only, written only when the layout matches its schematic), and then writes
+that netlist again with its parallel fingers merged (``layout/merge_parallel.py``). The
+``extracted`` key of ``troq_qvco`` in both configurations names the merged netlist, so
+every bench simulates it, and signoff's lvs check matches it against the schematic again.
+
+Magic writes every gate stripe as a transistor of its own, 128 in all. Fingers of one
+model, width and length whose four terminals join the same nets are one device, and each
+such group becomes one instance with ``m`` set to its number of fingers (80 instances).
+Their junction areas and perimeters are summed on the net that each side joins, so the
+total is unchanged. A finger that Magic writes with ``as=0`` gets, before the sum, the
+junctions that the kit's subcircuit computes for it in that case, which is how it
+simulated before. Every capacitor and resistor passes unchanged.
+
+The merge changes no figure at the nominal corner. At tt the osc, startup and quad runs
+printed the same figures, digit for digit, as those of the CI run of commit aea8ee0 on
+Magic's own netlist, and the core bench's lags and frequencies were equal too. A quad run
+took 197 CPU-seconds against 247 on Magic's netlist, and a core run 52 against 64.
+
+Under mismatch the kit draws ``delvto`` and ``factuo`` with a sigma over
+``sqrt(m w l)``, so a merged device spreads as the sum of its fingers did. Its ``dw``
+and ``dl`` (4 nm and 2 nm, one sigma) are drawn once for all its fingers instead of once
+for each, which is under 0.03 % of the width of any merged device. The samples are
+drawn anew, because the seeds now meet fewer instances: the quad bench's ten samples gave
+0.317 to 1.664 degrees on the merged netlist (four over 1 degree), against 0.194 to 1.141
+(two over 1 degree) in the CI run of
+aea8ee0 (``dev_q`` run at tt, made while this change was built).
