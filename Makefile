@@ -92,3 +92,33 @@ signoff-run: setup cosim layout
 test: pytest signoff-run
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# ==============================================================================
+#  Datasheet and long sweeps
+# ==============================================================================
+
+RUN             ?= $(BUILD)/signoff/troq
+CORE_RUN        ?= $(BUILD)/signoff/troq_qvco
+DATASHEET_LABEL ?=
+SWEEP_SAMPLES   ?= 100
+SWEEP_RUN       := $(BUILD)/signoff/troq.sim.quad
+
+.PHONY: datasheet datasheet-tables datasheet-plots sweeps
+
+datasheet: datasheet-tables datasheet-plots
+
+# Reads the last signoff run of both configurations; the label defaults to the commit checked out
+datasheet-tables: setup
+	$(PYTHON) doc/make_datasheet_tables.py --run $(RUN) --core-run $(CORE_RUN) \
+	    $(if $(DATASHEET_LABEL),--label "$(DATASHEET_LABEL)") --output doc/datasheet_tables.rst
+
+datasheet-plots: setup
+	$(PYTHON) doc/make_datasheet_plots.py --run $(RUN) --folder doc
+	$(PYTHON) benches/plot_osc.py $(RUN)/spec/osc/tt/osc_run1.txt doc/osc_tt.png
+
+# 100 quad runs at tt, about 480 CPU-minutes. doc/sweeps.rst is written even when
+# samples fail, and the target then fails.
+sweeps: setup layout
+	status=0; \
+	$(SIGNOFF) sim signoff/troq.toml quad --corner tt --samples $(SWEEP_SAMPLES) || status=$$?; \
+	$(PYTHON) doc/make_sweeps_table.py --run $(SWEEP_RUN) --samples $(SWEEP_SAMPLES) --sim-status $$status
