@@ -22,8 +22,9 @@ CORE_BENCHES = ("osc", "quad", "tune", "startup", "count", "countidle", "skew")
 OTHER_SOURCES = {"divider": "schematic", "model": "model", "logic": "RTL", "flow": "routed netlist"}
 CONTROLS = (0.2, 0.6, 1.0)
 BANDS = range(8)
-SECTIONS = ("run", "rows", "core", "operating", "tuning", "kvco", "kvco_halves", "mismatch",
-            "count", "detector", "timing")
+SECTIONS = ("run", "rows", "core", "operating", "tuning", "kvco", "kvco_halves", "coverage",
+            "mismatch", "count", "detector", "timing")
+RANGE_GHZ = (2.36, 2.50)
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -265,6 +266,21 @@ def kvco_section(run):
     return list_table(["Band", *run.names], body)
 
 
+def coverage_section(run):
+    """Margins of the band ends to the specified range, and the least overlap of adjacent bands."""
+    low, high, overlap = [], [], []
+    for corner in run.names:
+        ends = band_ends(run, corner)
+        low.append(f"{1e3 * (RANGE_GHZ[0] - min(f for f, _ in ends.values())):.0f}")
+        high.append(f"{1e3 * (max(f for _, f in ends.values()) - RANGE_GHZ[1]):.0f}")
+        least = min((ends[band + 1][1] - ends[band][0], band) for band in BANDS if band + 1 in ends)
+        overlap.append(f"{1e3 * least[0]:.1f} (bands {least[1]} and {least[1] + 1})")
+    return list_table(["Margin (MHz)", *run.names], [
+        [f"Lowest band end below {RANGE_GHZ[0]:g} GHz", *low],
+        [f"Highest band end above {RANGE_GHZ[1]:g} GHz", *high],
+        ["Least overlap of adjacent bands", *overlap]])
+
+
 def quad_frequencies(run, corner):
     """{(band, control): GHz} from the quad run."""
     names = {(band, control): f"b{band}_v{int(round(control * 10)):02d}_f_ghz"
@@ -430,6 +446,7 @@ def generate(run, rows, sections, label):
         "tuning": lambda: tuning_section(run),
         "kvco": lambda: kvco_section(run),
         "kvco_halves": lambda: kvco_halves_section(run),
+        "coverage": lambda: coverage_section(run),
         "mismatch": lambda: mismatch_section(run),
         "count": lambda: count_section(run),
         "detector": lambda: detector_section(run),

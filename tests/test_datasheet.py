@@ -15,7 +15,7 @@ from troq.runs import RunError
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
-CASE_SECTIONS = "run,rows,core,operating,tuning,kvco,kvco_halves,mismatch,count"
+CASE_SECTIONS = "run,rows,core,operating,tuning,kvco,kvco_halves,coverage,mismatch,count"
 
 
 def load(name):
@@ -68,6 +68,13 @@ def test_known_answers(case, tmp_path):
     halves = cells(section(text, "kvco_halves"))
     assert halves[5:10] == ["0", "50", "200", "50", "200"]
 
+    # band 7 starts at 2.20 GHz, band 0 ends at 2.71 GHz, and band b + 1 ends 0.11 GHz above
+    # band b's start at tt (0.03 GHz at ss_cold)
+    coverage = cells(section(text, "coverage"))
+    assert coverage[3:6] == ["Lowest band end below 2.36 GHz", "160", "60"]
+    assert coverage[6:9] == ["Highest band end above 2.5 GHz", "210", "230"]
+    assert [cell.split()[0] for cell in coverage[10:12]] == ["110.0", "30.0"]
+
     # count against the quad run at the same setting: 2.376 / 2.40 and 2.495 / 2.52
     count = section(text, "count")
     assert "-1.00" in count and "-0.99" in count and "1, 0.6 V" in count
@@ -92,6 +99,17 @@ def test_worst_sample_in_both_orders(case, tmp_path):
         path.write_text(text)
         rows = cells(section(generate(case, tmp_path / "tables.rst", "rows"), "rows"))
         assert rows[rows.index("quad_error_mismatch") + 2] == "worst of 3: 2.4"
+
+
+def test_least_overlap_in_both_orders(case, tmp_path):
+    # band 3 (then band 6) ends lower at tt, so its overlap with band 2 (then 5) is the least
+    path = case / "run" / "spec" / "tune" / "tt" / "post.log"
+    original = path.read_text()
+    for band, value in ((3, "2.4800"), (6, "2.3200")):
+        ends = re.search(rf"band{band}_hi_ghz = (\S+)", original).group(1)
+        path.write_text(original.replace(f"band{band}_hi_ghz = {ends}", f"band{band}_hi_ghz = {value}"))
+        coverage = cells(section(generate(case, tmp_path / "tables.rst", "coverage"), "coverage"))
+        assert coverage[10] == f"{1e3 * (float(value) - float(ends) + 0.11):.1f} (bands {band - 1} and {band})"
 
 
 def test_schematic_core_is_named(case, tmp_path):
