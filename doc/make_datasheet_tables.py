@@ -303,7 +303,7 @@ def kvco_halves_section(run):
         body.append([str(band), f"{halves[first, band][0]:.0f}", f"{halves[first, band][1]:.0f}",
                      f"{min(every):.0f}", f"{max(every):.0f}"])
     return list_table(["Band", f"0.2 to 0.6 V at {first}", f"0.6 to 1.0 V at {first}",
-                       "least, any corner", "greatest, any corner"], body)
+                       "least of both, any corner", "greatest of both, any corner"], body)
 
 
 def mismatch_section(run, row="quad_error_mismatch"):

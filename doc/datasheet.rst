@@ -1,0 +1,295 @@
+===============
+TROQ datasheet
+===============
+
+2.4 GHz quadrature LC oscillator hard macro, IHP SG13G2 (sg13_lv devices)
+
+1. Description
+==============
+
+TROQ is a quadrature VCO for the 2.36 to 2.50 GHz radio of a duty-cycled wearable patch. Two
+cross-coupled NMOS LC cores are coupled in quadrature, and each coupling pair drives its own
+node, which a cascode isolates from the tank. The other core's loading therefore stays off the
+tank, and neither the tuning range nor the locking shrinks with the coupling. A 3-bit MIM band
+bank and MOS varactors tune each tank. Buffered I and Q outputs drive the mixer, a peak
+detector reports the tank amplitude, and a test mode divides the VCO by 4 and counts it
+against a reference clock, so a production tester reads the frequency on low-speed pins.
+
+The macro has the following features:
+
+- one supply of 1.08 to 1.32 V, -20 to 85 C;
+- 2.36 to 2.50 GHz covered at every corner by 8 bands and a control voltage of 0.2 to 1.0 V;
+- I/Q phase error within 3 degrees without trim, over corners and mismatch;
+- start-up within 100 ns of enable;
+- differential outputs of at least 400 mVpp into 150 fF each;
+- supply current of at most 12 mA at typical, 1.2 V and 27 C;
+- a test-mode counter of the VCO divided by 4, with a 25-bit result;
+- a peak detector output for the tank amplitude.
+
+The tank coils are lumped 4 nH differential models with a Q of 10, outside the drawn core.
+
+2. Pins
+=======
+
+The macro (``troq_top``) has the pins in the table below. Every CMOS pin swings between VSS
+and VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - IREF
+     - input
+     - 50 uA reference current into the pin
+   * - EN
+     - input
+     - oscillator enable, high active
+   * - VTUNE
+     - input
+     - control voltage, 0.2 to 1.0 V
+   * - B[2:0]
+     - input
+     - band code, 7 has the most capacitance and the lowest band
+   * - OUT_IP, OUT_IN, OUT_QP, OUT_QN
+     - output
+     - buffered I and Q for 150 fF each, Q lagging I by 90 degrees
+   * - PKD_OUT, PKD_REF
+     - output
+     - peak detector, the difference tracks the tank amplitude
+   * - TEST
+     - input
+     - test mode, turns on the divider chain, converter and counter
+   * - REF_CLK
+     - input
+     - counter reference clock, 1 to 100 MHz
+   * - RST_N
+     - input
+     - counter reset, active low, asserted asynchronously
+   * - WIN[3:0]
+     - input
+     - count window of 2^WIN reference cycles
+   * - COUNT[24:0]
+     - output
+     - latched count of the VCO divided by 4
+   * - DONE
+     - output
+     - high while COUNT holds a finished measurement
+   * - ERR
+     - output
+     - high with DONE when the window saw no DIV4 edge or the hand-back timed out
+
+3. Modes
+========
+
+The modes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - TEST
+     - Mode
+   * - high
+     - low
+     - Normal. The oscillator, buffers and peak detector run, and the divider chain and
+       counter are off.
+   * - low
+     - low
+     - Power-down. Every tail is open and the outputs rest at VDD.
+   * - high
+     - high
+     - Test. The divider chain runs beside the oscillator, and the counter measures once
+       after each rise of TEST, then holds COUNT with DONE.
+   * - low
+     - high
+     - The divider has no bias, and the counter ends in DONE with ERR and COUNT 0.
+
+The band code and VTUNE may change while the oscillator runs. The frequency follows within
+one 7 ns step of the tune bench, also for a step from band 0 to 7 and back.
+
+4. Operating conditions
+=======================
+
+The macro is specified under the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - IREF
+     -
+     - 50
+     -
+     - uA
+   * - VTUNE, specified tuning
+     - 0.2
+     -
+     - 1.0
+     - V
+   * - VTUNE, allowed
+     - 0
+     -
+     - VDD
+     - V
+   * - REF_CLK
+     - 1
+     -
+     - 100
+     - MHz
+   * - Load on each output
+     -
+     - 150
+     -
+     - fF
+
+Outside 0.2 to 1.0 V the frequency flattens but keeps rising with VTUNE. At VTUNE 0 V the
+varactors see the full tank peak, and the tune bench holds every device on the tanks within
+1.65 V there.
+
+5. Electrical characteristics
+=============================
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin run.
+   :end-before: .. end run.
+
+The table below gives every row of the specification and the project's own rows at each
+corner, worst over the row's bench. The Source column says whether the figure comes from a
+bench on the extracted core, on schematics only, or from the model. Signoff's own record
+labels all of them "schematic", because only the core is extracted.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin rows.
+   :end-before: .. end rows.
+
+The corners, and the figures of the benches that the rows do not list, are given in the
+table below. Each row names its bench.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin operating.
+   :end-before: .. end operating.
+
+The drawn core alone was checked and simulated by its own configuration in the same run,
+with the results below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin core.
+   :end-before: .. end core.
+
+6. Tuning
+=========
+
+The table below gives each band's frequency in GHz at VTUNE 0.2 V and 1.0 V, from the tune
+bench on the extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin tuning.
+   :end-before: .. end tuning.
+
+The figure below shows each band at VTUNE 0.2, 0.6 and 1.0 V at tt, and at the corners of the
+least and the most tank capacitance. It was drawn by ``make datasheet-plots`` from the quad
+bench of the CI run named in section 5, on the extracted core.
+
+.. image:: tuning.png
+   :alt: Frequency against VTUNE for bands 0 to 7
+
+The fractional-N loop that will close around TROQ needs the tuning gain. The table below
+gives the mean gain Kvco in MHz/V between VTUNE 0.2 and 1.0 V, from the tune bench's
+frequencies at those points.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin kvco.
+   :end-before: .. end kvco.
+
+The MOS varactors make the gain rise steeply with VTUNE. The table below splits it at
+0.6 V, from the quad bench's frequencies at 0.2, 0.6 and 1.0 V, in MHz/V. The loop must
+stay stable over the whole spread, or settle its control in the upper half of the range.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin kvco_halves.
+   :end-before: .. end kvco_halves.
+
+7. Quadrature
+=============
+
+The figure below shows the buffered I and Q outputs over the last 2 ns of osc run 1 at tt
+(band 4, VTUNE 0.2 V), from the whole circuit with the extracted core in the CI run named in
+section 5.
+
+.. image:: osc_tt.png
+   :alt: I and Q differential outputs at tt
+
+The quad bench judges every band code at VTUNE 0.2, 0.6 and 1.0 V. The table below gives its
+worst error in each of the ten fixed-seed mismatch samples at tt, on the extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin mismatch.
+   :end-before: .. end mismatch.
+
+The figure below shows the same samples against the 3 degree limit and the 1 degree stretch
+goal. It was drawn by ``make datasheet-plots`` from the values of that run. A longer sweep of
+100 samples is recorded in the TROQ long sweeps record.
+
+.. image:: quad_mismatch.png
+   :alt: Quadrature error of each mismatch sample
+
+8. Phase noise
+==============
+
+**Not yet available.** The phase noise estimate against offset and its row at 1 MHz come
+from the Python model, which is not built in the run named in section 5. Its figure and
+figures will be added from the model's run. The specification's limit is -108 dBc/Hz at
+1 MHz offset at every corner, as a model estimate.
+
+9. Test mode
+============
+
+In test mode the VCO, divided by 4, is counted over 2^WIN cycles of REF_CLK, and the
+frequency is
+
+.. math::
+
+   f_{VCO} = \frac{4 \cdot COUNT \cdot f_{REF}}{2^{WIN}}
+
+within one count. The window opens 16 reference cycles after the synchronised rise of TEST,
+and DONE rises a few reference cycles after it closes. The table below gives the count
+bench's results, with the frequency taken from the same waveform and the quad bench's
+frequency at the same setting in normal mode.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin count.
+   :end-before: .. end count.
+
+The production test, with its dead-VCO screen, guard bands and test time, is given in the
+TROQ production test procedure.
+
+10. Layout
+==========
+
+The core (cores, couplers, varactors and band banks) is drawn by a KLayout script with the
+PDK's cells and measures 267 by 302 um. Its I and Q halves are mirror images, and the tails
+are interleaved in one common-centroid row. The bias, buffers, dividers, converter and peak
+detector are simulated as schematics with estimated wire loads, and the counter is RTL. The figure below shows the
+drawn core, plotted from the GDS that ``make layout`` writes.
+
+.. image:: qvco_layout.png
+   :alt: Drawn QVCO core
