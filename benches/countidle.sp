@@ -117,8 +117,8 @@ save v(out_ip) v(out_in) v(div4) v(test) v(window) v(done) v(err)
 
 * One transient, without stop and resume, because d_cosim can't step back in
 * time. Nothing oscillates, so the step is left to the truncation error below
-* 200 ps.
-tran 5p $&t_stop 0 200p
+* 1 ns; at tt a 200 ps limit gave the same result in 32 against 57 CPU-seconds.
+tran 5p $&t_stop 0 1n
 rusage time
 
 let count = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)

@@ -44,7 +44,7 @@ that differed only in its method and step limit.
        above covers the method; its figure is the lag, not the frequency
      - none
    * - countidle
-     - trapezoidal, 200 ps
+     - trapezoidal, 1 ns
      - none: nothing oscillates, and its figures are logic levels
      - none
    * - divider
