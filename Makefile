@@ -43,6 +43,29 @@ $(COUNT_DIR)/test_count_rtl_long.vvp: $(COUNT_BENCH) $(COUNT_RTL)
 	$(IVERILOG) -g2012 -Wall -DLONG_CASES -s test_count_rtl -o $@ $^
 
 # ==============================================================================
+#  Test-mode counter: cocotb bench, reset test and OpenROAD flow
+# ==============================================================================
+
+LOGIC_DIR   := $(BUILD)/logic
+RESET_BENCH := tests/test_count_reset.sv
+
+.PHONY: logic flow
+
+# Both runs go on when one fails, and the figures come only from their logs,
+# so a run that did not finish gives no figure (about 35 s)
+logic: setup
+	rm -rf $(LOGIC_DIR)
+	mkdir -p $(LOGIC_DIR)
+	-$(PYTHON) tests/cocotb/run_bench.py $(LOGIC_DIR)/cocotb >$(LOGIC_DIR)/bench.log 2>&1
+	-$(IVERILOG) -g2012 -Wall -s test_count_reset -o $(LOGIC_DIR)/reset.vvp $(RESET_BENCH) $(COUNT_RTL) \
+	    >$(LOGIC_DIR)/reset.log 2>&1 && $(VVP) -n $(LOGIC_DIR)/reset.vvp >>$(LOGIC_DIR)/reset.log 2>&1
+	$(PYTHON) -m troq.logic_figures $(LOGIC_DIR)/bench.log $(LOGIC_DIR)/reset.log
+
+# ORFS on one thread into build/flow (about 4.5 CPU-minutes)
+flow:
+	bash flow/run.sh
+
+# ==============================================================================
 #  Drawn QVCO core: KLayout script with the kit's PCells
 # ==============================================================================
 
