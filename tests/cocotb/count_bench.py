@@ -2,17 +2,13 @@
 #  count_bench.py   cocotb bench of troq_count against the count model
 # ------------------------------------------------------------------------------
 
-import os
-from pathlib import Path
-
 import cocotb
 from cocotb.triggers import First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from troq.count_model import Clock, predict
+from troq.count_model import SETTLE_CYCLES, SYNC_STAGES, Clock, predict
 
 DIVIDER_DELAY_PS = 3000     # the chain starts a few ns after TEST
-RESULT_FILE      = "count_bench_result.txt"
 
 
 def now():
@@ -208,7 +204,7 @@ async def count_cases(dut):
     # DIV4 stops inside the window
     await bench.test_off()
     start, divider = await bench.test_on(4, 600)
-    window_open = bench.reference.after(start, 18)
+    window_open = bench.reference.after(start, SYNC_STAGES + SETTLE_CYCLES)
     await Timer(round(window_open - now() + 5.3 * bench.reference.period), unit="ps")
     dut.div4_on.value = 0
     divider.stop = now()
@@ -226,7 +222,7 @@ async def count_cases(dut):
     # TEST falls inside the window
     await bench.test_off()
     start, divider = await bench.test_on(6, 600)
-    window_open = bench.reference.after(start, 18)
+    window_open = bench.reference.after(start, SYNC_STAGES + SETTLE_CYCLES)
     await Timer(round(window_open - now() + 10.5 * bench.reference.period), unit="ps")
     dut.TEST.value = 0
     await Timer(1, unit="ns")
@@ -237,7 +233,7 @@ async def count_cases(dut):
     # RST_N inside the window
     await bench.test_off()
     start, divider = await bench.test_on(6, 600)
-    window_open = bench.reference.after(start, 18)
+    window_open = bench.reference.after(start, SYNC_STAGES + SETTLE_CYCLES)
     await Timer(round(window_open - now() + 20.5 * bench.reference.period), unit="ps")
     dut.RST_N.value = 0
     await Timer(1, unit="ns")
@@ -255,6 +251,4 @@ async def count_cases(dut):
     dut._log.info(f"checks {bench.passed + missed}, failed checks {missed}")
     for name in bench.missed:
         dut._log.info(f"missed: {name}")
-    Path(os.environ.get("COUNT_BENCH_RESULT", RESULT_FILE)).write_text(
-        f"checks = {bench.passed + missed}\nfailures = {missed}\n")
     assert missed == 0, f"{missed} checks missed"

@@ -13,17 +13,14 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def main(build_dir):
     build_dir = Path(build_dir).resolve()
-    result = build_dir / "count_bench_result.txt"
-    result.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl/troq_count.sv", ROOT / "tests/cocotb/count_harness.sv"],
                  hdl_toplevel="count_harness", build_dir=build_dir, timescale=("1ps", "1ps"),
                  build_args=["-g2012"], always=True)
-    os.environ["COUNT_BENCH_RESULT"] = str(result)
     os.environ["PYTHONPATH"] = os.pathsep.join([str(ROOT), str(ROOT / "tests/cocotb"),
                                                 os.environ.get("PYTHONPATH", "")])
-    # A failed check fails the cocotb test too. The result file carries the
-    # count, so the runner's own verdict is not used here.
+    # A failed check fails the cocotb test too. The count of failed checks is
+    # read from the log, so the runner's own verdict is not used here.
     runner.test(hdl_toplevel="count_harness", test_module="count_bench", build_dir=build_dir,
                 test_dir=build_dir, seed=1)
 
