@@ -215,8 +215,8 @@ table below.
      - CPU time
      - Largest parts
    * - logic
-     - 40 s
-     - cocotb bench 34 s, reset test under 1 s
+     - 34 s
+     - cocotb bench 33 s, reset test under 1 s
    * - flow
      - 233 s (3.9 minutes)
      - detailed routing 118 s, global routing 35 s, clock tree 13 s
