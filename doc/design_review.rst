@@ -68,25 +68,28 @@ case today.
      - The count window opened while the divider chain was still starting.
      - Serious
      - Window opens 16 reference cycles after TEST's synchronised rise.
-     - count (DIV4 checked in the 20 ns before the window opens).
+     - count (DIV4 checked in the 20 ns before the window opens); logic (cocotb: every WIN,
+       and DIV4 starting inside the window).
    * - R7
      - A dead VCO reads as 2.40 GHz in test mode because the first divider free-runs.
      - Serious
      - Divider bias NBD exists only with EN, TEST and IREF; the tester procedure checks
        the peak detector and the count's move with VTUNE.
      - countidle (count_noiref, count_enlow: runs without IREF and with EN low must end
-       in DONE with ERR and COUNT 0). The tester procedure is not written yet.
+       in DONE with ERR and COUNT 0); ``doc/tester.rst`` section on the dead-VCO screen.
    * - R8
      - A 24-bit count wraps at WIN 15 and 1 MHz.
      - Serious
      - COUNT is 25 bits.
-     - RTL bench ``make count-rtl-long`` (WIN 15 cases); the cocotb case is not built yet.
+     - logic (cocotb top-count case at WIN 15, 100 MHz and 700 MHz, with the counter loaded
+       to 2^24 - 100000 before the window, row logic_bench); RTL bench ``make count-rtl-long``.
    * - R9
      - TEST falling mid-window leaves a stale word; a dead DIV4 never raises DONE.
      - Serious
      - DIV4 domain held in reset while TEST is low, toggle hand-back, time-out with ERR.
-     - RTL bench ``make count-rtl``; countidle. The reset test and cocotb sequences are
-       not built yet.
+     - logic (cocotb: TEST falling inside the window, RST_N inside the window, DIV4 never
+       running and stopping inside the window; reset test with RST_N and TEST in both orders,
+       rows logic_bench and logic_reset); countidle; RTL bench ``make count-rtl``.
    * - R10
      - CI time had little margin.
      - Minor
