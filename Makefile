@@ -66,7 +66,9 @@ SETUP   := $(BUILD)/.setup
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 OSC_RUN := $(BUILD)/signoff/troq.sim.osc/spec/osc/tt
 
-.PHONY: setup osc test pytest signoff-run
+MODEL_RUN := $(BUILD)/signoff/troq.sim.model/spec/model/tt
+
+.PHONY: setup osc model-pn test pytest signoff-run
 
 setup: $(SETUP)
 
@@ -79,6 +81,11 @@ $(SETUP): requirements.txt
 osc: setup
 	$(SIGNOFF) sim signoff/troq.toml osc --corner tt --samples 0
 	$(PYTHON) benches/plot_osc.py $(OSC_RUN)/osc_run1.txt $(BUILD)/osc_tt.png
+
+# Model at tt: figures on the terminal, phase-noise estimate in build/model_pn_tt.png
+model-pn: setup layout
+	$(SIGNOFF) sim signoff/troq.toml model --corner tt
+	$(PYTHON) benches/plot_model_pn.py $(MODEL_RUN)/model_pn_curve.txt $(BUILD)/model_pn_tt.png
 
 pytest: setup cosim
 	$(PYTHON) -m pytest -q

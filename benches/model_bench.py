@@ -1,0 +1,323 @@
+# ------------------------------------------------------------------------------
+#  model_bench.py   Block simulations and the model at one corner
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from troq import model, waveform  # noqa: E402
+
+DRIVER_OHMS = 2.0
+TRAN_STOP   = 12e-9
+TRAN_READ   = 4e-9       # last part of the transient that is read
+DRIVE_STOP  = 4e-9
+DRIVE_READ  = 2e-9
+MIN_CYCLES  = 8
+DRIFT       = 0.05       # largest change of the tank amplitude over the last 2 ns
+OFFSET      = 1e6        # phase-noise figure
+PROBE       = 2.4e9      # small-signal capacitance at the bias point
+SEEDS       = range(1, 11)
+SPREAD_AT   = "tt"       # the corner of the quad bench's mismatch run
+ERROR_LINE  = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|simulation\(s\) aborted|"
+                         r"interrupted due to error|unable to open|unknown subckt|undefined parameter", re.I)
+TRAN_COLUMNS  = ["v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
+                 "v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)"]
+DRIVE_COLUMNS = ["v(dip)", "v(tip)", "v(din)", "v(tin)", "v(dqp)", "v(tqp)", "v(dqn)", "v(tqn)"]
+
+
+# ------------------------------------------------------------------------------
+#  Running ngspice
+# ------------------------------------------------------------------------------
+
+def compose(name, folder, header, netlist, replace=()):
+    """The deck of benches/NAME.sp with the corner's header and netlist after its title line."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    for pattern, value in replace:
+        text, count = re.subn(pattern, value, text, flags=re.M)
+        if count != 1:
+            raise model.ModelError(f"{name}.sp: '{pattern}' found {count} times")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def start(deck):
+    """ngspice on a deck in its own folder, its log beside it."""
+    log = open(deck.with_suffix(".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, deck):
+    """Wait for a run and fail on its exit code or an error line in its log."""
+    code = process.wait()
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    if code != 0 or bad:
+        raise model.ModelError(f"{deck.name} failed (exit {code}): {' | '.join(bad[:3])}")
+    return text
+
+
+def simulate(deck):
+    return finish(start(deck), deck)
+
+
+# ------------------------------------------------------------------------------
+#  Reading the runs
+# ------------------------------------------------------------------------------
+
+def transient(folder):
+    """Frequency at the buffered I output, tank amplitudes and the lag of Q, over the last part of the run."""
+    table = waveform.read_table(folder / "model_tran.txt", TRAN_COLUMNS, t_stop=TRAN_STOP)
+    t = table["time"]
+    start_time = TRAN_STOP - TRAN_READ
+    i_out = table["v(out_ip)"] - table["v(out_in)"]
+    q_out = table["v(out_qp)"] - table["v(out_qn)"]
+    frequency = waveform.frequency(t, i_out, start_time, TRAN_STOP, min_cycles=MIN_CYCLES)
+    lag = waveform.phase_lag_deg(t, i_out, q_out, start_time, TRAN_STOP, min_cycles=MIN_CYCLES)
+    tanks = [table["v(xdut.tip)"] - table["v(xdut.tin)"], table["v(xdut.tqp)"] - table["v(xdut.tqn)"]]
+    amplitudes = np.abs(model.phasors(t, tanks, frequency, start_time, TRAN_STOP))
+
+    # the amplitude must have settled, because the model is taken at it
+    middle = (start_time + TRAN_STOP) / 2
+    early = np.abs(model.phasors(t, tanks, frequency, start_time, middle))
+    late = np.abs(model.phasors(t, tanks, frequency, middle, TRAN_STOP))
+    drift = float(np.max(np.abs(late / early - 1)))
+    if drift > DRIFT:
+        raise model.ModelError(f"tank amplitude still moves {100 * drift:.1f} % over the last 2 ns")
+    return frequency, amplitudes, lag, drift
+
+
+def small_signal(path, frequency):
+    """Tank admittance and coil admittance at the AC points, and the tank's interpolated at frequency."""
+    table = model.read_complex(path, DRIVE_COLUMNS[:4] + ["v(dlp)", "v(lcp)", "v(dln)", "v(lcn)"])
+    tank = model.driven_admittance(table["v(dip)"], table["v(tip)"], table["v(din)"], table["v(tin)"], DRIVER_OHMS)
+    coil = model.driven_admittance(table["v(dlp)"], table["v(lcp)"], table["v(dln)"], table["v(lcn)"], DRIVER_OHMS)
+    points = table["frequency"]
+    if not points[0] <= frequency <= points[-1]:
+        raise model.ModelError(f"{frequency:.4g} Hz outside the AC points of {path.name}")
+    at = np.interp(frequency, points, tank.real) + 1j * np.interp(frequency, points, tank.imag)
+    return at, points, coil
+
+
+def driven(path, frequency):
+    """I tank admittance, and the I and Q tank voltage phasors, of one driven run."""
+    table = waveform.read_table(path, DRIVE_COLUMNS, t_stop=DRIVE_STOP)
+    signals = [table[name] for name in DRIVE_COLUMNS]
+    drive_p, node_p, drive_n, node_n, _, node_qp, _, node_qn = model.phasors(
+        table["time"], signals, frequency, DRIVE_STOP - DRIVE_READ, DRIVE_STOP)
+    admittance = model.driven_admittance(drive_p, node_p, drive_n, node_n, DRIVER_OHMS)
+    return complex(admittance), node_p - node_n, node_qp - node_qn
+
+
+def mismatch_header(header, seed, folder):
+    """The corner's header with the kit's mismatch sections and a seed of its own."""
+    text = header.read_text()
+    text, count = re.subn(r"^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP)\.lib \w+?)(_mismatch)?$", r"\1_mismatch", text, flags=re.M)
+    if count != 4:
+        raise model.ModelError(f"{header}: {count} of the 4 model sections found for mismatch")
+    text, count = re.subn(r"seed=\d+", f"seed={seed}", text)
+    if count != 1:
+        raise model.ModelError(f"{header}: no seed option")
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
+def spread(log, folder):
+    """Relative tank capacitance, relative coupling ratio and coupler lag of I over Q in one sample."""
+    currents = {}
+    for name in ("vcip", "vcin", "vcqp", "vcqn", "vkip", "vkin", "vkqp", "vkqn"):
+        found = re.search(rf"^i\({name}\) = (\S+)$", log, flags=re.M)
+        if not found:
+            raise model.ModelError(f"no operating current of {name}")
+        currents[name] = float(found[1])
+    ratio_i = (currents["vkip"] + currents["vkin"]) / (currents["vcip"] + currents["vcin"])
+    ratio_q = (currents["vkqp"] + currents["vkqn"]) / (currents["vcqp"] + currents["vcqn"])
+
+    run_i = model.read_complex(folder / "model_spread_i.txt",
+                               ["v(dip)", "v(tip)", "v(din)", "v(tin)", "i(vkip)", "i(vkin)", "i(vkqp)", "i(vkqn)"])
+    run_q = model.read_complex(folder / "model_spread_q.txt", ["v(dqp)", "v(tqp)", "v(dqn)", "v(tqn)"])
+    tank_i = model.driven_admittance(run_i["v(dip)"], run_i["v(tip)"], run_i["v(din)"], run_i["v(tin)"], DRIVER_OHMS)
+    tank_q = model.driven_admittance(run_q["v(dqp)"], run_q["v(tqp)"], run_q["v(dqn)"], run_q["v(tqn)"], DRIVER_OHMS)
+    lag_i = np.angle(run_i["i(vkip)"] - run_i["i(vkin)"])
+    lag_q = np.angle(run_i["i(vkqp)"] - run_i["i(vkqn)"])
+    return (float(tank_i.imag[0] / tank_q.imag[0] - 1), ratio_i / ratio_q - 1,
+            float(math.remainder(lag_q[0] - lag_i[0], 2 * math.pi)))
+
+
+def spreads(folder, header, netlist, frequency):
+    """Standard deviations of the I-Q differences over the fixed seeds."""
+    samples = []
+    for seed in SEEDS:
+        deck = compose("model_spread", folder, mismatch_header(header, seed, folder), netlist,
+                       [(r"^set carrier = .*$", f"set carrier = {frequency:.6e}")])
+        deck = deck.rename(folder / f"model_spread_seed{seed}.sp")
+        samples.append(spread(simulate(deck), folder))
+    return np.std(np.array(samples), axis=0, ddof=1)
+
+
+# ------------------------------------------------------------------------------
+#  Noise shares
+# ------------------------------------------------------------------------------
+
+def subcircuits(paths):
+    """{cell: {instance: (nodes, cell)}} of the netlists, lower case."""
+    found = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text().lower())
+        for name, body in re.findall(r"(?ms)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+            instances = {}
+            for line in body.split("\n"):
+                words = [word for word in line.split(";")[0].split() if "=" not in word]
+                if words and words[0][0] == "x":
+                    instances[words[0]] = (words[1:-1], words[-1])
+            found[name] = instances
+    return found
+
+
+def group(device, cells):
+    """Share a noise entry belongs to: coil, tail, core, bias or loads."""
+    parts = device.lower().split(".")[1:]
+    if parts and parts[0] in ("xli", "xlq"):
+        return "coil"
+    if len(parts) < 2 or parts[0] != "xdut":
+        return "loads"
+    block = parts[1]
+    if block == "xbias":
+        return "bias"
+    if block != "xcore":
+        return "loads"
+
+    # walk down to the kit device; a MOS with its gate on nb is a tail
+    cell = "troq_qvco"
+    for part in parts[2:]:
+        nodes, child = cells.get(cell, {}).get(part, (None, None))
+        if child is None:
+            break
+        if child not in cells:
+            if child.startswith("sg13_lv_") and nodes[1] == "nb":
+                return "tail"
+            break
+        cell = child
+    return "core"
+
+
+def noise(text, netlists):
+    """Tank noise current density (A^2/Hz) and each group's share of it."""
+    entries = model.read_noise(text)
+    current = entries["inoise_spectrum"]
+    gain = entries["onoise_spectrum"] / current
+    cells = subcircuits(netlists)
+    shares = {}
+    for device, value in model.device_noise(entries).items():
+        name = group(device, cells)
+        shares[name] = shares.get(name, 0.0) + value / gain
+    total = sum(shares.values())
+    if not 0.9 < total / current < 1.1:
+        raise model.ModelError(f"device shares add to {total / current:.3f} of the total")
+    return current, {name: value / total for name, value in shares.items()}
+
+
+# ------------------------------------------------------------------------------
+#  Corner
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+
+    # transistor transient beside the small-signal run
+    tran_deck = compose("model_tran", folder, header, netlist)
+    small_deck = compose("model_small", folder, header, netlist)
+    tran_run = start(tran_deck)
+    simulate(small_deck)
+    finish(tran_run, tran_deck)
+    f_tran, (amplitude_i, amplitude_q), lag_out, drift = transient(folder)
+    if not 85 < lag_out < 95:
+        raise model.ModelError(f"transient ends with Q {lag_out:.1f} deg behind I, not in quadrature")
+
+    # small signal: coil, losses with the tails off, capacitance at the bias point
+    _, points, coil_admittance = small_signal(folder / "model_small_off.txt", PROBE)
+    inductance, resistance = model.coil(points, coil_admittance)
+    on_small, _, _ = small_signal(folder / "model_small_on.txt", PROBE)
+    small_capacitance = on_small.imag / (2 * math.pi * PROBE)
+    f_drive = 1 / (2 * math.pi * math.sqrt(inductance * small_capacitance))
+    off, _, _ = small_signal(folder / "model_small_off.txt", f_drive)
+
+    # driven runs at the drive frequency and the transient's amplitudes
+    drive_deck = compose("model_drive", folder, header, netlist, [
+        (r"^\.param freq=.*$", f".param freq={f_drive:.6e} ai={amplitude_i:.5f} aq={amplitude_q:.5f} qon=0")])
+    simulate(drive_deck)
+    still, v_i, _ = driven(folder / "model_drive_still.txt", f_drive)
+    quad, v_i2, v_q2 = driven(folder / "model_drive_quad.txt", f_drive)
+
+    # tank from the driven runs
+    omega = 2 * math.pi * f_drive
+    amplitude = abs(v_i2)
+    coupler = quad - still
+    injected = -coupler * v_i2
+    lag = math.remainder(np.angle(-v_q2) - np.angle(injected), 2 * math.pi)
+    core_current = (off.real - still.real) * abs(v_i)
+    tank = model.Tank(capacitance=still.imag / omega, loss=off.real, core_current=core_current,
+                      coupler=abs(coupler) * amplitude, lag=lag, amplitude=amplitude,
+                      inductance=inductance, resistance=resistance)
+    f_model = tank.frequency()
+    quality = tank.quality(f_model)
+    residual = (quad + model.coil_admittance(omega, inductance, resistance)).real
+
+    # noise at the model's frequency
+    noise_deck = compose("model_noise", folder, header, netlist,
+                         [(r"^set carrier = .*$", f"set carrier = {f_model:.6e}")])
+    current, shares = noise(simulate(noise_deck), [netlist, ROOT / "benches" / "model_tank.inc"])
+    pn = float(model.phase_noise_dbc(current, tank.capacitance, amplitude, OFFSET))
+    offsets = np.logspace(5, 7, 11)
+    curve = model.phase_noise_dbc(current, tank.capacitance, amplitude, offsets)
+    np.savetxt(folder / "model_pn_curve.txt", np.column_stack([offsets, curve]),
+               header="offset_hz pn_dbc_hz (model estimate)", fmt="%.6e")
+
+    # figures
+    error = abs(f_model - f_tran) / f_tran * 100
+    sensitivity = model.skew_deg_per_ff(tank, quality)
+    if os.environ.get("SIGNOFF_CORNER") == SPREAD_AT:
+        sigma_c, sigma_m, sigma_lag = spreads(folder, header, netlist, f_model)
+        sigma = model.quad_sigma_deg(quality, tank.ratio, tank.lag, sigma_c, sigma_m, sigma_lag)
+    figures = [
+        ("f_tran_ghz", f_tran / 1e9, "5f"), ("f_model_ghz", f_model / 1e9, "5f"),
+        ("f_lc_ghz", tank.resonance() / 1e9, "5f"), ("f_err_pct", error, "3f"),
+        ("c_tank_pf", tank.capacitance * 1e12, "4f"), ("c_small_pf", small_capacitance * 1e12, "4f"),
+        ("l_coil_nh", inductance * 1e9, "4f"), ("r_coil_ohm", resistance, "3f"),
+        ("q_loaded", quality, "3f"), ("amp_i_v", amplitude_i, "4f"), ("amp_q_v", amplitude_q, "4f"),
+        ("i_core_ma", core_current * 1e3, "4f"), ("i_coupler_ma", tank.coupler * 1e3, "4f"),
+        ("m_ratio", tank.ratio, "4f"), ("lag_deg", math.degrees(lag), "3f"),
+        ("g_residual_ms", residual * 1e3, "4f"), ("lag_tran_deg", lag_out, "3f"),
+        ("amp_drift_pct", 100 * drift, "3f"),
+        ("sens_deg_per_ff", sensitivity, "4f"),
+        ("in_pa_rthz", math.sqrt(current) * 1e12, "4f"), ("pn_1mhz_dbc", pn, "2f"),
+    ]
+    if os.environ.get("SIGNOFF_CORNER") == SPREAD_AT:
+        figures += [("sigma_c_pct", 100 * sigma_c, "4f"), ("sigma_m_pct", 100 * sigma_m, "4f"),
+                    ("sigma_lag_deg", math.degrees(sigma_lag), "4f"), ("quad_sigma_deg", sigma, "4f")]
+    for name in ("tail", "bias", "coil", "core", "loads"):
+        figures.append((f"share_{name}_pct", 100 * shares.get(name, 0.0), "2f"))
+    for name, value, form in figures:
+        print(f"{name} = {value:{form}}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, waveform.ExtractionError, KeyError, OSError) as error:
+        sys.exit(f"model_bench: {error}")
