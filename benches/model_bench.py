@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from troq import model, waveform  # noqa: E402
 
 DRIVER_OHMS = 2.0
-TRAN_STOP   = 12e-9
+TRAN_STOP   = 10e-9
 TRAN_READ   = 4e-9       # last part of the transient that is read
 DRIVE_STOP  = 4e-9
 DRIVE_READ  = 2e-9
@@ -25,6 +25,7 @@ MIN_CYCLES  = 8
 DRIFT       = 0.05       # largest change of the tank amplitude over the last 2 ns
 OFFSET      = 1e6        # phase-noise figure
 PROBE       = 2.4e9      # small-signal capacitance at the bias point
+SKEW_BANDS  = (0, 3)     # the skew bench's
 SEEDS       = range(1, 11)
 SPREAD_AT   = "tt"       # the corner of the quad bench's mismatch run
 ERROR_LINE  = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|simulation\(s\) aborted|"
@@ -248,12 +249,12 @@ def main():
         raise model.ModelError(f"transient ends with Q {lag_out:.1f} deg behind I, not in quadrature")
 
     # small signal: coil, losses with the tails off, capacitance at the bias point
-    _, points, coil_admittance = small_signal(folder / "model_small_off.txt", PROBE)
+    _, points, coil_admittance = small_signal(folder / "model_small_off_b4.txt", PROBE)
     inductance, resistance = model.coil(points, coil_admittance)
-    on_small, _, _ = small_signal(folder / "model_small_on.txt", PROBE)
+    on_small, _, _ = small_signal(folder / "model_small_on_b4.txt", PROBE)
     small_capacitance = on_small.imag / (2 * math.pi * PROBE)
     f_drive = 1 / (2 * math.pi * math.sqrt(inductance * small_capacitance))
-    off, _, _ = small_signal(folder / "model_small_off.txt", f_drive)
+    off, _, _ = small_signal(folder / "model_small_off_b4.txt", f_drive)
 
     # driven runs at the drive frequency and the transient's amplitudes
     drive_deck = compose("model_drive", folder, header, netlist, [
@@ -286,9 +287,23 @@ def main():
     np.savetxt(folder / "model_pn_curve.txt", np.column_stack([offsets, curve]),
                header="offset_hz pn_dbc_hz (model estimate)", fmt="%.6e")
 
+    # skew bands: band 4's large-signal part, each band's bank and losses
+    sensitivities = {4: model.skew_deg_per_ff(tank, quality)}
+    band_frequencies = {}
+    for band in SKEW_BANDS:
+        on_band, _, _ = small_signal(folder / f"model_small_on_b{band}.txt", PROBE)
+        capacitance = tank.capacitance + (on_band.imag - on_small.imag) / (2 * math.pi * PROBE)
+        estimate = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+        off_band, _, _ = small_signal(folder / f"model_small_off_b{band}.txt", estimate)
+        band_tank = model.Tank(capacitance=capacitance, loss=off_band.real, core_current=tank.core_current,
+                               coupler=tank.coupler, lag=tank.lag, amplitude=tank.amplitude,
+                               inductance=inductance, resistance=resistance)
+        band_frequencies[band] = band_tank.frequency()
+        sensitivities[band] = model.skew_deg_per_ff(band_tank, band_tank.quality(band_frequencies[band]))
+
     # figures
     error = abs(f_model - f_tran) / f_tran * 100
-    sensitivity = model.skew_deg_per_ff(tank, quality)
+    sensitivity = waveform.worst([sensitivities[band] for band in SKEW_BANDS])
     if os.environ.get("SIGNOFF_CORNER") == SPREAD_AT:
         sigma_c, sigma_m, sigma_lag = spreads(folder, header, netlist, f_model)
         sigma = model.quad_sigma_deg(quality, tank.ratio, tank.lag, sigma_c, sigma_m, sigma_lag)
@@ -302,7 +317,9 @@ def main():
         ("m_ratio", tank.ratio, "4f"), ("lag_deg", math.degrees(lag), "3f"),
         ("g_residual_ms", residual * 1e3, "4f"), ("lag_tran_deg", lag_out, "3f"),
         ("amp_drift_pct", 100 * drift, "3f"),
-        ("sens_deg_per_ff", sensitivity, "4f"),
+        ("f_b0_ghz", band_frequencies[0] / 1e9, "5f"), ("f_b3_ghz", band_frequencies[3] / 1e9, "5f"),
+        ("sens_b0_deg_per_ff", sensitivities[0], "4f"), ("sens_b3_deg_per_ff", sensitivities[3], "4f"),
+        ("sens_b4_deg_per_ff", sensitivities[4], "4f"), ("sens_deg_per_ff", sensitivity, "4f"),
         ("in_pa_rthz", math.sqrt(current) * 1e12, "4f"), ("pn_1mhz_dbc", pn, "2f"),
     ]
     if os.environ.get("SIGNOFF_CORNER") == SPREAD_AT:

@@ -4,23 +4,24 @@
 *==============================================================================
 * The model bench puts the corner's header and netlist after the title line.
 * The I tank nodes are held at their bias through 2 ohm drivers that carry
-* the AC test signal in antiphase, and the Q tank is held quiet. The first
-* run has EN low, which leaves the losses of the loads and the cascodes
-* without the negative conductance of the pairs. The coil is measured alone.
+* the AC test signal in antiphase, and the Q tank is held quiet. Each band
+* (4, then 0 and 3 for the skew prediction) is run with EN low, which leaves
+* the losses of the loads and the cascodes without the negative conductance of
+* the pairs, and with EN high. The coil is measured alone.
 
 .include benches/model_tank.inc
 .include benches/troq_pins.inc
 
-.param en=0
+.param en=0 b2=1 b1=0 b0=0
 
 XDUT VDD 0 IREF EN VTUNE B2 B1 B0 TEST OUT_IP OUT_IN OUT_QP OUT_QN
 + PKD_OUT PKD_REF tip tin tqp tqn troq_model_tank
 
-* controls: band 4, VTUNE 0.6 V
+* controls: band from b2, b1 and b0, VTUNE 0.6 V
 VVT   VTUNE 0  0.6
-VB2   B2   0  {vdd}
-VB1   B1   0  0
-VB0   B0   0  0
+VB2   B2   0  {b2*vdd}
+VB1   B1   0  {b1*vdd}
+VB0   B0   0  {b0*vdd}
 VEN   ven  0  {en*vdd}
 REN   ven  EN  1k
 VTST  TEST 0  0
@@ -47,13 +48,44 @@ RLN   dln  lcn 2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+alterparam en=0
+reset
 op
-ac lin 5 2.0g 3.0g
-wrdata model_small_off.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+ac lin 8 1.8g 3.2g
+wrdata model_small_off_b4.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+
 alterparam en=1
 reset
 op
-ac lin 5 2.0g 3.0g
-wrdata model_small_on.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+ac lin 8 1.8g 3.2g
+wrdata model_small_on_b4.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+
+alterparam b2=0
+alterparam en=0
+reset
+op
+ac lin 8 1.8g 3.2g
+wrdata model_small_off_b0.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+
+alterparam en=1
+reset
+op
+ac lin 8 1.8g 3.2g
+wrdata model_small_on_b0.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+
+alterparam b1=1
+alterparam b0=1
+alterparam en=0
+reset
+op
+ac lin 8 1.8g 3.2g
+wrdata model_small_off_b3.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
+
+alterparam en=1
+reset
+op
+ac lin 8 1.8g 3.2g
+wrdata model_small_on_b3.txt v(dip) v(tip) v(din) v(tin) v(dlp) v(lcp) v(dln) v(lcn)
 .endc
 .end

@@ -1,6 +1,6 @@
 * model_tran: TROQ transistor transient at band 4, VTUNE 0.6 V
 *==============================================================================
-* model_tran.sp : core with its loads, full-amplitude start, 12 ns
+* model_tran.sp : core with its loads, full-amplitude start, 10 ns
 *==============================================================================
 * The model bench puts the corner's header and netlist after the title line.
 * Start at full amplitude in the right sequence as the quad bench does (0.9 pC
@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn)
-tran 5p 12n 0 5p
+tran 5p 10n 0 5p
 wrdata model_tran.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn)
 .endc
 .end
