@@ -43,6 +43,12 @@ that differed only in its method and step limit.
      - none of its own: the drawn core with the same loads as quad, whose comparison
        above covers the method; its figure is the lag, not the frequency
      - none
+   * - model (command)
+     - trapezoidal, 5 ps
+     - none of its own: its transient is the quad bench's circuit and start at band 4,
+       0.6 V, whose comparison above covers the method; the driven runs of the model
+       use the same method and limit
+     - none
    * - countidle
      - trapezoidal, 200 ps
      - none: nothing oscillates, and its figures are logic levels
