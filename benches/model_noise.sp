@@ -6,7 +6,7 @@
 * and sets the carrier in the control block. The output is across the I tank
 * and the input a test current across it, so inoise is the tank's noise
 * current density.
-* The sparse solver is kept, because KLU breaks .noise.
+* The sparse solver is named, because KLU breaks .noise.
 
 .include benches/model_tank.inc
 .include benches/troq_pins.inc
@@ -32,6 +32,8 @@ VTST  vtst 0  0
 RTST  vtst TEST 1k
 
 ITST  tin  tip  dc 0 ac 1
+
+.option sparse
 
 .control
 set num_threads=1

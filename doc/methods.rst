@@ -46,8 +46,8 @@ that differed only in its method and step limit.
    * - model (command)
      - trapezoidal, 5 ps
      - none of its own: its transient is the quad bench's circuit and start at band 4,
-       0.6 V, whose comparison above covers the method; the driven runs of the model
-       use the same method and limit
+       0.6 V, whose comparison above covers the method. The model's driven runs use
+       the same method and limit
      - none
    * - countidle
      - trapezoidal, 200 ps
