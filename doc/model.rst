@@ -361,9 +361,10 @@ band step and the swing rises toward band 0, which the model leaves out.
 
 The fault ``reference_wide`` (``tests/faults/reference_wide.patch``) draws the
 reference diode of troq_bias 8 um wide in place of 4 um, so every tail mirrors about
-half its current. It was run through ``signoff sim`` at tt and ss_hot in a patched copy
-of commit f4626b5. At tt the tank amplitude fell from 0.65 V to 0.29 V, still falling
-by 3.4 % over the last 2 ns, and the estimate rose from -116.0 to -107.5 dBc/Hz, which
-fails phase_noise. At ss_hot the amplitude still fell by 6.6 % over the last 2 ns, more
-than the bench accepts, so the bench stopped with an error and the row has no figure
-there, which fails it as well. The other corners were not run with the fault.
+half its current. It was run through ``signoff sim`` at tt, ss_hot and ff_hot in a
+patched copy of the project. At tt the tank amplitude fell from 0.65 V to 0.29 V, still
+falling by 3.4 % over the last 2 ns, and the estimate rose from -116.0 to -107.5 dBc/Hz,
+which fails phase_noise. At ss_hot and ff_hot the amplitude still fell by 6.6 % and
+10.6 % over the last 2 ns, more than the bench accepts, so the bench stopped with an
+error and the row has no figure there, which fails it as well. The fault was not run at
+ss_cold and ff_cold.
