@@ -18,6 +18,7 @@ from troq import model, waveform  # noqa: E402
 
 DRIVER_OHMS = 2.0
 TRAN_STOP   = 10e-9
+TRAN_LONG   = 30e-9      # once more, when the amplitude has not settled by TRAN_STOP
 TRAN_READ   = 4e-9       # last part of the transient that is read
 DRIVE_STOP  = 4e-9
 DRIVE_READ  = 2e-9
@@ -76,26 +77,38 @@ def simulate(deck):
 #  Reading the runs
 # ------------------------------------------------------------------------------
 
-def transient(folder):
-    """Frequency at the buffered I output, tank amplitudes and the lag of Q, over the last part of the run."""
-    table = waveform.read_table(folder / "model_tran.txt", TRAN_COLUMNS, t_stop=TRAN_STOP)
+def transient(folder, stop):
+    """Frequency at the buffered I output, tank amplitudes and the lag of Q, over the last
+    part of the run, and how far the amplitude still moves there."""
+    table = waveform.read_table(folder / "model_tran.txt", TRAN_COLUMNS, t_stop=stop)
     t = table["time"]
-    start_time = TRAN_STOP - TRAN_READ
+    start_time = stop - TRAN_READ
     i_out = table["v(out_ip)"] - table["v(out_in)"]
     q_out = table["v(out_qp)"] - table["v(out_qn)"]
-    frequency = waveform.frequency(t, i_out, start_time, TRAN_STOP, min_cycles=MIN_CYCLES)
-    lag = waveform.phase_lag_deg(t, i_out, q_out, start_time, TRAN_STOP, min_cycles=MIN_CYCLES)
+    frequency = waveform.frequency(t, i_out, start_time, stop, min_cycles=MIN_CYCLES)
+    lag = waveform.phase_lag_deg(t, i_out, q_out, start_time, stop, min_cycles=MIN_CYCLES)
     tanks = [table["v(xdut.tip)"] - table["v(xdut.tin)"], table["v(xdut.tqp)"] - table["v(xdut.tqn)"]]
-    amplitudes = np.abs(model.phasors(t, tanks, frequency, start_time, TRAN_STOP))
-
-    # the amplitude must have settled, because the model is taken at it
-    middle = (start_time + TRAN_STOP) / 2
+    amplitudes = np.abs(model.phasors(t, tanks, frequency, start_time, stop))
+    middle = (start_time + stop) / 2
     early = np.abs(model.phasors(t, tanks, frequency, start_time, middle))
-    late = np.abs(model.phasors(t, tanks, frequency, middle, TRAN_STOP))
+    late = np.abs(model.phasors(t, tanks, frequency, middle, stop))
     drift = float(np.max(np.abs(late / early - 1)))
-    if drift > DRIFT:
-        raise model.ModelError(f"tank amplitude still moves {100 * drift:.1f} % over the last 2 ns")
     return frequency, amplitudes, lag, drift
+
+
+def settled_transient(folder, header, netlist, first_run):
+    """The transient of TRAN_STOP, or of TRAN_LONG where the amplitude still moved more
+    than DRIFT over the last 2 ns, because the model is taken at the settled amplitude."""
+    finish(first_run, folder / "model_tran.sp")
+    result = transient(folder, TRAN_STOP)
+    if result[3] > DRIFT:
+        deck = compose("model_tran", folder, header, netlist,
+                       [(r"^tran 5p 10n 0 5p$", f"tran 5p {TRAN_LONG * 1e9:g}n 0 5p")])
+        simulate(deck)
+        result = transient(folder, TRAN_LONG)
+    if result[3] > DRIFT:
+        raise model.ModelError(f"tank amplitude still moves {100 * result[3]:.1f} % over the last 2 ns")
+    return result
 
 
 def small_signal(path, frequency):
@@ -243,8 +256,7 @@ def main():
     small_deck = compose("model_small", folder, header, netlist)
     tran_run = start(tran_deck)
     simulate(small_deck)
-    finish(tran_run, tran_deck)
-    f_tran, (amplitude_i, amplitude_q), lag_out, drift = transient(folder)
+    f_tran, (amplitude_i, amplitude_q), lag_out, drift = settled_transient(folder, header, netlist, tran_run)
     if not 85 < lag_out < 95:
         raise model.ModelError(f"transient ends with Q {lag_out:.1f} deg behind I, not in quadrature")
 

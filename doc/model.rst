@@ -90,7 +90,8 @@ and the transients integrate with the trapezoidal rule and a 5 ps step limit.
    * - A, and the transistor frequency
      - transient of the core with its loads (``troq_core.inc``), band 4, VTUNE 0.6 V,
        started at full amplitude in the right sequence, 10 ns, the last 4 ns read;
-       the amplitude must move less than 5 % over the last 2 ns
+       the amplitude must move less than 5 % over the last 2 ns, or the run is made
+       again for 30 ns, after which the bench stops with an error
      - ``model_tran.sp``
    * - C, I_core
      - the core with its loads and without the coils, EN high, the I tank driven at A
@@ -362,9 +363,8 @@ band step and the swing rises toward band 0, which the model leaves out.
 The fault ``reference_wide`` (``tests/faults/reference_wide.patch``) draws the
 reference diode of troq_bias 8 um wide in place of 4 um, so every tail mirrors about
 half its current. It was run through ``signoff sim`` at tt, ss_hot and ff_hot in a
-patched copy of the project. At tt the tank amplitude fell from 0.65 V to 0.29 V, still
-falling by 3.4 % over the last 2 ns, and the estimate rose from -116.0 to -107.5 dBc/Hz,
-which fails phase_noise. At ss_hot and ff_hot the amplitude still fell by 6.6 % and
-10.6 % over the last 2 ns, more than the bench accepts, so the bench stopped with an
-error and the row has no figure there, which fails it as well. The fault was not run at
-ss_cold and ff_cold.
+patched copy of the project. At tt the tank amplitude fell from 0.65 V to 0.29 V, and the
+estimate rose from -116.0 to -107.5 dBc/Hz, which fails phase_noise. At ss_hot and ff_hot
+the amplitude still fell by 6.6 % and 10.6 % over the last 2 ns of the 10 ns transient,
+so the bench ran it again for 30 ns, and the estimate read -104.3 and -101.4 dBc/Hz,
+which fail the row by 3.7 and 6.6 dB. The fault was not run at ss_cold and ff_cold.
