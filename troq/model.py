@@ -8,6 +8,8 @@ import re
 import numpy as np
 from scipy import optimize
 
+from troq import waveform
+
 HARMONICS   = 5        # fitted beside the fundamental, with DC
 COIL_SPREAD = 0.02     # largest spread of the coil inductance over the AC points
 BOLTZMANN   = 1.380649e-23
@@ -121,21 +123,10 @@ def phasors(t, signals, frequency, t_from, t_to):
     if times.size < 4 * (2 * HARMONICS + 1):
         raise ModelError("too few samples per period")
 
-    # weighted least squares, each sample weighted by the time it stands for
-    angle = 2 * math.pi * frequency * times
-    basis = [np.ones_like(times)]
-    for order in range(1, HARMONICS + 1):
-        basis += [np.cos(order * angle), np.sin(order * angle)]
-    basis = np.column_stack(basis)
-    steps = np.diff(times)
-    weight = np.zeros_like(times)
-    weight[:-1] += steps / 2
-    weight[1:] += steps / 2
-    root = np.sqrt(weight)[:, None]
-    coefficients, *_ = np.linalg.lstsq(basis * root, values.T * root, rcond=None)
-
-    # c cos + s sin = Re(P exp(j angle)) with P = c - j s
-    return coefficients[1] - 1j * coefficients[2]
+    try:
+        return waveform.harmonics(times, values.T, frequency, HARMONICS, origin=0.0)[0]
+    except waveform.ExtractionError as error:
+        raise ModelError(str(error)) from None
 
 
 def driven_admittance(drive_p, node_p, drive_n, node_n, resistance):

@@ -208,7 +208,7 @@ def _periods(t, v, t_from, t_to, level, min_cycles):
         raise ExtractionError("fewer than two whole periods to check the fundamental")
     rate = (even.size - 1) / (even[-1] - even[0])
     inside = (t >= even[0]) & (t <= even[-1])
-    amplitude = np.abs(_harmonics(t[inside], v[inside][:, None], rate / 2, 6)[:, 0])
+    amplitude = np.abs(harmonics(t[inside], v[inside][:, None], rate / 2, 6)[:, 0])
     half_swing = np.ptp(v[inside]) / 2
     if amplitude[1] < MIN_FUNDAMENTAL * half_swing:
         raise ExtractionError(
@@ -219,9 +219,11 @@ def _periods(t, v, t_from, t_to, level, min_cycles):
     return edges
 
 
-def _harmonics(times, signals, fundamental, count):
-    """Complex amplitudes of orders 1 to count per column, by weighted least squares with DC."""
-    angle = 2 * math.pi * fundamental * (times - times[0])
+def harmonics(times, signals, fundamental, count, origin=None):
+    """Complex amplitudes of orders 1 to count per column, by weighted least squares with DC,
+    with the cosine reference at origin (default: the first sample)."""
+    origin = times[0] if origin is None else origin
+    angle = 2 * math.pi * fundamental * (times - origin)
     basis = [np.ones_like(times)]
     for order in range(1, count + 1):
         basis += [np.cos(order * angle), np.sin(order * angle)]
@@ -258,7 +260,7 @@ def phase_lag_deg(t, a, b, t_from, t_to, min_cycles=20):
     # fit over whole periods of a
     inside = (t >= edges[0]) & (t <= edges[-1])
     signals = np.column_stack([a[inside], b[inside]])
-    fundamental = _harmonics(t[inside], signals, f_a, HARMONICS)[0]
+    fundamental = harmonics(t[inside], signals, f_a, HARMONICS)[0]
     phases = []
     for name, column in (("a", 0), ("b", 1)):
         if abs(fundamental[column]) < MIN_FUNDAMENTAL * np.ptp(signals[:, column]) / 2:
