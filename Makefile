@@ -87,7 +87,7 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd output=$(BUILD)/layout/troq_qvco.gds -r layout/troq_qvco.py
 	$(SIGNOFF) extract layout/extract.toml troq_qvco || echo "layout: signoff extract failed, so no netlist of the drawn core was written"
 	if [ -f $(EXTRACTED)/troq_qvco.spice ]; then \
-	    $(PYTHON) layout/merge_parallel.py $(EXTRACTED)/troq_qvco.spice $(EXTRACTED)/troq_qvco_merged.spice; fi
+	    $(PYTHON) layout/merge_parallel.py $(EXTRACTED)/troq_qvco.spice $(EXTRACTED)/troq_qvco_merged.spice NB ENT; fi
 
 # ==============================================================================
 #  Set-up, main job and tests

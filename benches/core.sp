@@ -82,7 +82,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tip) v(tin) v(tqp) v(tqn) v(b2) v(b1) v(b0)
-tran 5p $&tstop 0 5p
+tran 5p $&tstop 0 6p
 wrdata core_run.txt v(tip) v(tin) v(tqp) v(tqn) v(b2) v(b1) v(b0)
 .endc
 .end

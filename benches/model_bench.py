@@ -103,7 +103,7 @@ def settled_transient(folder, header, netlist, first_run):
     result = transient(folder, TRAN_STOP)
     if result[3] > DRIFT:
         deck = compose("model_tran", folder, header, netlist,
-                       [(r"^tran 5p 10n 0 5p$", f"tran 5p {TRAN_LONG * 1e9:g}n 0 5p")])
+                       [(r"^tran 5p 10n 0 6p$", f"tran 5p {TRAN_LONG * 1e9:g}n 0 6p")])
         simulate(deck)
         result = transient(folder, TRAN_LONG)
     if result[3] > DRIFT:

@@ -45,12 +45,12 @@ save v(dip) v(tip) v(din) v(tin) v(dqp) v(tqp) v(dqn) v(tqn)
 
 alterparam qon=0
 reset
-tran 5p 4n 0 5p
+tran 5p 4n 0 6p
 wrdata model_drive_still.txt v(dip) v(tip) v(din) v(tin) v(dqp) v(tqp) v(dqn) v(tqn)
 
 alterparam qon=1
 reset
-tran 5p 4n 0 5p
+tran 5p 4n 0 6p
 wrdata model_drive_quad.txt v(dip) v(tip) v(din) v(tin) v(dqp) v(tqp) v(dqn) v(tqn)
 .endc
 .end

@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn)
-tran 5p 10n 0 5p
+tran 5p 10n 0 6p
 wrdata model_tran.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn)
 .endc
 .end

@@ -53,14 +53,14 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 alterparam vt=0.2
 alterparam qi=95e-18
 reset
-tran 5p 40n 0 5p
+tran 5p 40n 0 6p
 wrdata osc_run1.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 
 alterparam vt=0.6
 alterparam qi=95e-18
 alterparam qq=95e-18
 reset
-tran 5p 40n 0 5p
+tran 5p 40n 0 6p
 wrdata osc_run2.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 
 alterparam vt=1.0
@@ -69,7 +69,7 @@ alterparam qq=0
 alterparam qiq=0.9e-12
 alterparam qqq=0.9e-12
 reset
-tran 5p 40n 0 5p
+tran 5p 40n 0 6p
 wrdata osc_run3.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup) v(rrep)
 .endc
 .end

@@ -107,7 +107,7 @@ alter @vb0[pwl] = pwl_b0
 * ---- run ---------------------------------------------------------------------
 let tstop = start + span
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0)
-tran 5p $&tstop 0 5p
+tran 5p $&tstop 0 6p
 wrdata quad_run.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0)
 .endc
 .end

@@ -51,12 +51,12 @@ set wr_singlescale
 set wr_vecnames
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(b1) v(b0) i(vskm) v(skm)
 
-tran 5p 27n 0 5p
+tran 5p 27n 0 6p
 wrdata skew_run1.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(b1) v(b0) i(vskm) v(skm)
 
 alterparam rskew=1e-3
 reset
-tran 5p 27n 0 5p
+tran 5p 27n 0 6p
 wrdata skew_run2.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(b1) v(b0) i(vskm) v(skm)
 .endc
 .end

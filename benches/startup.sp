@@ -58,12 +58,12 @@ set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd)
 + v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep) )
 save $columns
 
-tran 5p 44n 0 5p
+tran 5p 44n 0 6p
 wrdata startup_run1.txt $columns
 
 alterparam qq=95e-18
 reset
-tran 5p 44n 0 5p
+tran 5p 44n 0 6p
 wrdata startup_run2.txt $columns
 
 alterparam b2=1
@@ -71,12 +71,12 @@ alterparam b1=1
 alterparam b0=1
 alterparam qq=0
 reset
-tran 5p 44n 0 5p
+tran 5p 44n 0 6p
 wrdata startup_run3.txt $columns
 
 alterparam qq=95e-18
 reset
-tran 5p 44n 0 5p
+tran 5p 44n 0 6p
 wrdata startup_run4.txt $columns
 .endc
 .end

@@ -108,7 +108,7 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd) v
 + v(xdut.xcore.xki_cn) v(xdut.xcore.xki_cp) v(xdut.xcore.xki_cs) v(xdut.xcore.xki_gaten)
 + v(xdut.xcore.xki_gatep) v(xdut.xcore.xkq_cn) v(xdut.xcore.xkq_cp) v(xdut.xcore.xkq_cs)
 + v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep)
-tran 5p $&tstop 0 5p
+tran 5p $&tstop 0 6p
 wrdata tune_run.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd)
 + v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp) v(xdut.vpk)
 + v(xdut.xcore.xbi_b0n) v(xdut.xcore.xbi_b0p) v(xdut.xcore.xbi_b1n) v(xdut.xcore.xbi_b1p)

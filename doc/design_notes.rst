@@ -188,3 +188,17 @@ to 0.09 degree.
 With EN 52 ns before the window, DIV4 at ss_hot held three VCO periods instead of four. The
 start kick decays while NB recovers, and DIV4 ran true only 38 ns after EN. EN now rises
 77 ns before the window.
+
+19. Merged fingers and length mismatch
+======================================
+
+To cut the cost of every run, all 48 groups of parallel fingers in Magic's netlist of the
+drawn core were first merged into instances with m set (128 instances to 80), which left
+every figure at tt unchanged, digit for digit. The quad bench's ten mismatch samples then
+gave 0.317 to 1.664 degrees against 0.194 to 1.141 before, and its 100-sample sweep gave
+34 samples over 1 degree and one at 3.31 degrees (sample 48), with a sigma of 0.98 degree
+at band 0, 0.6 V. The kit draws a device's length error (2 nm, one sigma) once for an
+instance, so the merged fingers of a varactor or a pair varied in length together, with up to
+twice the spread of four separate fingers, and the tank capacitance that follows the gate
+length with them. Only the fingers on NB and ENT (tails and tail switches) are merged now
+(112 instances), whose length spread sets a current ratio and an on-resistance.

@@ -6,16 +6,20 @@ TROQ simulation methods
 ==============
 
 Every bench with a running oscillator integrates with the trapezoidal rule and a step
-limit of 5 ps, at the project's reltol of 1e-4 (``signoff/troq.toml``). Gear
+limit of 6 ps, at the project's reltol of 1e-4 (``signoff/troq.toml``). Gear
 integration at 5 ps reads the frequency 0.16 % low against a 2 ps limit (TROQ design
 review of the architecture, section 4, finding L4), which is more than the 0.1 % that
 the tuning margins and the model agreement allow. Each deck states its method in an
 ``.option`` line, so the configuration names none.
 
+The trapezoidal rule takes the full step limit in these runs (a quad run at 5 ps wrote
+23,381 points over 116 ns), so a run's cost follows the limit. A 6 ps limit took 16 % less
+CPU than 5 ps on the core bench and 14 % less on osc, for a frequency about 0.02 % lower.
+
 The table below gives each bench's method and step limit, and the run that shows its
-frequency within 0.1 % of gear with a 2 ps limit. Every comparison run was made once at
-tt on the schematic of the first circuit, through ``signoff sim`` on a copy of the deck
-that differed only in its method and step limit.
+frequency within 0.1 % of gear with a 2 ps limit. Each comparison was made once at tt
+through ``signoff sim``, on a copy of the deck that differed only in its method and step
+limit, with the drawn core extracted (the netlist of section 4).
 
 .. list-table::
    :header-rows: 1
@@ -24,31 +28,21 @@ that differed only in its method and step limit.
      - Method, step limit
      - Comparison run
      - Frequency against gear, 2 ps
-   * - quad, tune, skew
-     - trapezoidal, 5 ps
-     - tune deck cut after its third point (24 ns: band 0 at 0.2 and 0.6 V, band 7 at
-       0.6 V), measured over the last 4 ns of each point
-     - -0.018 %, -0.013 %, -0.014 %
+   * - quad, tune, skew, core, model
+     - trapezoidal, 6 ps
+     - the core bench of ``signoff/troq_qvco.toml``: the drawn core with the loads of
+       quad, every band at 0.6 V, each measured over its last 2.5 ns
+     - -0.030 % to -0.045 % (5 ps: -0.013 % to -0.020 %)
    * - osc, startup
-     - trapezoidal, 5 ps
-     - whole circuit, normal mode, band 4 at 0.6 V, 20 ns from a full-amplitude start in
-       the right sequence, measured from 10 to 20 ns
-     - -0.016 %
+     - trapezoidal, 6 ps
+     - the osc bench: whole circuit, band 4 at 0.2, 0.6 and 1.0 V, each measured over
+       its last 10 ns
+     - -0.035 % to -0.040 % (5 ps: -0.016 % to -0.018 %)
    * - count
      - trapezoidal, 50 ps
-     - as for osc, in test mode
+     - whole circuit in test mode, band 4 at 0.6 V, 20 ns from a full-amplitude start,
+       on the schematic of the first circuit
      - -0.142 % (-0.016 % with a 5 ps limit)
-   * - core (``signoff/troq_qvco.toml``)
-     - trapezoidal, 5 ps
-     - none of its own: the drawn core with the same loads as quad, whose comparison
-       above covers the method; its figure is the lag, not the frequency
-     - none
-   * - model (command)
-     - trapezoidal, 5 ps
-     - none of its own: its transient is the quad bench's circuit and start at band 4,
-       0.6 V, whose comparison above covers the method. The model's driven runs use
-       the same method and limit
-     - none
    * - countidle
      - trapezoidal, 1 ns
      - none: nothing oscillates, and its figures are logic levels
@@ -59,8 +53,10 @@ that differed only in its method and step limit.
        count output periods against input periods
      - none
 
-The lag of Q behind I moved by 0.012 degree or less between the methods in the same
-runs.
+The lag of Q behind I moved by 0.011 degree or less between the methods on the core
+bench, and osc printed the same quadrature error and supply current with all three. The
+model bench's transient is the quad bench's circuit and start at band 4, 0.6 V, and its
+driven runs use the same method and limit.
 
 The count bench is the one exception to the 0.1 %. With a 5 ps limit the steps of the
 idle part of its counter settle, where the VCO is off, cost as much as those of the
@@ -81,6 +77,13 @@ gives what each did.
    * - Setting
      - Frequency against gear, 2 ps
      - Reason it is not used
+   * - trapezoidal, 7 ps limit
+     - -0.073 % to -0.050 % (core bench, drawn core)
+     - within 0.1 %, but with less margin than 6 ps, for 12 % less CPU than 5 ps in
+       that run against 16 % at 6 ps
+   * - trapezoidal, 8 ps limit
+     - -0.106 % to -0.073 % (core bench, drawn core)
+     - outside 0.1 %
    * - trapezoidal, 10 ps limit
      - -0.164 % to -0.087 % (core)
      - outside 0.1 %
@@ -112,28 +115,31 @@ does not find them.
 
 ``make layout`` draws the core, has ``signoff extract`` write Magic's netlist of it
 (capacitance only, written only when the layout matches its schematic), and then writes
-that netlist again with its parallel fingers merged (``layout/merge_parallel.py``). The
-``extracted`` key of ``troq_qvco`` in both configurations names the merged netlist, so
-every bench simulates it, and signoff's lvs check matches it against the schematic again.
+that netlist again with the parallel fingers of its tails and tail switches merged
+(``layout/merge_parallel.py``, gates NB and ENT). The ``extracted`` key of ``troq_qvco`` in
+both configurations names the merged netlist, so every bench simulates it, and signoff's
+lvs check matches it against the schematic again.
 
 Magic writes every gate stripe as a transistor of its own, 128 in all. Fingers of one
-model, width and length whose four terminals join the same nets are one device, and each
-such group becomes one instance with ``m`` set to its number of fingers (80 instances).
-Their junction areas and perimeters are summed on the net that each side joins, so the
-total is unchanged. A finger that Magic writes with ``as=0`` gets, before the sum, the
-junctions that the kit's subcircuit computes for it in that case, which is how it
-simulated before. Every capacitor and resistor passes unchanged.
+model, width and length on NB or ENT whose drain, source and bulk join the same nets are
+one device, and each such group becomes one instance with ``m`` set to its number of
+fingers, which leaves 112 instances. Their junction areas and perimeters are summed on the
+net that each side joins, so the total is unchanged. A finger that Magic writes with
+``as=0`` gets, before the sum, the junctions that the kit's subcircuit computes for it in
+that case, which is how it simulated before. Every other line passes unchanged.
 
-The merge changes no figure at the nominal corner. At tt the osc, startup and quad runs
-printed the same figures, digit for digit, as those of the CI run of commit aea8ee0 on
-Magic's own netlist, and the core bench's lags and frequencies were equal too. A quad run
-took 197 CPU-seconds against 247 on Magic's netlist, and a core run 52 against 64.
+The fingers at the tanks (pairs, coupler pairs, cascodes and varactors) are not merged,
+because the kit would then misstate their mismatch. It draws ``delvto`` and ``factuo``
+with a sigma over ``sqrt(m w l)``, which suits a merged device, but ``dw`` and ``dl``
+(4 nm and 2 nm, one sigma) once for an instance, so that N merged fingers vary in length
+together, with sqrt(N) times the spread of their average. A length error of 2 nm is 1.5 %
+of a 0.13 um gate and 0.4 % of a 0.5 um varactor, and the gate and varactor capacitance
+on the tanks follows it. A first version merged every group (80 instances), and the
+quad bench's 100-sample sweep on it gave 34 samples over 1 degree and one over 3 degrees
+(``make sweeps`` on commit 4cc2327, design note 19). On the tails the length spread sets
+a current ratio, whose share of the quadrature error is about a tenth of the capacitance
+term, and on the switches it moves an on-resistance in series with a current source.
 
-Under mismatch the kit draws ``delvto`` and ``factuo`` with a sigma over
-``sqrt(m w l)``, so a merged device spreads as the sum of its fingers did. Its ``dw``
-and ``dl`` (4 nm and 2 nm, one sigma) are drawn once for all its fingers instead of once
-for each, which is under 0.03 % of the width of any merged device. The samples are
-drawn anew, because the seeds now meet fewer instances: the quad bench's ten samples gave
-0.317 to 1.664 degrees on the merged netlist (four over 1 degree), against 0.194 to 1.141
-(two over 1 degree) in the CI run of
-aea8ee0 (``dev_q`` run at tt, made while this change was built).
+At the nominal corner the merge changes no figure: with every group merged, the osc,
+startup and quad runs at tt printed the same figures, digit for digit, as the CI run of
+commit aea8ee0 on Magic's own netlist.

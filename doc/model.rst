@@ -72,7 +72,7 @@ the QVCO is not credited.
 
 The table below gives each parameter and the block simulation that gives it. Every
 deck is in ``benches/`` and runs in the corner's own folder with ``set num_threads=1``,
-and the transients integrate with the trapezoidal rule and a 5 ps step limit.
+and the transients integrate with the trapezoidal rule and a 6 ps step limit.
 
 .. list-table::
    :header-rows: 1

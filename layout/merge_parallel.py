@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-#  merge_parallel.py   Parallel fingers of the extracted core as one instance
+#  merge_parallel.py   Parallel bias fingers of the extracted core as one instance
 # ------------------------------------------------------------------------------
-# Usage: python3 layout/merge_parallel.py IN.spice OUT.spice
+# Usage: python3 layout/merge_parallel.py IN.spice OUT.spice GATE [GATE ...]
 #
 # Magic extracts every gate stripe as a MOS of its own, and a run's cost follows
-# the number of instances. Fingers of one model, w and l whose drain, gate,
-# source and bulk join the same nets (drain and source in either order) become
-# one instance with m = N. Their ad, as, pd and ps are summed on the net that
-# each side joins and divided by N, so the junctions total what the fingers had.
-# A finger with as = 0 first gets the junctions that the kit's subcircuit then
-# computes from w (as = ad = w z1, ps = pd = 2 (w + z1), one finger), which is
-# how it simulated before the merge. The kit scales the delvto and factuo spread
-# by 1/sqrt(m w l), so the merged device's spread equals that of its fingers'
-# sum; only dw and dl (4 nm and 2 nm) are drawn once for the N fingers.
+# the number of instances. Fingers of one model, w and l whose gate is one of the
+# GATE nets, and whose drain, source and bulk join the same nets (drain and
+# source in either order), become one instance with m = N. Their ad, as, pd and
+# ps are summed on the net that each side joins and divided by N, so the
+# junctions total what the fingers had. A finger with as = 0 first gets the
+# junctions that the kit's subcircuit then computes from w (as = ad = w z1,
+# ps = pd = 2 (w + z1), one finger), which is how it simulated before.
+#
+# Only bias and switch gates are given. The kit scales the delvto and factuo
+# spread by 1/sqrt(m w l), but draws dw and dl (4 nm and 2 nm) once for an
+# instance, so a merged device's length varies as one finger's would, sqrt(N)
+# times as much as the average of N fingers. On a varactor or a pair at the tank
+# that would overstate the capacitance mismatch, so those fingers stay apart.
+# Every other line passes unchanged.
 
 import re
 import sys
@@ -55,13 +60,14 @@ def parse_mos(line):
     return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
 
 
-def merge(lines):
-    """The lines with each group of parallel fingers written as one instance,
-    and the number of MOS instances before and after."""
+def merge(lines, gates):
+    """The lines with each group of parallel fingers on the given gate nets written
+    as one instance, and the number of MOS instances before and after."""
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the netlist")
     out = []
     groups = {}
+    kept = 0
     for line in lines:
         if line.startswith("+"):
             raise MergeError(f"continuation lines are not read: {line}")
@@ -70,6 +76,10 @@ def merge(lines):
             out.append(line)
             continue
         name, drain, gate, source, bulk, model, params = mos
+        if gate not in gates:
+            out.append(line)
+            kept += 1
+            continue
 
         # as = 0: the junctions that the kit computes for one finger
         if number(params["as"]) <= 1e-50:
@@ -89,8 +99,8 @@ def merge(lines):
 
     for index, fingers in groups.values():
         out[index] = merged_line(fingers)
-    before = sum(len(fingers) for _, fingers in groups.values())
-    return [part for line in out for part in line.split("\n")], before, len(groups)
+    fingers = sum(len(members) for _, members in groups.values())
+    return [part for line in out for part in line.split("\n")], kept + fingers, kept + len(groups)
 
 
 def merged_line(fingers):
@@ -117,13 +127,13 @@ def merged_line(fingers):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_parallel.py IN.spice OUT.spice", file=sys.stderr)
+    if len(argv) < 4:
+        print("usage: merge_parallel.py IN.spice OUT.spice GATE [GATE ...]", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
             lines = handle.read().splitlines()
-        result, before, after = merge(lines)
+        result, before, after = merge(lines, set(argv[3:]))
     except (OSError, MergeError) as error:
         print(f"merge_parallel: {error}", file=sys.stderr)
         return 1

@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases"
 
 def merged_case():
     lines = (CASES / "fingers.spice").read_text().splitlines()
-    return merge(lines)
+    return merge(lines, {"G"})
 
 
 def params(line):
@@ -46,7 +46,7 @@ def test_drain_side_follows_the_first_finger():
     # the same fingers in the other order: the sums move with the nets
     lines = (CASES / "fingers.spice").read_text().splitlines()
     x1, x2, x3 = lines[3], lines[4], lines[5]
-    reordered, _, _ = merge(lines[:3] + [x2, x1, x3] + lines[6:])
+    reordered, _, _ = merge(lines[:3] + [x2, x1, x3] + lines[6:], {"G"})
     x2_line = next(line for line in reordered if line.startswith("X2 "))
     assert x2_line.split()[1:4] == ["S", "G", "D"]
     p = params(x2_line)
@@ -54,9 +54,16 @@ def test_drain_side_follows_the_first_finger():
     assert number(p["as"]) == pytest.approx((1.36e-12 + 2e-12 + 1e-12) / 3)
 
 
+def test_fingers_on_other_gates_pass_unchanged():
+    original = (CASES / "fingers.spice").read_text().splitlines()
+    lines, before, after = merge(original, {"NB"})
+    assert lines == original
+    assert (before, after) == (4, 4)
+
+
 def test_other_gate_and_other_lines_pass():
     lines, _, _ = merged_case()
-    assert any(line.startswith("X4 D S G B") and "m=" not in line for line in lines)
+    assert "X4 D S G B sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=4u l=0.13u pre_layout=0" in lines
     assert "X5 D B cap_cmim l=6u w=6u" in lines
     assert "R1 G S 10" in lines
     assert lines[-1] == ".ends pair"
@@ -80,20 +87,20 @@ def test_spice_numbers():
 ])
 def test_unreadable_finger_fails(bad):
     with pytest.raises(MergeError):
-        merge([".subckt x D G S B", bad, ".ends x"])
+        merge([".subckt x D G S B", bad, ".ends x"], {"G"})
 
 
 def test_continuation_line_fails():
     with pytest.raises(MergeError):
         merge([".subckt x D G S B", "X9 D G S B sg13_lv_nmos ad=1p pd=6u",
-               "+ as=1p ps=6u w=4u l=0.13u", ".ends x"])
+               "+ as=1p ps=6u w=4u l=0.13u", ".ends x"], {"G"})
 
 
 def test_no_subckt_fails():
     with pytest.raises(MergeError):
-        merge(["X1 D G S B sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=4u l=0.13u"])
+        merge(["X1 D G S B sg13_lv_nmos ad=1p pd=6u as=1p ps=6u w=4u l=0.13u"], {"G"})
 
 
 def test_missing_file_fails(tmp_path):
     assert main(["merge_parallel.py", str(tmp_path / "none.spice"),
-                 str(tmp_path / "out.spice")]) == 1
+                 str(tmp_path / "out.spice"), "G"]) == 1
