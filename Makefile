@@ -156,9 +156,10 @@ datasheet-plots: setup
 	$(PYTHON) doc/make_datasheet_plots.py --run $(RUN) --folder doc
 	$(PYTHON) benches/plot_osc.py $(RUN)/spec/osc/tt/osc_run1.txt doc/osc_tt.png
 
-# 100 quad runs at tt, about 480 CPU-minutes. doc/sweeps.rst is written even when
+# 100 quad runs at tt, about 230 CPU-minutes. doc/sweeps.rst is written even when
 # samples fail, and the target then fails.
 sweeps: setup layout
 	status=0; \
 	$(SIGNOFF) sim signoff/troq.toml quad --corner tt --samples $(SWEEP_SAMPLES) || status=$$?; \
-	$(PYTHON) doc/make_sweeps_table.py --run $(SWEEP_RUN) --samples $(SWEEP_SAMPLES) --sim-status $$status
+	$(PYTHON) doc/make_sweeps_table.py --run $(SWEEP_RUN) --samples $(SWEEP_SAMPLES) --sim-status $$status \
+	    --label "signoff sim on commit $$(git rev-parse --short HEAD)"

@@ -95,9 +95,7 @@ CI run. The divider figure is scaled from the 479 ns run of section 3.
 
 The benches were then cut to what each row needs, and the drawn core replaced the
 schematic core in every one of them. The mismatch samples moved from osc to the quad
-bench, which runs on the core with its loads rather than the whole circuit. Every
-oscillating bench integrates with the trapezoidal rule at a 5 ps limit, except count
-(50 ps), as ``doc/methods.rst`` shows.
+bench, which runs on the core with its loads rather than the whole circuit.
 
 The drawn core raised the cost, because Magic extracts every finger as a device of its
 own. The first drawing extracted 178 transistors against 106 instances in the schematic,
@@ -108,13 +106,27 @@ settling that the final circuit needs: osc to 40 ns a run, start-up to 44 ns, tu
 20 points, quad to 116 ns, count to a 55 ns lead of the VCO before its window, and the
 divider sweep to 2.0 to 3.0 GHz. Tails drawn in 32 um fingers (120 transistors) were tried
 and dropped, because the tank swing then rose by about 8 % and put 1.667 V on a varactor at
-ff_cold. The wider fingers are likely to move the tail's ratio to the 4 um reference unit,
-but that was not isolated.
+ff_cold. With these, the CI run of commit aea8ee0 took 214.5 CPU-minutes.
+
+Three changes then brought it under 200 CPU-minutes, with every row, corner, sample and
+start kept:
+
+- The parallel fingers of the tails and tail switches are merged into one instance each in
+  the netlist of the drawn core (128 to 112 instances), as ``doc/methods.rst`` section 4
+  gives. Merging every finger group (80 instances) cut a quad run from 247 to 197
+  CPU-seconds at tt, but misstated the mismatch at the tanks and was dropped.
+- The oscillating benches take a 6 ps step limit in place of 5 ps, 14 to 16 % less CPU,
+  within 0.045 % of gear at 2 ps (``doc/methods.rst`` section 1).
+- countidle, where nothing oscillates, takes a 1 ns step limit (32 against 57 CPU-seconds
+  at tt, the same figures).
+
+The model, logic and flow benches and their two faults came in at the same time, about
+15 CPU-minutes in all.
 
 The table below gives each bench as it stands, with the wall time of each run in the CI
-run of commit aea8ee0, where eight runs shared the eight cores of the machine, so that a
-run's wall time is close to its CPU time. The CPU time of the whole of ``make test`` is the
-figure that .ci/run prints.
+run of commit f91d8d5, where the runs shared the eight cores of the machine, one run a
+core, so that a run's wall time is close to its CPU time. The CPU time of the whole of
+``make test`` is the figure that .ci/run prints.
 
 .. list-table::
    :header-rows: 1
@@ -127,49 +139,65 @@ figure that .ci/run prints.
    * - osc
      - whole
      - 3 x 40 ns
-     - 5 corners, fault at tt: 6
-     - 271 to 327 s
+     - 5 corners, fault coupler_reversed at tt: 6
+     - 146 to 158 s
    * - quad
      - core with its loads
      - 116 ns
      - 5 corners, 10 samples: 15
-     - 252 to 324 s
+     - 120 to 156 s
    * - tune
      - core with its loads
      - 143 ns
      - 5
-     - 281 to 379 s
+     - 147 to 191 s
    * - skew
      - core with its loads
      - 2 x 27 ns
      - tt, ss_cold: 2
-     - 127 s
+     - 82 to 90 s
    * - startup
      - whole
      - 4 x 44 ns
      - 5
-     - 420 to 534 s
+     - 249 to 354 s
    * - count
      - whole, test mode, counter in d_cosim
      - 640 ns, 246 ns oscillating
      - 5
-     - 353 to 455 s
+     - 324 to 466 s
    * - countidle
      - whole, test mode, counter in d_cosim
      - 1200 ns, nothing oscillates
      - 5
-     - 95 to 111 s
+     - 45 to 54 s
    * - divider
      - chain and converter
      - 309 ns
      - 5
-     - 72 to 87 s
-   * - core
+     - 44 to 68 s
+   * - model (command)
+     - core with its loads (10 ns, 30 ns where it has not settled), driven, small-signal
+       and .noise runs, ten mismatch runs of the schematic core at tt
+     - see the circuit
+     - 5 corners, fault reference_wide at 5 corners: 10
+     - 38 to 74 s
+   * - logic (command)
+     - cocotb bench and reset test in Icarus
+     - 38 and 16 checks
+     - once, fault top_carry_lost: 2
+     - 35 s
+   * - flow (command)
+     - ORFS on troq_count, one thread
+     - synthesis to detailed route
+     - once
+     - 247 s
+   * - core (``signoff/troq_qvco.toml``)
      - drawn core alone with its loads
      - 54 ns
      - 5
-     - 93 s
+     - 60 to 72 s
 
-``make test`` took 214.5 CPU-minutes in all (user 12792 s, sys 76 s) and 36.8 minutes
-of wall time in that run, with the pytest suite, the counter's RTL bench, the layout and
-its checks, and both planted faults. That is over the 200 CPU-minutes aimed at, and stands in ``signoff/pending``.
+``make test`` took 152.8 CPU-minutes in all (user 9095 s, sys 76 s) and 24.5 minutes of
+wall time in that run, with the pytest suite, the layout and its checks, and the four
+planted faults. No single run took more than 8 minutes.

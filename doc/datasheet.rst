@@ -247,7 +247,9 @@ worst error in each of the ten fixed-seed mismatch samples at tt, on the extract
 
 The figure below shows the same samples against the 3 degree limit and the 1 degree stretch
 goal. It was drawn by ``make datasheet-plots`` from the values of that run. A longer sweep of
-100 samples is recorded in the TROQ long sweeps record.
+100 samples on the same commit, recorded in the TROQ long sweeps record, gave 0.147 to
+2.065 degrees, none over 3 degrees and 26 over 1 degree, with a sigma of 0.70 degree at the
+worst point (band 0, 0.6 V).
 
 .. image:: quad_mismatch.png
    :alt: Quadrature error of each mismatch sample
@@ -255,10 +257,24 @@ goal. It was drawn by ``make datasheet-plots`` from the values of that run. A lo
 8. Phase noise
 ==============
 
-**Not yet available.** The phase noise estimate against offset and its row at 1 MHz come
-from the Python model, which is not built in the run named in section 5. Its figure and
-figures will be added from the model's run. The specification's limit is -108 dBc/Hz at
-1 MHz offset at every corner, as a model estimate.
+The phase noise is an estimate of the Python model, because ngspice has no periodic noise
+analysis (TROQ model, section 1). It takes the noise current across one tank from a .noise
+run at the core's bias point, with every device of the extracted core, the loads and the
+coils, and the tank's capacitance and the amplitude from the model bench's transient. The
+estimate at 1 MHz offset at band 4, VTUNE 0.6 V, is given for each corner in the table of
+section 5 (phase_noise), -112.6 dBc/Hz at ff_hot to -118.0 dBc/Hz at ss_cold in the CI run
+named there, against the specification's -108 dBc/Hz.
+
+The figure below shows the estimate against offset at tt, from that run's model bench. It
+was drawn by ``benches/plot_model_pn.py`` (``make model-pn`` draws it from a new run).
+
+.. image:: model_pn_tt.png
+   :alt: Phase-noise estimate against offset at tt
+
+The estimate is linear and time-invariant. It credits neither the second tank of the QVCO
+nor the cyclostationary shape of the device noise, and it leaves out flicker noise converted
+up to the carrier and the tail noise near twice the carrier, which the estimate at the bias
+point sees only in common mode.
 
 9. Test mode
 ============

@@ -192,13 +192,15 @@ start kick decays while NB recovers, and DIV4 ran true only 38 ns after EN. EN n
 19. Merged fingers and length mismatch
 ======================================
 
-To cut the cost of every run, all 48 groups of parallel fingers in Magic's netlist of the
+To cut the cost of every run, all 24 groups of parallel fingers in Magic's netlist of the
 drawn core were first merged into instances with m set (128 instances to 80), which left
 every figure at tt unchanged, digit for digit. The quad bench's ten mismatch samples then
 gave 0.317 to 1.664 degrees against 0.194 to 1.141 before, and its 100-sample sweep gave
 34 samples over 1 degree and one at 3.31 degrees (sample 48), with a sigma of 0.98 degree
 at band 0, 0.6 V. The kit draws a device's length error (2 nm, one sigma) once for an
-instance, so the merged fingers of a varactor or a pair varied in length together, with up to
-twice the spread of four separate fingers, and the tank capacitance that follows the gate
-length with them. Only the fingers on NB and ENT (tails and tail switches) are merged now
-(112 instances), whose length spread sets a current ratio and an on-resistance.
+instance, so the merged fingers of a varactor or a pair varied in length together, with up
+to twice the spread of four separate fingers, and the tank capacitance that follows the
+gate length with them. Only the fingers on NB and ENT (tails and tail switches) are merged
+now (112 instances), whose length spread sets a current ratio and an on-resistance. The
+sweep on that netlist (commit f91d8d5) gave 0.147 to 2.065 degrees, 26 samples over
+1 degree and a sigma of 0.70 degree at band 0, 0.6 V.

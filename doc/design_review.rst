@@ -39,8 +39,9 @@ case today.
      - Oscillation span sized in simulation of the whole QVCO (2.18 to 2.67 GHz at tt),
        varactor swing of about 2.4 band steps, bands overlapping.
      - tune (tuning_low, tuning_high) at every corner on the extracted core; count at the
-       band and control settings nearest 2.36 and 2.50 GHz at tt. The model's offset is not
-       built yet.
+       band and control settings nearest 2.36 and 2.50 GHz at tt; model (model_agreement:
+       the model's frequency, with the coupler's quadrature share, against the transient at
+       band 4, 0.6 V, at every corner, and f_lc_ghz for the LC resonance beside it).
    * - R3
      - Buffers driven at full tank swing run class AB and push the supply current over 12 mA.
      - Serious
@@ -152,8 +153,10 @@ with the run that covers it now.
      - Serious
      - quad, tune and skew run the core with its loads, osc runs no samples, the count
        error runs moved to countidle, the runs were shortened, the oscillating benches use
-       the trapezoidal rule, and the drawn core is drawn in fewer, wider fingers.
-     - ``doc/cost.rst``; .ci/run prints the CPU time of make test.
+       the trapezoidal rule at 6 ps, the drawn core is drawn in fewer, wider fingers, and
+       its tail fingers are merged in the simulated netlist.
+     - ``doc/cost.rst``; .ci/run prints the CPU time of make test (152.8 CPU-minutes in
+       the CI run of commit f91d8d5, with the model, logic and flow benches).
    * - L4
      - The frequency moved by 0.16 % (gear, 5 ps) and 0.64 % (gear, 10 ps) against gear
        with a 2 ps limit.
@@ -166,12 +169,16 @@ with the run that covers it now.
      - Moderate
      - The architecture was corrected. The model's coupling phase and m come from block
        simulations.
-     - Not built yet: the model bench.
+     - model (m_ratio and lag_deg from the driven runs of the core at every corner, and
+       model_agreement).
    * - L6
      - The reference diode's and mirror's noise reach the tails unfiltered, with a gain of 36.
      - Minor
-     - The model's noise estimate is to name the tail's share.
-     - Not built yet: the model bench.
+     - The model's noise estimate names the tail's share. No filter was added, because the
+       linear estimate at the bias point puts under 0.1 % of the tank noise on the tails
+       and the bias (tail and NB noise reach the tanks in common mode); noise mixed down
+       from twice the carrier is outside that estimate.
+     - model (share_tail_pct, share_bias_pct, phase_noise at every corner).
    * - L7
      - NB stepped by 165 to 215 mV at enable and took 31 to 40 ns to settle.
      - Moderate
@@ -217,7 +224,8 @@ calculation. The table below keeps each finding with its cover.
      - m near 0.58 was needed for 0.3 degree per fF at every band.
      - Serious
      - Budget 0.4 degree per fF at bands 0 and 3, tt and ss_cold; more gate drive from less lag.
-     - skew.
+     - skew (quad_sensitivity); model (the frequency offset from the lag in the model's
+       frequency, checked by model_agreement, and the sensitivity predicted beside skew's).
    * - P5
      - Mirror-image cores need one pair of coupler lines to cross and the other not, about
        0.5 fF between TIP and TIN alone.

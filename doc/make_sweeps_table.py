@@ -40,9 +40,10 @@ mismatch samples at tt. The longer sweep repeats that bench over {samples} sampl
 
 Each sample is judged as in CI, by the worst quadrature error over every band code at
 VTUNE 0.2, 0.6 and 1.0 V, on the extracted core with the other blocks as their schematics.
-One quad run took 252 to 324 CPU-seconds in the CI run of commit aea8ee0, so the sweep
-costs about {minutes} CPU-minutes. The signed error at each point is the lag of Q behind I
-less 90 degrees, and its sigma over the samples is given for the point where it is largest.
+One quad run took 120 to 156 s of wall time, each on a core of its own, in the CI run of
+commit f91d8d5, so the sweep costs about {minutes} CPU-minutes. The signed error at each
+point is the lag of Q behind I less 90 degrees, and its sigma over the samples is given
+for the point where it is largest.
 """
 
 NOT_RUN = """
@@ -131,7 +132,7 @@ def main(argv=None):
     command = COMMAND.format(samples=arguments.samples)
     source = "" if arguments.not_run else f" from {arguments.run}"
     text = HEAD.format(source=source, samples=arguments.samples, command=command,
-                       minutes=int(round(arguments.samples * 290 / 60, -1)))
+                       minutes=int(round(arguments.samples * 140 / 60, -1)))
     failed = False
     if arguments.not_run:
         text += NOT_RUN

@@ -128,11 +128,11 @@ shares.
 3. Figures
 ==========
 
-The table below gives the model's figures at each corner, from one run of
-``signoff sim signoff/troq.toml model --corner CORNER`` for each corner on commit
-f4626b5. The transistor frequency comes from the extracted core with its loads, and
-every other figure is the model's. The CPU time is that of the whole ``signoff sim``
-command (user plus sys) on a machine shared with other simulations.
+The table below gives the model's figures at each corner, from the model bench of the CI
+run of commit f91d8d5 (``signoff run signoff/troq.toml``). The transistor frequency comes
+from the extracted core with its loads, and every other figure is the model's. The CPU
+time is the one that the bench prints for its own simulations (user plus sys), with the
+eight cores of the machine shared by eight runs.
 
 .. list-table::
    :header-rows: 1
@@ -144,33 +144,33 @@ command (user plus sys) on a machine shared with other simulations.
      - ff_hot
      - ff_cold
    * - transistor frequency, extracted core (GHz)
-     - 2.3462
-     - 2.4907
-     - 2.2996
-     - 2.2422
-     - 2.4030
+     - 2.3458
+     - 2.4901
+     - 2.2991
+     - 2.2418
+     - 2.4025
    * - model frequency (GHz)
-     - 2.3459
-     - 2.4879
-     - 2.2986
-     - 2.2406
-     - 2.4030
+     - 2.3457
+     - 2.4877
+     - 2.2984
+     - 2.2404
+     - 2.4028
    * - LC resonance (GHz)
-     - 2.3270
-     - 2.4727
-     - 2.2807
-     - 2.2295
-     - 2.3791
+     - 2.3268
+     - 2.4724
+     - 2.2805
+     - 2.2293
+     - 2.3789
    * - f_err_pct (%, limit 1.5)
-     - 0.011
-     - 0.109
-     - 0.042
-     - 0.073
-     - 0.003
+     - 0.001
+     - 0.098
+     - 0.033
+     - 0.064
+     - 0.014
    * - C, large-signal (pF)
-     - 1.169
+     - 1.170
      - 1.036
-     - 1.217
+     - 1.218
      - 1.274
      - 1.119
    * - C, small-signal at the bias point (pF)
@@ -181,7 +181,7 @@ command (user plus sys) on a machine shared with other simulations.
      - 1.140
    * - loaded Q
      - 7.83
-     - 8.16
+     - 8.15
      - 7.42
      - 7.31
      - 8.07
@@ -222,13 +222,13 @@ command (user plus sys) on a machine shared with other simulations.
      - -112.6
      - -117.6
    * - CPU time (s)
-     - 81.6
-     - 61.5
-     - 47.0
-     - 46.9
-     - 46.5
+     - 78.5
+     - 63.1
+     - 42.9
+     - 43.1
+     - 44.4
 
-The model frequency is within 0.11 % of the transistor transient at every corner. It
+The model frequency is within 0.1 % of the transistor transient at every corner. It
 lies 0.5 % to 1.0 % above the LC resonance, and the large-signal capacitance is 1 % to
 5 % below the small-signal one, so neither part can be left out against the 1.5 %
 limit. The tt run is the longest because it adds the ten mismatch samples. The real
@@ -298,10 +298,10 @@ point, where its transconductance is greatest.
 =============
 
 The table below sets the model's predicted standard deviation of the quadrature error
-beside the quad bench's mismatch run. The spreads are from the tt run of section 3, and
-the quad figure from the results table of the README (ten samples at tt, worst over
-every band code and three controls, extracted core). The model's figure is at band 4 and
-VTUNE 0.6 V.
+beside the quad bench's mismatch runs. The spreads are from the tt run of section 3. The
+quad figures are from the CI run of the same commit (ten samples at tt, worst over every
+band code and three controls, extracted core) and from the 100-sample sweep recorded in
+the TROQ long sweeps record. The model's figure is at band 4 and VTUNE 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -309,26 +309,30 @@ VTUNE 0.6 V.
    * - Quantity
      - Value
    * - sigma of ΔC/C (model spread)
-     - 0.042 %
+     - 0.056 %
    * - sigma of Δm/m (model spread)
-     - 1.14 %
+     - 1.09 %
    * - sigma of Δphi (model spread)
-     - 0.37 degree
+     - 0.44 degree
    * - predicted sigma of the quadrature error, band 4
-     - 0.38 degree
-   * - quad bench, worst of ten samples, every band
-     - 1.14 degrees, two of ten above 1 degree
+     - 0.47 degree
+   * - sweep, sigma of the signed error at band 4, 0.6 V (100 samples)
+     - 0.648 degree
+   * - sweep, largest sigma at one point (band 0, 0.6 V)
+     - 0.702 degree
+   * - quad bench in CI, worst of ten samples, every band
+     - 1.228 degrees, one of ten above 1 degree
 
 The ratio and lag terms make most of the predicted sigma, and the capacitance term
 little, because the kit draws one MIM variation for every capacitor and the varactors
-are large. The worst of ten samples lies 0.88 degree above the nominal error at tt
-(0.26 degree), about 2.3 times the predicted sigma at band 4. The largest of ten
-normal samples is near 2 sigma, and the bench takes the worst over every band code,
-where band 0 is more sensitive than band 4. The spread of Δm/m, 1.14 %, is above the 0.6 % that the design review budgeted
-(TROQ design review of the architecture, finding R5).
+are large. The prediction at band 4 is 27 % below the sweep's sigma at the same point.
+The ratio and lag spreads come from mismatch runs of the schematic cells, not of the
+drawn core, and the cause of the difference was not isolated. The spread
+of Δm/m, 1.09 %, is above the 0.6 % that the design review budgeted (TROQ design review
+of the architecture, finding R5).
 
 The table below sets the model's prediction of the skew bench's figure beside the
-bench's own, from the README's results table (extracted core). The bench's figure is
+bench's own, from the CI run of section 3 (extracted core). The bench's figure is
 the worst of bands 0 and 3.
 
 .. list-table::
@@ -338,16 +342,16 @@ the worst of bands 0 and 3.
      - tt
      - ss_cold
    * - model, band 0
-     - 0.438
+     - 0.437
      - 0.510
    * - model, band 3
-     - 0.317
+     - 0.316
      - 0.361
    * - model, band 4
-     - 0.304
+     - 0.303
      - 0.350
    * - model, worst of bands 0 and 3
-     - 0.438
+     - 0.437
      - 0.510
    * - skew bench, worst of bands 0 and 3
      - 0.374
