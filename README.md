@@ -94,13 +94,13 @@ Its DRC has no error, its LVS matches, and its planted layout fault was caught.
 |---|---|---|---|---|---|---|---|
 | core_quadrature | <= 3 deg | 0.611 | 0.764 | 0.792 | 0.488 | 0.45 | layout |
 
-Every binding row is met at every corner, and the four planted faults of `signoff/troq.toml`
-and the one of `signoff/troq_qvco.toml` were caught. The stretch row on quadrature error
+Every binding row is met at every corner, and the three planted faults of
+`signoff/troq.toml` and the one of `signoff/troq_qvco.toml` were caught. The stretch row on quadrature error
 under mismatch is missed in one of the ten samples (1.228 degrees), and stretch rows gate
 nothing. The long sweep of 100 mismatch samples on the same commit, which CI does not
 run (`make sweeps`, `doc/sweeps.rst`), gave 0.147 to 2.065 degrees: none over the 3 degree
-limit and 26 over the 1 degree stretch. The supply current at tt is under the 12 mA limit but over the 10.5 mA
-budget of the architecture, because the four buffers draw 1.48 mA each under drive. The
+limit and 26 over the 1 degree stretch. The supply current at tt is under the 12 mA limit
+but over the 10.5 mA budget of the architecture, because the four buffers draw 1.48 mA each under drive. The
 tank peaks reach VDD + 0.54 V at ss_cold, over the 0.5 V excursion budget, while every
 device on the tanks stays within 1.65 V (rows device_voltage and device_voltage_startup).
 The datasheet (`doc/datasheet.rst`) and the production test procedure (`doc/tester.rst`)
