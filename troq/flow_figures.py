@@ -2,10 +2,10 @@
 #  flow_figures.py   Slack and routing figures of the counter's flow
 # ------------------------------------------------------------------------------
 
-import math
 import re
 import sys
-from pathlib import Path
+
+from troq.figures import command, number
 
 CORNERS = ("slow", "fast")
 
@@ -18,23 +18,14 @@ class FlowReportError(Exception):
     pass
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FlowReportError(f"{what} reads {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise FlowReportError(f"{what} reads {text!r}")
-    return value
-
-
 def worst_slack(report):
     """Worst setup and hold slack in ns over the slow and fast corners."""
     slacks = {}
     for corner, setup, hold in CORNER_LINE.findall(report):
         if corner in slacks:
             raise FlowReportError(f"corner {corner} is reported twice")
-        slacks[corner] = (_number(setup, f"{corner} setup slack"), _number(hold, f"{corner} hold slack"))
+        slacks[corner] = (number(setup, f"{corner} setup slack", FlowReportError),
+                          number(hold, f"{corner} hold slack", FlowReportError))
     missing = [corner for corner in CORNERS if corner not in slacks]
     if missing or len(slacks) != len(CORNERS):
         raise FlowReportError(f"corner report holds {sorted(slacks)}, not {list(CORNERS)}")
@@ -52,19 +43,11 @@ def route_violations(log):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: flow_figures CORNER_REPORT ROUTE_LOG", file=sys.stderr)
-        return 2
-    try:
-        setup, hold = worst_slack(Path(arguments[0]).read_text())
-        violations = route_violations(Path(arguments[1]).read_text())
-    except (OSError, FlowReportError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"route_violations = {violations}")
-    return 0
+    def figures(report, log):
+        setup, hold = worst_slack(report)
+        return [("setup_slack_ns", f"{setup:.4f}"), ("hold_slack_ns", f"{hold:.4f}"),
+                ("route_violations", route_violations(log))]
+    return command(arguments, "flow_figures CORNER_REPORT ROUTE_LOG", "flow", FlowReportError, figures)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@
 
 import re
 import sys
-from pathlib import Path
+
+from troq.figures import command
 
 CHECK_LINE = re.compile(r"(?:^|\s)(pass|MISS)  ", re.MULTILINE)
 BENCH_LINE = re.compile(r"\bchecks (\d+), failed checks (\d+)$", re.MULTILINE)
@@ -48,18 +49,9 @@ def reset_unknowns(log):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: logic_figures BENCH_LOG RESET_LOG", file=sys.stderr)
-        return 2
-    try:
-        failures = bench_failures(Path(arguments[0]).read_text())
-        unknowns = reset_unknowns(Path(arguments[1]).read_text())
-    except (OSError, LogicReportError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    print(f"failures = {failures}")
-    print(f"reset_unknowns = {unknowns}")
-    return 0
+    def figures(bench_log, reset_log):
+        return [("failures", bench_failures(bench_log)), ("reset_unknowns", reset_unknowns(reset_log))]
+    return command(arguments, "logic_figures BENCH_LOG RESET_LOG", "logic", LogicReportError, figures)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,10 @@
 
 import csv
 import json
-import math
 import os
 import re
+
+from troq.figures import number as finite_number
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE   = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$")
@@ -18,13 +19,7 @@ class RunError(ValueError):
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RunError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise RunError(f"{where}: '{text}' is not finite")
-    return value
+    return finite_number(text, where, RunError)
 
 
 # ------------------------------------------------------------------------------

@@ -121,6 +121,11 @@ class Bench:
             detail += ", close call"
         self.judge(name, outcome_ok and count_ok and time_ok, detail)
 
+    async def judge_measurement(self, name, expected):
+        """Wait for DONE up to two reference periods past the model's time, and judge it."""
+        seen_at = await self.done_time(expected.done_time + 2 * self.reference.period)
+        self.check_result(name, expected, seen_at)
+
     async def measure(self, name, win, reference_mhz, divider_mhz, preload=0):
         """One measurement from TEST's rise to DONE, judged against the model."""
         if self.reference is None or self.reference.period != 2 * half_period(reference_mhz):
@@ -130,8 +135,7 @@ class Bench:
         expected = predict(self.reference, divider, start, win, preload)
         if preload:
             await self.load_counter(preload, expected.window_open)
-        seen_at = await self.done_time(expected.done_time + 2 * self.reference.period)
-        self.check_result(name, expected, seen_at)
+        await self.judge_measurement(name, expected)
         return expected
 
     async def load_counter(self, value, window_open):
@@ -198,8 +202,7 @@ async def count_cases(dut):
     await Timer(DIVIDER_DELAY_PS, unit="ps")
     dut.div4_stuck.value = 1
     expected = predict(bench.reference, Clock(now(), None), start, 4)
-    seen_at = await bench.done_time(expected.done_time + 2 * bench.reference.period)
-    bench.check_result("DIV4 stuck high", expected, seen_at)
+    await bench.judge_measurement("DIV4 stuck high", expected)
 
     # DIV4 stops inside the window
     await bench.test_off()
@@ -209,15 +212,13 @@ async def count_cases(dut):
     dut.div4_on.value = 0
     divider.stop = now()
     expected = predict(bench.reference, divider, start, 4)
-    seen_at = await bench.done_time(expected.done_time + 2 * bench.reference.period)
-    bench.check_result("DIV4 stops inside the window", expected, seen_at)
+    await bench.judge_measurement("DIV4 stops inside the window", expected)
 
     # DIV4 starts inside the window
     await bench.test_off()
     start, divider = await bench.test_on(4, 600, divider_delay=20 * bench.reference.period)
     expected = predict(bench.reference, divider, start, 4)
-    seen_at = await bench.done_time(expected.done_time + 2 * bench.reference.period)
-    bench.check_result("DIV4 starts inside the window", expected, seen_at)
+    await bench.judge_measurement("DIV4 starts inside the window", expected)
 
     # TEST falls inside the window
     await bench.test_off()
@@ -243,8 +244,7 @@ async def count_cases(dut):
     dut.RST_N.value = 1
     start = now()
     expected = predict(bench.reference, divider, start, 6)
-    seen_at = await bench.done_time(expected.done_time + 2 * bench.reference.period)
-    bench.check_result("measurement after RST_N rose", expected, seen_at)
+    await bench.judge_measurement("measurement after RST_N rose", expected)
 
     # Summary
     missed = len(bench.missed)
