@@ -47,7 +47,9 @@ The bias block also feeds VPK, the park level of the off bank plates, to the cor
 
 The table below gives every row at each corner. All figures come from one run of `make
 test` in a fresh clone of commit f91d8d5 (`signoff run signoff/troq.toml`, values in
-`build/signoff/troq/spec/values.csv`). Both configurations ended in `SIGNOFF PASS`. In every
+`build/signoff/troq/spec/values.csv`). Both configurations ended in `SIGNOFF PASS`. A second
+`.ci/run` in a fresh clone of commit a5a0b3e, after the documents and two small code folds,
+gave the same values in both configurations and also ended in `SIGNOFF PASS`. In every
 bench the QVCO core is simulated as extracted from its drawn layout by Magic (capacitance
 only), and every other block as its schematic with estimated wire loads, which signoff
 labels "schematic" in the Source column. The phase_noise and model_agreement rows are
@@ -237,7 +239,9 @@ and its runs. The core with its loads (`benches/troq_core.inc`) is `troq_top` wi
 second divider and the converter, which are off in normal mode. The last column is the
 wall time of one run in the CI run of section 1, where the runs shared the eight cores of
 the machine one a core, so it is close to the run's CPU time. The whole of `make test` took
-152.8 CPU-minutes there (user plus sys), 24.5 minutes of wall time on 8 cores.
+152.8 CPU-minutes there (user plus sys), 24.5 minutes of wall time on 8 cores, and
+128.2 CPU-minutes (19.8 minutes of wall time) in the second run on a5a0b3e, on a less
+loaded machine. On a 2-core CI machine that is about 65 to 80 minutes of wall time.
 
 | Bench | Circuit and stimulus | Simulated | Runs | Wall time of one run |
 |---|---|---|---|---|
