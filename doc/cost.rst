@@ -202,4 +202,5 @@ core, so that a run's wall time is close to its CPU time. The CPU time of the wh
 wall time in that run, with the pytest suite, the layout and its checks, and the four
 planted faults. No single run took more than 8 minutes. A second CI run, on commit
 a5a0b3e with the same benches, took 128.2 CPU-minutes (user 7627 s, sys 63 s) and 19.8
-minutes of wall time while the machine ran nothing else, and gave the same figures.
+minutes of wall time, and gave the same figures; the cause of the difference in CPU time
+was not traced.

@@ -240,8 +240,9 @@ second divider and the converter, which are off in normal mode. The last column 
 wall time of one run in the CI run of section 1, where the runs shared the eight cores of
 the machine one a core, so it is close to the run's CPU time. The whole of `make test` took
 152.8 CPU-minutes there (user plus sys), 24.5 minutes of wall time on 8 cores, and
-128.2 CPU-minutes (19.8 minutes of wall time) in the second run on a5a0b3e, on a less
-loaded machine. On a 2-core CI machine that is about 65 to 80 minutes of wall time.
+128.2 CPU-minutes (19.8 minutes of wall time) in the second run on a5a0b3e, where
+the cause of the difference was not traced. On a 2-core CI machine that is about 65 to
+80 minutes of wall time.
 
 | Bench | Circuit and stimulus | Simulated | Runs | Wall time of one run |
 |---|---|---|---|---|
