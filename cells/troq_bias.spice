@@ -1,20 +1,28 @@
 *==============================================================================
-* troq_bias.spice : reference mirrors and enable gating
+* troq_bias.spice : reference, quiet bias lines and enable gating
 *==============================================================================
-* IREF is pushed into the pin and through a filter into the reference diode.
-* The diode carries a replica of the tail switch in its source to keep the
-* unit ratio of the core and coupler tail segments. With EN low the PMOS
-* mirror starves and VBC, VBB and NBD are held at VSS. NBD is live only when
-* EN and TEST are both high.
+* IREF is pushed into the pin and runs down one stack whatever EN does, so NB
+* and VBC stay settled while the oscillator is off. The reference unit sits
+* under a replica of the coupler pair, whose gate is VBC, so its drain is held
+* where the tail units' drains are held (the couplers' common source, and the
+* cores' tail cascodes), and it sees one unit's switch in its source. With EN
+* low the PMOS mirror starves and VBB and NBD are held at VSS. NBD is live only
+* when EN and TEST are both high.
 
-.subckt troq_bias IREF EN TEST NB VBC VBB NBD VPK ENT TE VDD VSS
+.subckt troq_bias IREF EN TEST B2 B1 B0 NB VBC VBB NBD VPK ENT TE BE2 BE1 BE0 VDD VSS
 
-* reference diode
-XRIN  IREF  NB    VSS   rppd w=1u   l=8u                       ; 2 kohm, with XCNB filters pin noise above 15 MHz
-XMR   NB    NB    rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA at about 0.2 V overdrive
-XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; replica of one unit of tail switch
-XCNB  NB    VSS   cap_cmim w=60u l=60u                         ; 5.4 pF, twice the tail gates
+* reference stack
+XRAB  IREF  nbr   VSS   rppd w=0.5u l=15.4u                    ; 8 kohm, 0.4 V lifts VBC over the unit's gate
+XMC   nbr   IREF  x     VSS  sg13_lv_nmos w=2u   l=0.13u       ; coupler pair replica, holds x at the pair's common source
+XMR   x     nbr   rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA
+XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch
+
+* NB and VBC filters
+XRNB  nbr   NB    VSS   rhigh w=0.5u l=734u                    ; 2 Mohm
+XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, corner near 8 kHz
 XCNK  ENT   NB    cap_cmim w=12u l=12u                         ; returns the charge that the tail channels take at enable
+XRVB  IREF  VBC   VSS   rhigh w=0.5u l=734u                    ; 2 Mohm
+XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF
 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
@@ -28,20 +36,33 @@ XNAN2 nan   TEST  VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
 XI3P  TE    teb   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
 XI3N  TE    teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
 
+* band segment enables: BE = B and EN
+XB0P1 b0b   B0    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XB0P2 b0b   ENT   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XB0N1 b0b   B0    b0n   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB0N2 b0n   ENT   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB0IP BE0   b0b   VDD   VDD  sg13_lv_pmos w=4u   l=0.13u
+XB0IN BE0   b0b   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB1P1 b1b   B1    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XB1P2 b1b   ENT   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XB1N1 b1b   B1    b1n   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB1N2 b1n   ENT   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB1IP BE1   b1b   VDD   VDD  sg13_lv_pmos w=4u   l=0.13u
+XB1IN BE1   b1b   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB2P1 b2b   B2    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XB2P2 b2b   ENT   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XB2N1 b2b   B2    b2n   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB2N2 b2n   ENT   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
+XB2IP BE2   b2b   VDD   VDD  sg13_lv_pmos w=4u   l=0.13u
+XB2IN BE2   b2b   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
+
 * PMOS mirror fed from NB, on only with EN
-XMF   pd    NB    fs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; one unit, 50 uA
-XMFS  fs    ENT   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; switch replica, gated by EN
+XMF   fx    NB    fs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; one unit, 50 uA
+XMFC  pd    VBC   fx    VSS  sg13_lv_nmos w=2u   l=0.13u       ; holds the unit at x, as in the reference
+XMFS  fs    ENT   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch, gated by EN
 XMPD  pd    pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; PMOS diode
-XMP1  vbcr   pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the VBC replica
 XMP2  VBB   pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the VBB replica
 XMPO  pd    ENT   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u       ; shuts the mirror off with EN low
-
-* VBC: coupler replica over 200 mV, so the coupler tail keeps its Vds
-XMCR  vbcr  vbcr  vbcs  VSS  sg13_lv_nmos w=1u   l=0.13u       ; twice the coupler density, tail node 0.19 V or more at ss_cold
-XRCR  vbcs  VSS   VSS   rppd w=0.5u l=7.7u                     ; 4 kohm, 0.2 V at 50 uA
-XMCO  vbcr  enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBC to VSS with EN low
-XRVB  vbcr  VBC   VSS   rppd w=0.5u l=4u                       ; isolates the replica from coupler gate kicks
-XCVB  VBC   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupling
 
 * VBB: buffer replica at 1/16 of the buffer current
 XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; buffer device is 16u
@@ -55,7 +76,8 @@ XMD   NBD   NBD   VSS   VSS  sg13_lv_nmos w=4u   l=0.5u        ; plain unit diod
 XNDO  NBD   teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; NBD to VSS out of test mode
 XCND  NBD   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF against divider tail kicks
 
-* VPK: bank park level near VDD/2
+* VPK: bank park level, a diode below VDD
+XPKD  VDD   VDD   VPK   VSS  sg13_lv_nmos w=4u   l=0.13u       ; sources the charge that off plates take after a band step
 XRP1  VDD   VPK   VSS   rhigh w=0.5u l=220u                    ; 2 x 0.6 Mohm, 1.1 uA, also in power-down
 XRP2  VPK   VSS   VSS   rhigh w=0.5u l=220u
 XCPK  VPK   VSS   cap_cmim w=20u l=20u                         ; 0.6 pF against bank switching kicks

@@ -6,9 +6,10 @@
 * capacitance stay off the tank. GP drives the device that feeds TP.
 * The series gate resistors add the coupling-path lag that selects Q lagging I.
 * The tail takes the same band segments as the core, so the coupling ratio
-* holds across the bands.
+* holds across the bands. The pair, with its gates on VBC, also holds the tail
+* at the reference's drain voltage.
 
-.subckt troq_coupler TP TN GP GN B2 B1 B0 VBC NB ENT VDD VSS
+.subckt troq_coupler TP TN GP GN BE2 BE1 BE0 VBC NB ENT VDD VSS
 
 * gate coupling
 XRSP  GP    gsp   VSS  rppd w=0.5u l=1.93u                  ; 1 kohm for the least skew, a wrong sequence ends within 14 ns
@@ -22,15 +23,15 @@ XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12  ; 24x the VBC replica
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 
-* tail: base and band segments of 4u/0.5u units at 50 uA
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=76u  l=0.5u  ng=19  ; 19 units, coupling ratio 1.2 (band 0) to 1.1 (band 7)
+* tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=100u  l=0.5u  ng=25  ; 19 units, coupling ratio 1.2 (band 0) to 1.1 (band 7)
+XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=50u  l=0.13u ng=25
 XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
-XMS0  s0    B0    ts   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
-XMS1  s1    B1    ts   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
-XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
-XMS2  s2    B2    ts   VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
-XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=52u  l=0.13u ng=26  ; 2u a unit for all 26 units
+XMS0  s0    BE0   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=12u  l=0.5u  ng=3
+XMS1  s1    BE1   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
+XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=24u  l=0.5u  ng=6
+XMS2  s2    BE2   VSS  VSS  sg13_lv_nmos w=12u   l=0.13u ng=6
 
 * cascodes
 XKP   TP    VDD   cp   VSS  sg13_lv_nmos w=64u  l=0.13u ng=32  ; low Vgs keeps the coupling node high
