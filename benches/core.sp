@@ -28,14 +28,14 @@ IREF  0     iref   {iref}
 RIREF iref  0      10meg
 
 * bias and enables: enabled, normal mode
-XBIAS iref en test b2 b1 b0 nb vbc vbb nbd vpk ent te be2 be1 be0 VDD 0 troq_bias
+XBIAS iref en test b2 b1 b0 nb vbc vbb nbd vpk ent te be2 be1 be0 bg2 bg1 bg0 VDD 0 troq_bias
 VEN   ven   0      {vdd}
 REN   ven   en     1k
 VTST  vtst  0      0
 RTST  vtst  test   1k
 
 * core, coils and tank loads
-XCORE tip tin tqp tqn vtune b2 b1 b0 be2 be1 be0 nb vbc vpk ent VDD 0 troq_qvco
+XCORE tip tin tqp tqn vtune bg2 bg1 bg0 be2 be1 be0 nb vbc vpk ent VDD 0 troq_qvco
 XLI   tip tin VDD troq_ind
 XLQ   tqp tqn VDD troq_ind
 XBIP  tin out_ip vbb VDD 0 troq_buf

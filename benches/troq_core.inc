@@ -10,10 +10,10 @@
 + PKD_OUT PKD_REF
 
 * bias and enables
-XBIAS IREF EN TEST B2 B1 B0 nb vbc vbb nbd vpk ent te be2 be1 be0 VDD VSS troq_bias
+XBIAS IREF EN TEST B2 B1 B0 nb vbc vbb nbd vpk ent te be2 be1 be0 bg2 bg1 bg0 VDD VSS troq_bias
 
 * core and tank coils
-XCORE tip tin tqp tqn VTUNE B2 B1 B0 be2 be1 be0 nb vbc vpk ent VDD VSS troq_qvco
+XCORE tip tin tqp tqn VTUNE bg2 bg1 bg0 be2 be1 be0 nb vbc vpk ent VDD VSS troq_qvco
 XLI   tip tin VDD troq_ind
 XLQ   tqp tqn VDD troq_ind
 

@@ -11,27 +11,21 @@
 * bit 0
 XC0P  P    b0p  cap_cmim w=11.3u l=11.3u                   ; 190 fF, above binary to make up for its off-state share
 XC0N  N    b0n  cap_cmim w=11.3u l=11.3u
-XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=12u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
-XD0P  b0p  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u      ; DC path when on
-XD0N  b0n  B0   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XU0P  b0p  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u      ; park when off
-XU0N  b0n  B0   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
+XR0P  b0p  VPK  VSS  rhigh w=0.5u l=37u
+XR0N  b0n  VPK  VSS  rhigh w=0.5u l=37u
+XS0   b0p  B0   b0n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=4 ; 40 ohm on, Q near 40 with 98 fF
 
 * bit 1
 XC1P  P    b1p  cap_cmim w=14.8u l=14.8u                   ; near twice bit 0 in effect
 XC1N  N    b1n  cap_cmim w=14.8u l=14.8u
-XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=24u  l=0.13u ng=8 ; near twice bit 0 in effect
-XD1P  b1p  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XD1N  b1n  B1   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XU1P  b1p  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
-XU1N  b1n  B1   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
+XR1P  b1p  VPK  VSS  rhigh w=0.5u l=37u
+XR1N  b1n  VPK  VSS  rhigh w=0.5u l=37u
+XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=8 ; near twice bit 0 in effect
 
 * bit 2
 XC2P  P    b2p  cap_cmim w=19.7u l=19.7u                   ; four times bit 0 in effect
 XC2N  N    b2n  cap_cmim w=19.7u l=19.7u
-XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=16 ; four times bit 0 in effect
-XD2P  b2p  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XD2N  b2n  B2   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u
-XU2P  b2p  B2   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
-XU2N  b2n  B2   VPK  VDD  sg13_lv_pmos w=1u   l=0.13u
+XR2P  b2p  VPK  VSS  rhigh w=0.5u l=37u
+XR2N  b2n  VPK  VSS  rhigh w=0.5u l=37u
+XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=96u  l=0.13u ng=16 ; four times bit 0 in effect
 .ends troq_bank

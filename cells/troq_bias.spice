@@ -9,11 +9,11 @@
 * low the PMOS mirror starves and VBB and NBD are held at VSS. NBD is live only
 * when EN and TEST are both high.
 
-.subckt troq_bias IREF EN TEST B2 B1 B0 NB VBC VBB NBD VPK ENT TE BE2 BE1 BE0 VDD VSS
+.subckt troq_bias IREF EN TEST B2 B1 B0 NB VBC VBB NBD VPK ENT TE BE2 BE1 BE0 BG2 BG1 BG0 VDD VSS
 
 * reference stack
 XRAB  IREF  nbr   VSS   rppd w=0.5u l=15.4u                    ; 8 kohm, 0.4 V lifts VBC over the unit's gate
-XMC   nbr   IREF  x     VSS  sg13_lv_nmos w=2u   l=0.13u       ; coupler pair replica, holds x at the pair's common source
+XMC   nbr   IREF  x     VSS  sg13_lv_nmos w=4u   l=0.13u ng=2      ; coupler pair replica, holds x at the pair's common source
 XMR   x     nbr   rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch
 
@@ -23,6 +23,14 @@ XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, corner n
 XCNK  ENT   NB    cap_cmim w=12u l=12u                         ; returns the charge that the tail channels take at enable
 XRVB  IREF  VBC   VSS   rhigh w=0.5u l=734u                    ; 2 Mohm
 XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF
+
+* kick return: each enable line hands back the channel charge that its units take
+XCK0  BE0   NB    cap_cmim w=3.8u l=3.8u
+XCK1  BE1   NB    cap_cmim w=5.5u l=5.5u
+XCK2  BE2   NB    cap_cmim w=7.7u l=7.7u
+XCV0  BE0   VBC   cap_cmim w=1.8u l=1.8u
+XCV1  BE1   VBC   cap_cmim w=2.6u l=2.6u
+XCV2  BE2   VBC   cap_cmim w=3.7u l=3.7u
 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
@@ -58,14 +66,14 @@ XB2IN BE2   b2b   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
 
 * PMOS mirror fed from NB, on only with EN
 XMF   fx    NB    fs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; one unit, 50 uA
-XMFC  pd    VBC   fx    VSS  sg13_lv_nmos w=2u   l=0.13u       ; holds the unit at x, as in the reference
+XMFC  pd    VBC   fx    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2      ; holds the unit at x, as in the reference
 XMFS  fs    ENT   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch, gated by EN
 XMPD  pd    pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; PMOS diode
 XMP2  VBB   pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the VBB replica
 XMPO  pd    ENT   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u       ; shuts the mirror off with EN low
 
 * VBB: buffer replica at 1/16 of the buffer current
-XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; buffer device is 16u
+XMBR  VBB   VBB   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; buffer device is 16u
 XMBO  VBB   enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; VBB to VSS with EN low
 XCBB  VBB   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupling
 
@@ -76,9 +84,13 @@ XMD   NBD   NBD   VSS   VSS  sg13_lv_nmos w=4u   l=0.5u        ; plain unit diod
 XNDO  NBD   teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; NBD to VSS out of test mode
 XCND  NBD   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF against divider tail kicks
 
-* VPK: bank park level, a diode below VDD
-XPKD  VDD   VDD   VPK   VSS  sg13_lv_nmos w=4u   l=0.13u       ; sources the charge that off plates take after a band step
-XRP1  VDD   VPK   VSS   rhigh w=0.5u l=220u                    ; 2 x 0.6 Mohm, 1.1 uA, also in power-down
-XRP2  VPK   VSS   VSS   rhigh w=0.5u l=220u
-XCPK  VPK   VSS   cap_cmim w=20u l=20u                         ; 0.6 pF against bank switching kicks
+* bank gates: the switches open over about a nanosecond, a few periods of the swing
+XRG0  B0    BG0   VSS   rppd w=0.5u l=30u                      ; 16 kohm into 2 x 60 fF
+XRG1  B1    BG1   VSS   rppd w=0.5u l=15u
+XRG2  B2    BG2   VSS   rppd w=0.5u l=7.7u
+
+* VPK: bank plate level
+XRP1  VDD   VPK   VSS   rhigh w=0.5u l=440u                    ; 1.2 Mohm
+XRP2  VPK   VSS   VSS   rhigh w=0.5u l=190u                    ; 0.52 Mohm, VPK at 0.3 VDD
+XCPK  VPK   VSS   cap_cmim w=20u l=20u                         ; 0.6 pF
 .ends troq_bias

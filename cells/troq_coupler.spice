@@ -20,18 +20,18 @@ XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed,
 XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 
 * coupling pair
-XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12  ; 24x the VBC replica
-XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
+XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2   ; 24x the VBC replica
+XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2 
 
 * tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=100u  l=0.5u  ng=25  ; 19 units, coupling ratio 1.2 (band 0) to 1.1 (band 7)
-XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=50u  l=0.13u ng=25
-XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=96u  l=0.5u  ng=24  ; 19 units, coupling ratio 1.2 (band 0) to 1.1 (band 7)
+XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
+XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u  l=0.5u  ng=1   ; 1 unit a band step
 XMS0  s0    BE0   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=12u  l=0.5u  ng=3
-XMS1  s1    BE1   VSS  VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
-XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=24u  l=0.5u  ng=6
-XMS2  s2    BE2   VSS  VSS  sg13_lv_nmos w=12u   l=0.13u ng=6
+XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u  l=0.5u  ng=2
+XMS1  s1    BE1   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
+XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMS2  s2    BE2   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
 
 * cascodes
 XKP   TP    VDD   cp   VSS  sg13_lv_nmos w=64u  l=0.13u ng=32  ; low Vgs keeps the coupling node high

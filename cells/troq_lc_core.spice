@@ -19,18 +19,21 @@
 XM1   P     N    tail  VSS  sg13_lv_nmos w=32u  l=0.13u ng=16  ; 20u started in 68 ns at ss_hot band 7
 XM2   N     P    tail  VSS  sg13_lv_nmos w=32u  l=0.13u ng=16
 
-* tail cascode
-XMK   tail  VBC  td    VSS  sg13_lv_nmos w=60u  l=0.13u ng=5   ; coupler pair's density at 1 mA, so td sits where the reference's unit does
+* tail cascodes: two 2u fingers a unit, as the reference's replica
+XMK   tail  VBC  td    VSS  sg13_lv_nmos w=64u  l=0.13u ng=32
+XMK0  tail  VBC  d0    VSS  sg13_lv_nmos w=12u  l=0.13u ng=6
+XMK1  tail  VBC  d1    VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
+XMK2  tail  VBC  d2    VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
 
 * tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
-XMT   td    NB   ts    VSS  sg13_lv_nmos w=96u  l=0.5u  ng=24  ; 16 units, 0.8 mA at band 0
-XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
-XMT0  td    NB   s0    VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1   ; 1 unit a band step
-XMS0  s0    BE0  VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMT1  td    NB   s1    VSS  sg13_lv_nmos w=12u  l=0.5u  ng=3
-XMS1  s1    BE1  VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
-XMT2  td    NB   s2    VSS  sg13_lv_nmos w=24u  l=0.5u  ng=6
-XMS2  s2    BE2  VSS   VSS  sg13_lv_nmos w=12u   l=0.13u ng=6
+XMT   td    NB   ts    VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 17 units, 0.85 mA at band 0
+XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=16
+XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=12u  l=0.5u  ng=3
+XMS0  s0    BE0  VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
+XMT1  d1    NB   s1    VSS  sg13_lv_nmos w=24u  l=0.5u  ng=6
+XMS1  s1    BE1  VSS   VSS  sg13_lv_nmos w=12u   l=0.13u ng=6
+XMT2  d2    NB   s2    VSS  sg13_lv_nmos w=48u  l=0.5u  ng=12
+XMS2  s2    BE2  VSS   VSS  sg13_lv_nmos w=24u   l=0.13u ng=12
 
 * fixed tank capacitance
 XCFP  P     VSS  cap_cmim w=24.2u l=24.2u                      ; 0.88 pF a node, sets the span top of the drawn core
