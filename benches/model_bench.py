@@ -25,6 +25,16 @@ DRIVE_READ  = 2e-9
 MIN_CYCLES  = 6        # whole periods in the 4 ns read, at least 7 above 2 GHz
 DRIFT       = 0.05       # largest change of the tank amplitude over the last 2 ns
 OFFSET      = 1e6        # phase-noise figure
+OFFSETS     = np.logspace(5, 7, 11)   # the curve, as model_bias_noise sweeps it
+PUSH_ORDER  = ("vbc", "nb", "vdd")    # as model_push pulses them
+PUSH_LINES  = {"nb": "v(xdut.nb)", "vbc": "v(xdut.vbc)", "vdd": "v(vdd)"}
+PUSH_STEPS  = {"nb": 4e-3, "vbc": 10e-3, "vdd": 10e-3}
+PUSH_EDGE   = 10e-9      # first edge; the start has settled as in model_tran
+PUSH_GAP    = 4.5e-9     # between edges
+PUSH_READ   = 3e-9       # last part of each gap that is read
+PUSH_RISE   = 50e-12
+PUSH_CYCLES = 5          # whole periods in the 3 ns read, at least 5 above 2 GHz
+BIAS_LINES  = ("nb", "vbc")
 PROBE       = 2.4e9      # small-signal capacitance at the bias point
 SKEW_BANDS  = (0, 3)     # the skew bench's
 SEEDS       = range(1, 11)
@@ -181,6 +191,79 @@ def spreads(folder, header, netlist, frequency):
 
 
 # ------------------------------------------------------------------------------
+#  Pushing and bias-line noise
+# ------------------------------------------------------------------------------
+
+def supply(header):
+    """VDD of the corner, from its header."""
+    found = re.search(r"^\.param vdd=(\S+)\s*$", Path(header).read_text(), flags=re.M)
+    try:
+        return float(found[1])
+    except (TypeError, ValueError):
+        raise model.ModelError(f"{header}: no numeric .param vdd") from None
+
+
+def push_deck(folder, header, netlist, steps=PUSH_STEPS):
+    """model_push.sp with the steps, the edges and the supply's pulse of this corner."""
+    edges = [PUSH_EDGE + k * PUSH_GAP for k in range(2 * len(PUSH_ORDER))]
+    vdd, step = supply(header), steps["vdd"]
+    pulse = [0, vdd, edges[4], vdd, edges[4] + PUSH_RISE, vdd + step,
+             edges[5], vdd + step, edges[5] + PUSH_RISE, vdd]
+    stop = PUSH_EDGE + len(edges) * PUSH_GAP
+    return compose("model_push", folder, header, netlist, [
+        (r"^\.param dnb=.*$", f".param dnb={steps['nb']:.6g} dvbc={steps['vbc']:.6g} edge={PUSH_EDGE:.6g} "
+                              f"interval={PUSH_GAP:.6g} rise={PUSH_RISE:.6g}"),
+        (r"^alter @vsup\[pwl\] = .*$", "alter @vsup[pwl] = [ " + " ".join(f"{value:.6g}" for value in pulse) + " ]"),
+        (r"^tran 5p \S+ 0 6p$", f"tran 5p {stop * 1e9:g}n 0 6p")])
+
+
+def push_gains(path):
+    """K of each line (Hz/V), from the frequency at the buffered I output and each line's
+    mean over the read of every gap."""
+    count = 2 * len(PUSH_ORDER) + 1
+    stop = PUSH_EDGE + (count - 1) * PUSH_GAP
+    columns = [PUSH_LINES[line] for line in PUSH_ORDER]
+    table = waveform.read_table(path, ["v(out_ip)", "v(out_in)", *columns], t_stop=stop)
+    t = table["time"]
+    output = table["v(out_ip)"] - table["v(out_in)"]
+    windows = []
+    for k in range(count):
+        end = PUSH_EDGE + k * PUSH_GAP
+        start = end - PUSH_READ
+        frequency = waveform.frequency(t, output, start, end, min_cycles=PUSH_CYCLES)
+        windows.append((frequency, [model.window_mean(t, table[column], start, end) for column in columns]))
+    return dict(zip(PUSH_ORDER, model.pushing(windows)))
+
+
+def line_noise(folder, log):
+    """Noise density (V per root Hz) of each bias line at 1 MHz and at OFFSETS."""
+    parts = re.split(r"^---- (\w+)\s*$", log, flags=re.M)
+    sections = dict(zip(parts[1::2], parts[2::2]))
+    at_offset, curves = {}, {}
+    for line in BIAS_LINES:
+        if line not in sections:
+            raise model.ModelError(f"model_bias_noise: no noise printed for {line}")
+        entries = model.read_noise(sections[line])
+
+        # The sky130 poly resistor once lost its noise in ngspice, so the filter's must show
+        resistors = sum(value for name, value in entries.items()
+                        if re.fullmatch(r"onoise_n\.xdut\.xbias\.\S+_body thermal noise", name))
+        if not resistors > 0:
+            raise model.ModelError(f"model_bias_noise: no thermal noise of the troq_bias resistors on {line}")
+
+        sweep = model.read_real(folder / f"model_bias_noise_{line}.txt", ["onoise_spectrum"])
+        if sweep["frequency"].shape != OFFSETS.shape or not np.allclose(sweep["frequency"], OFFSETS, rtol=1e-6):
+            raise model.ModelError(f"model_bias_noise: the {line} sweep is not at the model's offsets")
+        curve = sweep["onoise_spectrum"]
+        point = curve[np.argmin(np.abs(OFFSETS - OFFSET))]
+        if not (np.all(curve > 0) and math.isclose(point, entries["onoise_spectrum"], rel_tol=1e-3)):
+            raise model.ModelError(f"model_bias_noise: the {line} sweep does not hold its 1 MHz run")
+        at_offset[line] = math.sqrt(entries["onoise_spectrum"])
+        curves[line] = np.sqrt(curve)
+    return at_offset, curves
+
+
+# ------------------------------------------------------------------------------
 #  Noise shares
 # ------------------------------------------------------------------------------
 
@@ -260,6 +343,10 @@ def main():
     if not 85 < lag_out < 95:
         raise model.ModelError(f"transient ends with Q {lag_out:.1f} deg behind I, not in quadrature")
 
+    # pushing steps beside the rest
+    push = push_deck(folder, header, netlist)
+    push_run = start(push)
+
     # small signal: coil, losses with the tails off, capacitance at the bias point
     _, points, coil_admittance = small_signal(folder / "model_small_off_b4.txt", PROBE)
     inductance, resistance = model.coil(points, coil_admittance)
@@ -293,11 +380,21 @@ def main():
     noise_deck = compose("model_noise", folder, header, netlist,
                          [(r"^set carrier = .*$", f"set carrier = {f_model:.6e}")])
     current, shares = noise(simulate(noise_deck), [netlist, ROOT / "benches" / "model_tank.inc"])
-    pn = float(model.phase_noise_dbc(current, tank.capacitance, amplitude, OFFSET))
-    offsets = np.logspace(5, 7, 11)
-    curve = model.phase_noise_dbc(current, tank.capacitance, amplitude, offsets)
-    np.savetxt(folder / "model_pn_curve.txt", np.column_stack([offsets, curve]),
-               header="offset_hz pn_dbc_hz (model estimate)", fmt="%.6e")
+
+    # bias lines through their pushing
+    line_deck = compose("model_bias_noise", folder, header, netlist)
+    densities, density_curves = line_noise(folder, simulate(line_deck))
+    finish(push_run, push)
+    gains = push_gains(folder / "model_push.txt")
+    line_gains = [gains[line] for line in BIAS_LINES]
+    pn_lti = float(model.phase_noise_dbc(current, tank.capacitance, amplitude, OFFSET))
+    pn_bias = float(model.bias_phase_noise_dbc(line_gains, [densities[line] for line in BIAS_LINES], OFFSET))
+    pn = float(model.total_phase_noise_dbc(current, tank.capacitance, amplitude, line_gains,
+                                           [densities[line] for line in BIAS_LINES], OFFSET))
+    curve = model.total_phase_noise_dbc(current, tank.capacitance, amplitude, line_gains,
+                                        [density_curves[line] for line in BIAS_LINES], OFFSETS)
+    np.savetxt(folder / "model_pn_curve.txt", np.column_stack([OFFSETS, curve]),
+               header="offset_hz pn_dbc_hz (model estimate, LTI and bias-line pushing terms)", fmt="%.6e")
 
     # skew bands: band 4's large-signal part, each band's bank and losses
     sensitivities = {4: model.skew_deg_per_ff(tank, quality)}
@@ -332,7 +429,11 @@ def main():
         ("f_b0_ghz", band_frequencies[0] / 1e9, "5f"), ("f_b3_ghz", band_frequencies[3] / 1e9, "5f"),
         ("sens_b0_deg_per_ff", sensitivities[0], "4f"), ("sens_b3_deg_per_ff", sensitivities[3], "4f"),
         ("sens_b4_deg_per_ff", sensitivities[4], "4f"), ("sens_deg_per_ff", sensitivity, "4f"),
-        ("in_pa_rthz", math.sqrt(current) * 1e12, "4f"), ("pn_1mhz_dbc", pn, "2f"),
+        ("in_pa_rthz", math.sqrt(current) * 1e12, "4f"),
+        ("k_nb_mhz_per_v", gains["nb"] / 1e6, "3f"), ("k_vbc_mhz_per_v", gains["vbc"] / 1e6, "3f"),
+        ("k_vdd_mhz_per_v", gains["vdd"] / 1e6, "3f"),
+        ("vn_nb_nv_rthz", densities["nb"] * 1e9, "4f"), ("vn_vbc_nv_rthz", densities["vbc"] * 1e9, "4f"),
+        ("pn_lti_dbc", pn_lti, "2f"), ("pn_bias_dbc", pn_bias, "2f"), ("pn_1mhz_dbc", pn, "2f"),
     ]
     if os.environ.get("SIGNOFF_CORNER") == SPREAD_AT:
         figures += [("sigma_c_pct", 100 * sigma_c, "4f"), ("sigma_m_pct", 100 * sigma_m, "4f"),

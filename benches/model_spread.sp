@@ -37,11 +37,12 @@ RDQN  dqn  tqn 2
 
 * schematic cores and couplers on their own bias, drains read at VDD
 ISRF  0    srf   50u
-XBS   srf  VDD 0 nbs vbcs vbbs nbds vpks ents tes VDD 0 troq_bias
-XCI   cip  cin  B2 B1 B0 nbs ents VDD 0 troq_lc_core
-XCQ   cqp  cqn  B2 B1 B0 nbs ents VDD 0 troq_lc_core
-XKI   kip  kin  gip gin B2 B1 B0 vbcs nbs ents VDD 0 troq_coupler
-XKQ   kqp  kqn  gqp gqn B2 B1 B0 vbcs nbs ents VDD 0 troq_coupler
+XBS   srf  EN   0    B2   B1   B0   nbs  vbcs vbbs nbds vpks ents tes
++ bes2 bes1 bes0 VDD  0    troq_bias
+XCI   cip  cin  bes2 bes1 bes0 nbs  vbcs ents VDD  0    troq_lc_core
+XCQ   cqp  cqn  bes2 bes1 bes0 nbs  vbcs ents VDD  0    troq_lc_core
+XKI   kip  kin  gip  gin  bes2 bes1 bes0 vbcs nbs  ents VDD 0 troq_coupler
+XKQ   kqp  kqn  gqp  gqn  bes2 bes1 bes0 vbcs nbs  ents VDD 0 troq_coupler
 VCIP  VDD  cip  0
 VCIN  VDD  cin  0
 VCQP  VDD  cqp  0

@@ -106,6 +106,148 @@ def test_phase_noise_known_value_and_amplitude():
         model.phase_noise_dbc(0.0, 1e-12, 1.0, 1e6)
 
 
+def test_pushing_term_known_value():
+    # K v = 0.1 Hz per root Hz at 1 MHz: 0.01 / (2 * 1e12) = 5e-15
+    value = model.bias_phase_noise_dbc([1e8], [1e-9], 1e6)
+    assert value == pytest.approx(10 * math.log10(5e-15), abs=1e-9)
+
+
+def test_pushing_term_catches_a_factor_of_two():
+    value = model.bias_phase_noise_dbc([1e8], [1e-9], 1e6)
+    assert model.bias_phase_noise_dbc([2e8], [1e-9], 1e6) == pytest.approx(value + 20 * math.log10(2))
+    assert model.bias_phase_noise_dbc([1e8], [2e-9], 1e6) == pytest.approx(value + 20 * math.log10(2))
+    assert model.bias_phase_noise_dbc([1e8], [1e-9], 2e6) == pytest.approx(value - 20 * math.log10(2))
+    assert model.bias_phase_noise_dbc([-1e8], [1e-9], 1e6) == pytest.approx(value)
+
+
+def test_pushing_terms_add_in_either_order():
+    offsets = np.array([1e5, 1e6, 1e7])
+    gains, densities = [3e8, 2e7], [np.array([4e-9, 1e-9, 3e-10]), np.array([9e-9, 5e-9, 4e-9])]
+    expected = sum((gain * density) ** 2 / (2 * offsets ** 2) for gain, density in zip(gains, densities))
+    forward = model.bias_phase_noise_dbc(gains, densities, offsets)
+    backward = model.bias_phase_noise_dbc(gains[::-1], densities[::-1], offsets)
+    assert forward == pytest.approx(10 * np.log10(expected))
+    assert backward == pytest.approx(forward)
+
+
+def test_total_adds_the_lti_and_pushing_terms():
+    # both terms 1e-14 per Hz at 1 MHz: total 3.01 dB above either
+    lti = model.phase_noise_dbc(1e-22, 1e-12, 1.0, 1e6)
+    gain = math.sqrt(2 * 1e12 * 10 ** (lti / 10)) / 1e-9
+    total = model.total_phase_noise_dbc(1e-22, 1e-12, 1.0, [gain, 0.0], [1e-9, 1e-9], 1e6)
+    assert total == pytest.approx(lti + 10 * math.log10(2))
+    assert model.total_phase_noise_dbc(1e-22, 1e-12, 1.0, [gain], [2e-9], 1e6) == pytest.approx(
+        10 * math.log10(5 * 10 ** (lti / 10)))
+
+
+@pytest.mark.parametrize("gains, densities, offset", [
+    ([1e8], [-1e-9], 1e6),
+    ([1e8], [0.0], 1e6),
+    ([1e8], [float("nan")], 1e6),
+    ([float("inf")], [1e-9], 1e6),
+    ([1e8], [1e-9], 0.0),
+    ([1e8], [1e-9], -1e6),
+    ([1e8], [1e-9], float("inf")),
+    ([1e8, 1e7], [1e-9], 1e6),
+    ([], [], 1e6),
+    ([1e8], [np.array([1e-9, 1e-9])], np.array([1e5, 1e6, 1e7])),
+])
+def test_pushing_term_refuses_bad_input(gains, densities, offset):
+    with pytest.raises(model.ModelError):
+        model.bias_phase_noise_dbc(gains, densities, offset)
+    with pytest.raises(model.ModelError):
+        model.total_phase_noise_dbc(1e-22, 1e-12, 1.0, gains, densities, offset)
+
+
+def pulse_windows(gains, steps, cross=0.0, drift=0.0, base=(0.9, 0.5, 1.2), frequency=2.4e9):
+    """Windows of a run that pulses each line in turn by its step, dragging every other line
+    by cross times that step, on a frequency drift of drift Hz a window."""
+    count = len(steps)
+    voltages = [np.array(base, dtype=float)[:count]]
+    for line, step in enumerate(steps):
+        move = np.full(count, cross * step)
+        move[line] = step
+        voltages += [voltages[0] + move, voltages[0]]
+    return [(frequency + drift * k + float(np.dot(gains, v - voltages[0])), list(v))
+            for k, v in enumerate(voltages)]
+
+
+def test_pushing_known_gains_on_a_drift():
+    gains = [1e7, 5.8e8, -2.9e8]
+    found = model.pushing(pulse_windows(gains, [10e-3, 4e-3, 10e-3], drift=30e3))
+    assert found == pytest.approx(gains, rel=1e-6)
+
+
+def test_pushing_same_from_steps_up_and_down():
+    gains = [1e7, 5.8e8, -2.9e8]
+    up = model.pushing(pulse_windows(gains, [10e-3, 4e-3, 10e-3]))
+    down = model.pushing(pulse_windows(gains, [-10e-3, -4e-3, -10e-3]))
+    assert up == pytest.approx(gains, rel=1e-6)
+    assert down == pytest.approx(gains, rel=1e-6)
+
+
+def test_pushing_removes_a_line_dragged_by_another():
+    # NB follows the VBC pulse by 0.25 % of it, worth 15 % of VBC's own 1e7 Hz/V
+    gains = [1e7, 5.8e8]
+    found = model.pushing(pulse_windows(gains, [10e-3, 4e-3], cross=2.5e-3))
+    assert found == pytest.approx(gains, rel=1e-6)
+
+
+def test_pushing_lines_in_either_order():
+    gains, steps = [1e7, 5.8e8, -2.9e8], [10e-3, 4e-3, 10e-3]
+    forward = model.pushing(pulse_windows(gains, steps, cross=1e-3))
+    backward = model.pushing(pulse_windows(gains[::-1], steps[::-1], cross=1e-3))
+    assert backward == pytest.approx(forward[::-1], rel=1e-6)
+    assert forward == pytest.approx(gains, rel=1e-6)
+
+
+def test_pushing_refuses_a_pulse_that_cannot_be_read():
+    gains, steps = [1e7, 5.8e8], [10e-3, 4e-3]
+    good = pulse_windows(gains, steps)
+    with pytest.raises(model.ModelError):
+        model.pushing(pulse_windows(gains, [10e-3, 0.0]))
+    with pytest.raises(model.ModelError):
+        model.pushing(pulse_windows(gains, steps, cross=0.2))
+    not_back = [list(window) for window in good]
+    not_back[4] = (good[4][0], [good[4][1][0], good[4][1][1] + 1e-3])
+    with pytest.raises(model.ModelError):
+        model.pushing(not_back)
+    broken = list(good)
+    broken[1] = (float("nan"), good[1][1])
+    with pytest.raises(model.ModelError):
+        model.pushing(broken)
+    negative = list(good)
+    negative[2] = (-2.4e9, good[2][1])
+    with pytest.raises(model.ModelError):
+        model.pushing(negative)
+    for short in (good[:-1], good[:1], [], [(2.4e9, None)] * 5):
+        with pytest.raises(model.ModelError):
+            model.pushing(short)
+
+
+def test_window_mean_known_values():
+    t = np.linspace(0, 4e-9, 2001)
+    assert model.window_mean(t, np.full_like(t, 0.5), 1e-9, 3e-9) == pytest.approx(0.5)
+    assert model.window_mean(t, t * 1e9, 1.1e-9, 2.9e-9) == pytest.approx(2.0)
+    ripple = 0.5 + 0.1 * np.sin(2 * math.pi * 2.5e9 * t)
+    assert model.window_mean(t, ripple, 0.4e-9, 3.6e-9) == pytest.approx(0.5, abs=1e-5)
+
+
+def test_window_mean_refuses_a_short_or_broken_record():
+    t = np.linspace(0, 4e-9, 2001)
+    v = np.full_like(t, 0.5)
+    with pytest.raises(model.ModelError):
+        model.window_mean(t, v, 3e-9, 5e-9)
+    with pytest.raises(model.ModelError):
+        model.window_mean(t, v, 3e-9, 3e-9)
+    with pytest.raises(model.ModelError):
+        model.window_mean(t, v[:-1], 1e-9, 3e-9)
+    broken = v.copy()
+    broken[1000] = np.inf
+    with pytest.raises(model.ModelError):
+        model.window_mean(t, broken, 1e-9, 3e-9)
+
+
 def test_noise_entries_keep_device_totals():
     text = "\n".join([
         "onoise_spectrum = 4.0e-17", "inoise_spectrum = 2.0e-22",
@@ -223,6 +365,32 @@ def test_complex_table_missing_file_or_column(tmp_path):
     path.write_text(" frequency v(a) v(a)\n 2e9 1 0\n")
     with pytest.raises(model.ModelError):
         model.read_complex(path, ["v(b)"])
+
+
+def test_real_table_reads_a_noise_sweep(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e5 4e-18\n 1e6 1e-18\n")
+    table = model.read_real(path, ["onoise_spectrum"])
+    assert list(table["frequency"]) == [1e5, 1e6]
+    assert list(table["onoise_spectrum"]) == [4e-18, 1e-18]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency onoise_spectrum\n",
+    " time onoise_spectrum\n 1e5 4e-18\n",
+    " frequency onoise_spectrum\n 1e5 4e-1x\n",
+    " frequency onoise_spectrum\n 1e5\n",
+    " frequency onoise_spectrum\n 1e5 inf\n",
+    " frequency other\n 1e5 4e-18\n",
+])
+def test_real_table_refuses_garbled_input(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_real(path, ["onoise_spectrum"])
+    with pytest.raises(model.ModelError):
+        model.read_real(tmp_path / "none.txt", ["onoise_spectrum"])
 
 
 # ---- bench netlist -------------------------------------------------------------------

@@ -13,6 +13,8 @@ from troq import waveform
 HARMONICS   = 5        # fitted beside the fundamental, with DC
 COIL_SPREAD = 0.02     # largest spread of the coil inductance over the AC points
 BOLTZMANN   = 1.380649e-23
+RETURN      = 0.1      # largest offset of a line after its pulse, over the pulse
+HOLD        = 0.1      # largest move of the other lines during a pulse, over the pulse
 
 
 class ModelError(ValueError):
@@ -59,6 +61,38 @@ def read_complex(path, columns):
             raise ModelError(f"{path}: no column '{column}'")
         index = 1 + 2 * pairs.index(key)
         result[column] = table[:, index] + 1j * table[:, index + 1]
+    return result
+
+
+def read_real(path, columns):
+    """Real columns of an ngspice wrdata table over frequency (a noise sweep), keyed by name and 'frequency'."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except FileNotFoundError as error:
+        raise ModelError(f"{path}: no such file") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: unreadable ({error})") from error
+    if len(lines) < 2:
+        raise ModelError(f"{path}: no data rows")
+
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "frequency" or len(set(names)) != len(names):
+        raise ModelError(f"{path}: header is not frequency and named columns")
+    try:
+        table = np.array([[float(field) for field in row] for row in lines[1:]])
+    except ValueError as error:
+        raise ModelError(f"{path}: not a number ({error})") from error
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ModelError(f"{path}: rows of unequal length")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: non-finite value")
+
+    result = {"frequency": table[:, 0]}
+    for column in columns:
+        if column.lower() not in names:
+            raise ModelError(f"{path}: no column '{column}'")
+        result[column] = table[:, names.index(column.lower())]
     return result
 
 
@@ -260,14 +294,111 @@ def skew_deg_per_ff(tank, quality):
 #  Phase noise
 # ------------------------------------------------------------------------------
 
+def _positive(name, values):
+    """Values as a float array, every one finite and above zero."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name}: not numeric ({error})") from None
+    if array.size == 0 or not np.all(np.isfinite(array)) or not np.all(array > 0):
+        raise ModelError(f"{name} must be finite and positive: {values}")
+    return array
+
+
+def lti_noise(current_density, capacitance, amplitude, offset):
+    """(i_n^2/df) / (4 C^2 A^2 (2 pi df)^2), per Hz."""
+    for name, value in (("noise", current_density), ("capacitance", capacitance), ("amplitude", amplitude)):
+        _positive(name, value)
+    offset = _positive("offsets", offset)
+    return current_density / (4 * capacitance ** 2 * amplitude ** 2 * (2 * math.pi * offset) ** 2)
+
+
 def phase_noise_dbc(current_density, capacitance, amplitude, offset):
     """LTI estimate L(df) = (i_n^2/df) / (4 C^2 A^2 (2 pi df)^2) in dBc/Hz."""
-    values = (current_density, capacitance, amplitude)
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise ModelError(f"noise, capacitance and amplitude must be positive: {values}")
-    offset = np.asarray(offset, dtype=float)
-    if not np.all(offset > 0):
-        raise ModelError("offsets must be positive")
-    ratio = current_density / (4 * capacitance ** 2 * amplitude ** 2 * (2 * math.pi * offset) ** 2)
-    return 10 * np.log10(ratio)
+    return 10 * np.log10(lti_noise(current_density, capacitance, amplitude, offset))
 
+
+def bias_noise(gains, densities, offset):
+    """Sum over the bias lines b of (K_b v_b)^2 / (2 df^2), per Hz, with K_b in Hz/V (either
+    sign) and v_b in V per root Hz at each offset."""
+    offset = _positive("offsets", offset)
+    if len(gains) != len(densities) or len(gains) == 0:
+        raise ModelError(f"{len(gains)} gains for {len(densities)} lines")
+    total = np.zeros_like(offset)
+    for gain, density in zip(gains, densities):
+        if not (isinstance(gain, (int, float)) and math.isfinite(gain)):
+            raise ModelError(f"bad pushing {gain}")
+        density = _positive("line noise", density)
+        if density.shape not in ((), offset.shape):
+            raise ModelError(f"{density.size} noise densities for {offset.size} offsets")
+        total = total + (gain * density) ** 2 / (2 * offset ** 2)
+    return total
+
+
+def bias_phase_noise_dbc(gains, densities, offset):
+    """The bias lines' share of L(df) in dBc/Hz."""
+    return 10 * np.log10(bias_noise(gains, densities, offset))
+
+
+def total_phase_noise_dbc(current_density, capacitance, amplitude, gains, densities, offset):
+    """L(df) = (i_n^2/df) / (4 C^2 A^2 (2 pi df)^2) + sum over b of (K_b v_b)^2 / (2 df^2), in dBc/Hz."""
+    lti = lti_noise(current_density, capacitance, amplitude, offset)
+    return 10 * np.log10(lti + bias_noise(gains, densities, offset))
+
+
+# ------------------------------------------------------------------------------
+#  Frequency pushing
+# ------------------------------------------------------------------------------
+
+def window_mean(t, v, t_from, t_to):
+    """Time average of v over [t_from, t_to], with the window's ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ModelError("time and signal differ in length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise ModelError("non-finite sample or time going backwards")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise ModelError(f"window {t_from:.4g} to {t_to:.4g} s outside the record ({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (t_to - t_from))
+
+
+def pushing(windows):
+    """Pushing K_b (Hz/V) of n lines from a run that pulses them one at a time. The 2n + 1
+    windows are pairs of frequency and the n lines' mean voltages: one before the first
+    pulse, then one on and one after each pulse in turn. Each pulse is read against the mean
+    of the windows before and after it, which cancels a steady drift of the oscillator, and
+    the changes solve df_i = sum over b of K_b dv_ib, so a line that moves a little during
+    another line's pulse does not bias the result."""
+    try:
+        frequencies = np.array([frequency for frequency, _ in windows], dtype=float)
+        voltages = np.array([lines for _, lines in windows], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"windows must be pairs of frequency and line voltages ({error})") from None
+    count = (len(frequencies) - 1) // 2
+    if count < 1 or voltages.shape != (2 * count + 1, count):
+        raise ModelError(f"{len(frequencies)} windows for {voltages.shape[-1] if voltages.ndim == 2 else '?'} lines")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(voltages)) and np.all(frequencies > 0)):
+        raise ModelError("non-finite or non-positive window")
+
+    frequency_changes = np.empty(count)
+    voltage_changes = np.empty((count, count))
+    for line in range(count):
+        before, on, after = 2 * line, 2 * line + 1, 2 * line + 2
+        frequency_changes[line] = frequencies[on] - (frequencies[before] + frequencies[after]) / 2
+        voltage_changes[line] = voltages[on] - (voltages[before] + voltages[after]) / 2
+        step = voltage_changes[line, line]
+        if step == 0:
+            raise ModelError(f"line {line} did not move")
+
+        # a line that does not come back, or that others drag along, was not held
+        if abs(voltages[after, line] - voltages[before, line]) > RETURN * abs(step):
+            raise ModelError(f"line {line} moved {step:.4g} V and came back "
+                             f"{voltages[after, line] - voltages[before, line]:.4g} V from where it started")
+        others = np.abs(np.delete(voltage_changes[line], line)).sum()
+        if others > HOLD * abs(step):
+            raise ModelError(f"the other lines moved {others:.4g} V during the {step:.4g} V pulse on line {line}")
+    return np.linalg.solve(voltage_changes, frequency_changes)
