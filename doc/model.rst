@@ -9,8 +9,8 @@ The Python model (``troq/model.py``) describes one tank of the QVCO at the opera
 amplitude. Every parameter comes from block simulations that the command bench
 ``model`` (``benches/model_bench.py``) runs at the same corner, on the QVCO core as
 Magic extracts it from the drawn layout and every other block as its schematic. The
-bench also runs a short transistor transient, against which the model's frequency is
-judged. Both figures of the specification (phase noise and model agreement) are
+bench also runs two short transistor transients, one against which the model's
+frequency is judged and one that gives the pushing of the bias lines. Both figures of the specification (phase noise and model agreement) are
 printed at every corner.
 
 All quantities are differential across one tank (TIP to TIN). The coil is the
@@ -56,16 +56,27 @@ its difference over the mismatch samples. The skew bench adds 10 fF to each node
 the I tank, which is 5 fF more on C, and the model predicts its figure from the first
 term.
 
-**Phase noise.** The linear time-invariant estimate
+**Phase noise.** The estimate adds a linear time-invariant term and the bias lines'
+pushing:
 
 .. math::
 
    \mathcal{L}(\Delta f) = \frac{\overline{i_n^2}/\Delta f}{4 C^2 A^2 (2\pi \Delta f)^2}
+   + \sum_b \frac{(K_b\, v_b)^2}{2\, \Delta f^2}
 
-takes i_n as the noise current across the tank from a .noise run at the core's bias
-point, with every device, the loads and both coils. It is an estimate, because ngspice
-has no periodic noise analysis. The formula is that of one tank, so the second tank of
-the QVCO is not credited.
+The first term takes i_n as the noise current across the tank from a .noise run at the
+core's bias point, with every device, the loads and both coils. It is an estimate,
+because ngspice has no periodic noise analysis. The formula is that of one tank, so the
+second tank of the QVCO is not credited.
+
+NB feeds the tails of both cores and both couplers, and VBC the tail cascodes and the
+coupler gates, so noise on either line moves all four in step. At the bias point that is
+common mode, which the tank's noise current does not contain, but it moves the frequency.
+In the second term v_b is the noise density of line b (V per root Hz) at the offset, and
+K_b = df/dv_b is its pushing (Hz/V), so K_b v_b is frequency noise, and half its square
+over the offset squared is the phase noise that it makes. The sum is over NB and VBC.
+The supply's pushing is measured in the same way for the datasheet and is left out of
+the sum, because the supply's noise is set by the user's regulator.
 
 2. Parameters
 =============
@@ -112,6 +123,16 @@ and the transients integrate with the trapezoidal rule and a 6 ps step limit.
      - C of band 4 plus the change of the small-signal capacitance at the bias point;
        G_loss of each band; I_c, I_core, phi and A of band 4
      - ``model_small.sp``
+   * - K_b of NB, VBC and VDD
+     - transient of the core with its loads, band 4, VTUNE 0.6 V, started at full
+       amplitude as ``model_tran.sp``, with one small pulse on each line in turn
+       (section 3), 37 ns
+     - ``model_push.sp``
+   * - v_b of NB and VBC
+     - .noise at the bias point of the core with its loads and both coils, output on
+       the line, at the curve's offsets (100 kHz to 10 MHz, five points a decade) and
+       once more at 1 MHz with each device's share, with the sparse solver
+     - ``model_bias_noise.sp``
    * - spreads of ΔC/C, Δm/m, Δphi
      - ten fixed-seed samples (seeds 1 to 10) with the kit's mismatch models at tt:
        ΔC from the extracted core's I and Q tanks at the bias point, Δm from the DC
@@ -125,7 +146,173 @@ each device is assigned by the netlist: a MOS of the core whose gate is on NB is
 tail, and troq_bias, the coils, the rest of the core and the loads make the other
 shares.
 
-3. Figures
+3. Pushing and bias-line noise
+==============================
+
+The pushing comes from one transient. From 10 ns each line is pulsed in turn, up at one
+edge and back at the next, with 4.5 ns from edge to edge. The frequency of the
+buffered I output (``troq/waveform.py``) and the mean of every line are read over the
+last 3 ns before each edge and before the end of the run. NB and VBC are pulsed through 100 pF from a 1 ohm bench source. The 2 Mohm filters
+hold the pulse on the line, and the large capacitor holds each line while the others
+move. VDD is pulsed at the supply source, ahead of the package resistance of the pins
+include. Each pulse is read against the mean of the windows before and after it, which
+cancels a steady drift of the oscillator, and the three pulses together solve
+
+.. math::
+
+   \Delta f_i = \sum_b K_b\, \Delta v_{b,i}
+
+so a line that is dragged a little by another line's pulse does not bias that line's K.
+At tt NB follows the VBC pulse by 23 uV, which through NB's own pushing is 13 % of the
+frequency change of the VBC pulse. The bench stops when a line does not return after its pulse, or
+when the other lines move by more than a tenth of the pulse.
+
+The table below gives the pulses in their order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Bench step
+     - On the line at tt
+     - Reason for the place in the order
+   * - VBC
+     - 10 mV
+     - 9.76 mV
+     - first, because its pushing is small and the slow tail that the NB pulse leaves
+       (about 40 kHz at tt) would swamp it
+   * - NB
+     - 4 mV
+     - 3.55 mV
+     -
+   * - VDD
+     - 10 mV
+     - 9.99 mV
+     - last, because the peak detector and VPK are slow to follow it back
+
+The line densities v_b come from .noise at the core's bias point with the output on the
+line. Because a kit's poly resistor can lose its noise in ngspice, the bench also runs
+each line at 1 MHz with every device's share and stops when the resistors of troq_bias
+give no thermal noise there. At tt the filter resistor makes 94 % of v_NB^2 (XRNB) and
+95 % of v_VBC^2 (XRVB) at 1 MHz. In a scratch run at tt these shares were set against
+4kT/R times the square of Z, with R of a lone rhigh of the same size from a DC run
+(2.377 Mohm at 1 V) and the magnitude of Z, the line's impedance, from an AC run with a
+test current into it. They agreed within
+0.3 % on NB and 0.9 % on VBC, so the kit's rhigh makes its full thermal noise in .noise.
+
+The step must be small enough for the pushing to be linear, and the reading precise
+enough for the step. The table below gives K from the same deck with every step scaled
+(scratch runs through a command bench that calls the model bench's own deck and reader,
+schematic core). Scale 1 is the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step scale
+     - K_NB (MHz/V)
+     - K_VBC (MHz/V)
+     - K_VDD (MHz/V)
+   * - tt, +1
+     - 577.5
+     - 8.8
+     - -289.8
+   * - tt, -1
+     - 590.0
+     - 11.4
+     - -299.1
+   * - tt, +2
+     - 569.1
+     - 7.9
+     - -284.1
+   * - tt, +0.5
+     - 579.8
+     - 9.1
+     - -293.0
+   * - ss_hot, +1
+     - 292.1
+     - -5.8
+     - -301.5
+   * - ss_hot, -1
+     - 303.3
+     - 1.6
+     - -302.4
+   * - ff_hot, +1
+     - 321.6
+     - 2.2
+     - -66.8
+   * - ff_hot, -1
+     - 325.5
+     - 5.6
+     - -69.6
+
+K_NB from the rising and the falling step agrees within 2.2 % at tt, 3.8 % at ss_hot and
+1.2 % at ff_hot, and K_VDD within 3.2 %, 0.3 % and 4.2 %. At tt K_NB falls by about
+2 MHz/V for each millivolt of step, the same for the four sizes, so the difference is the
+curvature of the pushing and not an error of the reading. The bench's rising step reads
+about 1 % below the slope at the bias point, which moves the NB term by 0.1 dB. K_VBC is
+resolved only to a few MHz/V, and its sign at ss_hot is not known. That is far from
+mattering: with 5.5 nV per root Hz on VBC, VBC alone would reach -120 dBc/Hz at about
+260 MHz/V.
+
+The table below gives the pushing figures of the model bench, from
+``signoff sim signoff/troq.toml model --corner CORNER --schematic`` on commit 2acf230 with
+the schematic core (the drawn core did not yet match the schematic). The bias-line figures
+are the model's, and ss_cold and ff_cold were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+   * - k_nb_mhz_per_v (MHz/V)
+     - 577.5
+     - 292.1
+     - 321.6
+   * - k_vbc_mhz_per_v (MHz/V)
+     - 8.8
+     - -5.8
+     - 2.2
+   * - k_vdd_mhz_per_v (MHz/V)
+     - -289.8
+     - -301.5
+     - -66.8
+   * - vn_nb_nv_rthz (nV per root Hz at 1 MHz)
+     - 1.076
+     - 1.321
+     - 1.062
+   * - vn_vbc_nv_rthz (nV per root Hz at 1 MHz)
+     - 5.463
+     - 6.625
+     - 5.302
+   * - pn_lti_dbc (dBc/Hz)
+     - -112.57
+     - -111.64
+     - -109.17
+   * - pn_bias_dbc (dBc/Hz, limit -120)
+     - -127.12
+     - -131.24
+     - -132.34
+   * - pn_1mhz_dbc (dBc/Hz, limit -108)
+     - -112.42
+     - -111.59
+     - -109.15
+   * - amp_i_v (V)
+     - 0.639
+     - 0.573
+     - 0.494
+   * - CPU time of the bench (s)
+     - 78.6
+     - 61.4
+     - 56.9
+
+The bias lines' share is 15 to 23 dB below the LTI term, and NB makes nearly all of it.
+The total misses the stretch row (-112 dBc/Hz) at ss_hot and ff_hot on the LTI term
+alone. The pushing transient takes about 31 CPU-seconds at tt and the line noise about
+2, and the tt run adds the ten mismatch samples.
+
+4. Figures
 ==========
 
 The table below gives the model's figures at each corner, from the model bench of the CI
@@ -235,14 +422,15 @@ limit. The tt run is the longest because it adds the ten mismatch samples. The r
 part of the tank admittance at A, which would be zero for a model that also set the
 amplitude, is 0.10 to 0.14 mS against the 2.0 to 2.5 mS of the tank's losses.
 
-4. Phase noise
+5. Phase noise
 ==============
 
-The estimate is met at every corner, and the stretch row (-112 dBc/Hz) as well. The
-worst corner is ff_hot, where the swing is least and the noise current greatest. The
-figure below gives the estimate at tt from 100 kHz to 10 MHz, made by ``make model-pn``
-from the same tt run (``benches/plot_model_pn.py``, written to ``build/`` and copied
-here).
+In the CI run of section 4 the estimate is met at every corner, and the stretch row
+(-112 dBc/Hz) as well. That run predates the pushing term. The worst corner is ff_hot,
+where the swing is least and the noise current greatest. The figure below gives the
+estimate at tt from 100 kHz to 10 MHz, made by ``make model-pn`` from the same tt run
+(``benches/plot_model_pn.py``, written to ``build/`` and copied here), so it holds the
+LTI term alone. The bench now writes the total of both terms to ``model_pn_curve.txt``.
 
 .. image:: model_pn_tt.png
 
@@ -289,16 +477,17 @@ The table below gives the shares of the noise current at the bias point.
      - 0.12
 
 The tails and the NB reference reach the tank only as common mode at the bias point,
-so their share of this linear estimate is near zero. Their noise near twice the carrier,
+so their share of the LTI term is near zero. Their noise at the offset reaches the phase
+through the pushing term of section 3 instead. Their noise near twice the carrier,
 which the switching pair converts to phase noise, is not in the estimate, and neither is
 flicker noise converted by the pair. The pair's noise is taken at the balanced bias
 point, where its transconductance is greatest.
 
-5. Quadrature
+6. Quadrature
 =============
 
 The table below sets the model's predicted standard deviation of the quadrature error
-beside the quad bench's mismatch runs. The spreads are from the tt run of section 3. The
+beside the quad bench's mismatch runs. The spreads are from the tt run of section 4. The
 quad figures are from the CI run of the same commit (ten samples at tt, worst over every
 band code and three controls, extracted core) and from the 100-sample sweep recorded in
 the TROQ long sweeps record. The model's figure is at band 4 and VTUNE 0.6 V.
@@ -332,7 +521,7 @@ of Δm/m, 1.09 %, is above the 0.6 % that the design review budgeted (TROQ desig
 of the architecture, finding R5).
 
 The table below sets the model's prediction of the skew bench's figure beside the
-bench's own, from the CI run of section 3 (extracted core). The bench's figure is
+bench's own, from the CI run of section 4 (extracted core). The bench's figure is
 the worst of bands 0 and 3.
 
 .. list-table::
@@ -361,14 +550,55 @@ The model is 17 % (tt) and 29 % (ss_cold) above the bench. Its band 0 figure tak
 coupler's current, lag and amplitude of band 4, while the tails grow by one unit a
 band step and the swing rises toward band 0, which the model leaves out.
 
-6. Planted fault
-================
+7. Planted faults
+=================
 
-The fault ``reference_wide`` (``tests/faults/reference_wide.patch``) draws the
-reference diode of troq_bias 8 um wide in place of 4 um, so every tail mirrors about
-half its current. It was run through ``signoff sim`` at tt, ss_hot and ff_hot in a
-patched copy of the project. At tt the tank amplitude fell from 0.65 V to 0.29 V, and the
-estimate rose from -116.0 to -107.5 dBc/Hz, which fails phase_noise. At ss_hot and ff_hot
-the amplitude still fell by 6.6 % and 10.6 % over the last 2 ns of the 10 ns transient,
-so the bench ran it again for 30 ns, and the estimate read -104.3 and -101.4 dBc/Hz,
-which fail the row by 3.7 and 6.6 dB. The fault was not run at ss_cold and ff_cold.
+Two planted faults move the model's figures. Each was applied with ``patch -p1`` to a
+copy of the project at commit 2acf230 and run through
+``signoff sim signoff/troq.toml model --corner tt --schematic`` (schematic core). Neither
+was run at the other corners. The table below gives the figures that they move, beside
+the unpatched run of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - unpatched
+     - ``reference_wide``
+     - ``bias_filter_shorted``
+   * - amp_i_v (V)
+     - 0.639
+     - 0.259
+     - 0.645
+   * - k_nb_mhz_per_v (MHz/V)
+     - 577.5
+     - 490.8
+     - 572.9
+   * - vn_nb_nv_rthz (nV per root Hz)
+     - 1.076
+     - 1.081
+     - 12.21
+   * - pn_lti_dbc (dBc/Hz)
+     - -112.57
+     - -105.96
+     - -112.63
+   * - pn_bias_dbc (dBc/Hz, limit -120)
+     - -127.12
+     - -128.51
+     - -106.11
+   * - pn_1mhz_dbc (dBc/Hz, limit -108)
+     - -112.42
+     - -105.94
+     - -105.24
+
+The fault ``reference_wide`` (``tests/faults/reference_wide.patch``) draws the reference
+unit XMR of troq_bias 8 um wide in place of 4 um, so every tail mirrors about half its
+current. The tank amplitude falls to 0.26 V, and the estimate rises to -105.9 dBc/Hz,
+which fails phase_noise. The amplitude still moved 3.1 % over the last 2 ns of the 10 ns
+transient, below the 5 % at which the bench runs it again.
+
+The fault ``bias_filter_shorted`` (``tests/faults/bias_filter_shorted.patch``) gives the
+NB filter resistor XRNB a length of 734 nm in place of 734 um, so it is 2.7 kohm in
+place of 2.4 Mohm, and the filter's corner moves from about 5 kHz to about 5 MHz. The
+noise on NB rises elevenfold, and the bias lines' share rises to
+-106.1 dBc/Hz, which fails bias_noise (and phase_noise as well).
