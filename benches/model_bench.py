@@ -206,9 +206,9 @@ def supply(header):
 def push_deck(folder, header, netlist, steps=PUSH_STEPS):
     """model_push.sp with the steps, the edges and the supply's pulse of this corner."""
     edges = [PUSH_EDGE + k * PUSH_GAP for k in range(2 * len(PUSH_ORDER))]
+    up, down = edges[2 * PUSH_ORDER.index("vdd")], edges[2 * PUSH_ORDER.index("vdd") + 1]
     vdd, step = supply(header), steps["vdd"]
-    pulse = [0, vdd, edges[4], vdd, edges[4] + PUSH_RISE, vdd + step,
-             edges[5], vdd + step, edges[5] + PUSH_RISE, vdd]
+    pulse = [0, vdd, up, vdd, up + PUSH_RISE, vdd + step, down, vdd + step, down + PUSH_RISE, vdd]
     stop = PUSH_EDGE + len(edges) * PUSH_GAP
     return compose("model_push", folder, header, netlist, [
         (r"^\.param dnb=.*$", f".param dnb={steps['nb']:.6g} dvbc={steps['vbc']:.6g} edge={PUSH_EDGE:.6g} "
@@ -245,7 +245,7 @@ def line_noise(folder, log):
             raise model.ModelError(f"model_bias_noise: no noise printed for {line}")
         entries = model.read_noise(sections[line])
 
-        # The sky130 poly resistor once lost its noise in ngspice, so the filter's must show
+        # A kit's poly resistor can lose its noise in ngspice, so the bias resistors must show theirs
         resistors = sum(value for name, value in entries.items()
                         if re.fullmatch(r"onoise_n\.xdut\.xbias\.\S+_body thermal noise", name))
         if not resistors > 0:
