@@ -110,8 +110,12 @@ $(SETUP): requirements.txt
 	mkdir -p $(@D)
 	touch $@
 
+# Every target that simulates builds what its benches read first: the drawn
+# core (layout), the Python packages of the posts (setup) and, for the count
+# benches, the co-simulation model (cosim). tests/test_makefile.py keeps it so.
+
 # Whole circuit at tt: figures on the terminal, I and Q in build/osc_tt.png
-osc: setup
+osc: setup layout
 	$(SIGNOFF) sim signoff/troq.toml osc --corner tt --samples 0
 	$(PYTHON) benches/plot_osc.py $(OSC_RUN)/osc_run1.txt $(BUILD)/osc_tt.png
 
@@ -140,21 +144,40 @@ test: pytest signoff-run
 RUN             ?= $(BUILD)/signoff/troq
 CORE_RUN        ?= $(BUILD)/signoff/troq_qvco
 DATASHEET_LABEL ?=
+RUN_FOLDERS     ?= $(RUN) $(CORE_RUN)
 SWEEP_SAMPLES   ?= 100
 SWEEP_RUN       := $(BUILD)/signoff/troq.sim.quad
 
-.PHONY: datasheet datasheet-tables datasheet-plots sweeps
+.PHONY: datasheet datasheet-tables datasheet-plots sweeps run-present count-points
 
 datasheet: datasheet-tables datasheet-plots
 
+# The datasheet and the count settings are rendered from the last signoff run
+# and never start one, because a whole run takes hours. Without a run the
+# target stops and names the command that makes it.
+run-present:
+	@for folder in $(RUN_FOLDERS); do \
+	    if [ ! -f $$folder/report.json ]; then \
+	        echo "make: no signoff run in $$folder (no report.json). Run 'make signoff-run' (or 'make test') first." >&2; \
+	        exit 1; \
+	    fi; \
+	done
+
 # Reads the last signoff run of both configurations; the label defaults to the commit checked out
-datasheet-tables: setup
+datasheet-tables: run-present setup
 	$(PYTHON) doc/make_datasheet_tables.py --run $(RUN) --core-run $(CORE_RUN) \
 	    $(if $(DATASHEET_LABEL),--label "$(DATASHEET_LABEL)") --output doc/datasheet_tables.rst
 
-datasheet-plots: setup
+datasheet-plots: run-present setup
 	$(PYTHON) doc/make_datasheet_plots.py --run $(RUN) --folder doc
 	$(PYTHON) benches/plot_osc.py $(RUN)/spec/osc/tt/osc_run1.txt doc/osc_tt.png
+
+# The count bench's band and control at each corner, from the tune runs of the
+# last signoff run. The count bench must then be run again.
+count-points: RUN_FOLDERS = $(RUN)
+count-points: run-present setup
+	$(PYTHON) benches/make_count_points.py --run $(RUN) --output benches/count_points.inc \
+	    --label "the tune runs of the signoff run in $(RUN) (extracted core), commit $$(git rev-parse --short HEAD)"
 
 # 100 quad runs at tt, about 230 CPU-minutes. doc/sweeps.rst is written even when
 # samples fail, and the target then fails.

@@ -7,8 +7,12 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 * which resets the counter, and each run is written to its own table.
 *
 *   run  phase         TEST high   EN high     state
-*   lo     0 - 330 ns   30 - 320   147 - 270   band b_lo at vt_lo
-*   hi   330 - 640 ns  340 - 630   457 - 580   band b_hi at vt_hi
+*   lo     0 - 330 ns   30 - 320   147 - 270   band_lo at vt_lo
+*   hi   330 - 640 ns  340 - 630   457 - 580   band_hi at vt_hi
+*
+* The band and control of each run are those of this corner's row in
+* benches/count_points.inc, nearest 2.36 GHz (lo) and 2.50 GHz (hi) by the
+* tune bench at the same corner. A corner without a row stops the run.
 *
 * The window opens 17 to 18 reference cycles after TEST rises, at about 202
 * and 512 ns. EN rises 55 ns before that, with a full-amplitude start in the
@@ -21,17 +25,16 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 * with EN low are in countidle.sp.
 
 * ---- settings ----------------------------------------------------------------
-.param b_lo=3    vt_lo=0.2                     ; nearest 2.36 GHz at tt (2.370 GHz)
-.param b_hi=1    vt_hi=0.2                     ; nearest 2.50 GHz at tt (2.498 GHz)
+.include benches/count_points.inc
 .param win=2                                   ; 4 reference cycles, 40 ns
 .param iref=50u  edge=200p
 
 .param t_hi=330n  t_stop=640n
 .csparam t_hi={t_hi}
 .csparam t_stop={t_stop}
+.csparam edge={edge}
+.csparam vsup={vdd}
 
-.param b2_lo={floor(b_lo/4)}  b1_lo={floor(b_lo/2)-2*floor(b_lo/4)}  b0_lo={b_lo-2*floor(b_lo/2)}
-.param b2_hi={floor(b_hi/4)}  b1_hi={floor(b_hi/2)-2*floor(b_hi/4)}  b0_hi={b_hi-2*floor(b_hi/2)}
 .param w3={floor(win/8)}  w2={floor(win/4)-2*floor(win/8)}  w1={floor(win/2)-2*floor(win/4)}  w0={win-2*floor(win/2)}
 
 * ---- macro and loads ---------------------------------------------------------
@@ -64,16 +67,17 @@ IIREF 0       IREF    {iref}
 RIREF IREF    0       1meg
 
 * ---- analog controls, each through 1 kohm ------------------------------------
+* VTUNE and B[2:0] are written in the control section from the corner's row.
 VEN   ven     0       pwl(0 0 147n 0 {147n+edge} {vdd} 270n {vdd} {270n+edge} 0
 +                         457n 0 {457n+edge} {vdd} 580n {vdd} {580n+edge} 0)
 REN   ven     EN      1k
-VVT   vvt     0       pwl(0 {vt_lo} {t_hi} {vt_lo} {t_hi+1n} {vt_hi})
+VVT   vvt     0       pwl(0 0.2 1 0.2)
 RVT   vvt     VTUNE   1k
-VB2   vb2     0       pwl(0 {b2_lo*vdd} {t_hi} {b2_lo*vdd} {t_hi+edge} {b2_hi*vdd})
+VB2   vb2     0       pwl(0 0 1 0)
 RB2   vb2     B2      1k
-VB1   vb1     0       pwl(0 {b1_lo*vdd} {t_hi} {b1_lo*vdd} {t_hi+edge} {b1_hi*vdd})
+VB1   vb1     0       pwl(0 0 1 0)
 RB1   vb1     B1      1k
-VB0   vb0     0       pwl(0 {b0_lo*vdd} {t_hi} {b0_lo*vdd} {t_hi+edge} {b0_hi*vdd})
+VB0   vb0     0       pwl(0 0 1 0)
 RB0   vb0     B0      1k
 
 * TEST drives the macro and the counter
@@ -125,11 +129,40 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* ---- band and control of each run --------------------------------------------
+let pwl_vt = vector(6)
+let pwl_vt[0] = 0
+let pwl_vt[1] = vt_lo
+let pwl_vt[2] = t_hi
+let pwl_vt[3] = vt_lo
+let pwl_vt[4] = t_hi + 1e-9
+let pwl_vt[5] = vt_hi
+alter @vvt[pwl] = pwl_vt
+
+let level_lo = vector(3)
+let level_lo[0] = band_lo - 2*floor(band_lo/2)
+let level_lo[1] = floor(band_lo/2) - 2*floor(band_lo/4)
+let level_lo[2] = floor(band_lo/4)
+let level_hi = vector(3)
+let level_hi[0] = band_hi - 2*floor(band_hi/2)
+let level_hi[1] = floor(band_hi/2) - 2*floor(band_hi/4)
+let level_hi[2] = floor(band_hi/4)
+let pwl_b = vector(6)
+let pwl_b[0] = 0
+let pwl_b[2] = t_hi
+let pwl_b[4] = t_hi + edge
+foreach bit 0 1 2
+  let pwl_b[1] = level_lo[$bit]*vsup
+  let pwl_b[3] = level_lo[$bit]*vsup
+  let pwl_b[5] = level_hi[$bit]*vsup
+  alter @vb{$bit}[pwl] = pwl_b
+end
+
 * XSPICE cuts trtol to 1 when the deck has code models. The count and the
 * waveform it is judged against come from the same steps, so the default of 7,
 * as in the analog benches, is kept.
 set xtrtol=7
-save v(out_ip) v(out_in) v(div4) v(test) v(window) v(done) v(err)
+save v(out_ip) v(out_in) v(div4) v(test) v(window) v(done) v(err) v(vtune) v(b2) v(b1) v(b0)
 + v(c24) v(c23) v(c22) v(c21) v(c20) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13)
 + v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
@@ -150,6 +183,8 @@ let count = v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6)
 * one table a run
 * Each run takes the samples from its start to the first one at or after its
 * end, and states its planned end in the column stop, so a short run shows.
+* The columns band and control state its setting, which the post checks
+* against VTUNE and B[2:0].
 set tranplot = $curplot
 let bounds = vector(3)
 let bounds[1] = t_hi
@@ -174,8 +209,14 @@ foreach name lo hi
   let done = {$tranplot}.v(done)[$first, $last]
   let err = {$tranplot}.v(err)[$first, $last]
   let count = {$tranplot}.count[$first, $last]
+  let vtune = {$tranplot}.v(vtune)[$first, $last]
+  let b2 = {$tranplot}.v(b2)[$first, $last]
+  let b1 = {$tranplot}.v(b1)[$first, $last]
+  let b0 = {$tranplot}.v(b0)[$first, $last]
   let stop = 0 * time + $planned
-  wrdata count_{$name}.txt out_ip out_in div4 test window done err count stop
+  let band = 0 * time + band_{$name}
+  let control = 0 * time + vt_{$name}
+  wrdata count_{$name}.txt out_ip out_in div4 test window done err count stop vtune b2 b1 b0 band control
   setplot $tranplot
   let run = run + 1
 end

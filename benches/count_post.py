@@ -8,11 +8,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from troq import waveform  # noqa: E402
+from troq import steps, waveform  # noqa: E402
 from troq.waveform import ExtractionError  # noqa: E402
 
-BAND_RUNS  = (("lo", "count_lo", "f_lo_ghz"), ("hi", "count_hi", "f_hi_ghz"))
-COLUMNS    = ["out_ip", "out_in", "div4", "test", "window", "done", "err", "count", "stop"]
+BAND_RUNS  = ("lo", "hi")
+COLUMNS    = ["out_ip", "out_in", "div4", "test", "window", "done", "err", "count", "stop",
+              "vtune", "b2", "b1", "b0", "band", "control"]
 
 READ_BEFORE = 1e-9    # results are read this long before TEST falls
 CHECK_SPAN  = 20e-9   # DIV4 is checked over this span before the window
@@ -118,18 +119,35 @@ def div4_periods(table, t_open):
     return inner.size
 
 
-def band_run(table):
+def setting(table, t_from, t_to, vdd):
+    """The run's stated band and control, checked against VTUNE and B[2:0] over [t_from, t_to]."""
+    for name in ("band", "control"):
+        if np.ptp(table[name]) != 0:
+            raise ExtractionError(f"column {name} is not constant")
+    band, control = int(round(table["band"][0])), float(table["control"][0])
+    if band != table["band"][0] or band not in range(8):
+        raise ExtractionError(f"band {table['band'][0]} is not a band code")
+    pins = {"time": table["time"], "v(vtune)": table["vtune"],
+            **{f"v(b{bit})": table[f"b{bit}"] for bit in range(3)}}
+    steps.check_point(pins, t_from, t_to, band, control, vdd)
+    return band, control
+
+
+def band_run(table, vdd):
     """Count, VCO frequency and count error of a run that must give a count."""
     t_test, read_at, done, err, count = outcome(table)
     if not done or err:
         raise ExtractionError(f"ended with DONE {done} ERR {err} COUNT {count}, not a count")
     t_open, t_close = window_edges(table, t_test, read_at)
+    band, control = setting(table, t_open, t_close, vdd)
     checked = div4_periods(table, t_open)
 
     vco = table["out_ip"] - table["out_in"]
     frequency = waveform.frequency(table["time"], vco, t_open, t_close)
     periods = frequency * (t_close - t_open)
     return {
+        "band": band,
+        "control": control,
         "count": count,
         "frequency": frequency,
         "periods": periods,
@@ -143,19 +161,22 @@ def band_run(table):
 #  Figures
 # ------------------------------------------------------------------------------
 
-def main(folder):
+def main(folder, vdd):
     failures, errors, figures = [], [], []
 
-    for name, count_name, frequency_name in BAND_RUNS:
+    for name in BAND_RUNS:
         try:
-            result = band_run(read_run(os.path.join(folder, f"count_{name}.txt")))
+            result = band_run(read_run(os.path.join(folder, f"count_{name}.txt")), vdd)
         except ExtractionError as error:
             failures.append(f"run {name}: {error}")
             continue
-        print(f"run {name}: COUNT {result['count']}, {result['periods']:.2f} VCO periods in "
-              f"{result['window'] * 1e9:.2f} ns, DIV4 valid over {result['checked']} periods")
-        figures += [(count_name, f"{result['count']}"),
-                    (frequency_name, f"{result['frequency'] / 1e9:.5f}")]
+        print(f"run {name}: band {result['band']} at {result['control']:g} V, COUNT {result['count']}, "
+              f"{result['periods']:.2f} VCO periods in {result['window'] * 1e9:.2f} ns, "
+              f"DIV4 valid over {result['checked']} periods")
+        figures += [(f"band_{name}", f"{result['band']}"),
+                    (f"vtune_{name}_v", f"{result['control']:g}"),
+                    (f"count_{name}", f"{result['count']}"),
+                    (f"f_{name}_ghz", f"{result['frequency'] / 1e9:.5f}")]
         errors.append(result["error"])
 
     for name, value in figures:
@@ -166,4 +187,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(os.environ.get("SIGNOFF_DIR", "."))
+    main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ.get("SIGNOFF_VDD", "1.2")))

@@ -3,9 +3,12 @@
 * startup.sp : whole circuit from the enable edge, four runs
 *==============================================================================
 * Runs 1 and 2 are band 0, runs 3 and 4 band 7, all at VTUNE 0.6 V.
-* Runs 1 and 3 start from a kick on I: 95 aC into TIP 1 ns after EN.
-* Runs 2 and 4 start from the kT/C level in the wrong sequence: 95 aC into
-* TQP 1 ns after EN, then the same into TIP a quarter period later.
+* Runs 1 and 3 start from a kick on I: 95 aC into TIP 1.1 ns after EN.
+* Runs 2 and 4 start in the wrong sequence (Q leading I): 32 fC across TQP-TQN
+* 1 ns after EN, then the same across TIP-TIN a quarter period later, about
+* 30 mV differential on each tank. The enable edge leaves a few millivolts on
+* both tanks in phase, which would drown a seed at the kT/C level, so the
+* seed is set ten times above it and the post prints both.
 * EN is low for the first 3 ns, where the power-down current is read. Each run
 * lasts 44 ns, so a settling later than about 31 ns after EN can't be read and
 * fails the row rather than pass it. Every tank device's nodes are saved for
@@ -15,8 +18,8 @@
 .include benches/troq_pins.inc
 
 .param vt=0.6 b2=0 b1=0 b0=0
-.param ten=3n quarter=102p
-.param qi=95e-18 qq=0
+.param ten=3n quarter=95p                      ; band 0 near 2.6 GHz, 110p at band 7 near 2.3 GHz
+.param qi=95e-18 qs=0
 
 XDUT  VDD 0 IREF EN VTUNE B2 B1 B0 TEST OUT_IP OUT_IN OUT_QP OUT_QN
 +     PKD_OUT PKD_REF DIV4 troq_top
@@ -36,9 +39,10 @@ REN   ven  EN  1k
 VTST  vtst 0  0
 RTST  vtst TEST 1k
 
-* start states: 10 ps charge pulses
-IKQ   0  xdut.tqp  pulse(0 {qq/10p}  {ten+1n}          2p 2p 8p 1)
-IKI   0  xdut.tip  pulse(0 {qi/10p}  {ten+1n+quarter}  2p 2p 8p 1)
+* start states: 10 ps charge pulses, the quarter period set for each band
+IKI   0         xdut.tip  pulse(0 {qi/10p}  {ten+1n+quarter}  2p 2p 8p 1)
+ISQ   xdut.tqn  xdut.tqp  pulse(0 {qs/10p}  {ten+1n}          2p 2p 8p 1)
+ISI   xdut.tin  xdut.tip  pulse(0 {qs/10p}  {ten+1n+quarter}  2p 2p 8p 1)
 
 .option method=trap
 .control
@@ -61,7 +65,8 @@ save $columns
 tran 5p 44n 0 6p
 wrdata startup_run1.txt $columns
 
-alterparam qq=95e-18
+alterparam qi=0
+alterparam qs=32e-15
 reset
 tran 5p 44n 0 6p
 wrdata startup_run2.txt $columns
@@ -69,12 +74,15 @@ wrdata startup_run2.txt $columns
 alterparam b2=1
 alterparam b1=1
 alterparam b0=1
-alterparam qq=0
+alterparam quarter=110p
+alterparam qi=95e-18
+alterparam qs=0
 reset
 tran 5p 44n 0 6p
 wrdata startup_run3.txt $columns
 
-alterparam qq=95e-18
+alterparam qi=0
+alterparam qs=32e-15
 reset
 tran 5p 44n 0 6p
 wrdata startup_run4.txt $columns

@@ -13,15 +13,29 @@ sys.path.insert(0, HERE)
 from tank_devices import COLUMNS as DEVICE_COLUMNS, TANK_DEVICES  # noqa: E402
 from troq import stress, waveform  # noqa: E402
 
-T_ENABLE  = 3e-9
-T_STOP    = 44e-9
-FINAL     = 10e-9     # where the sequence and NB's final value are read
-FINAL_CYCLES = 16     # band 7 at ff_hot runs near 2.1 GHz, 21 periods in FINAL
-MAX_ERROR = 10.0      # degrees from 90 that still count as Q lagging I
-NB_BAND   = 0.01      # of NB's final value
-RUNS      = ("run1", "run2", "run3", "run4")
-TANKS     = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
-COLUMNS   = sorted({"i(vsup)", "v(xdut.nb)", *TANKS, *DEVICE_COLUMNS})
+T_ENABLE     = 3e-9
+T_SEED       = 4e-9            # first charge of every start, 1 ns after EN
+T_STOP       = 44e-9
+FINAL        = 10e-9           # where the sequence and NB's final value are read
+FINAL_CYCLES = 16              # band 7 at ff_hot runs near 2.1 GHz, 21 periods in FINAL
+MAX_ERROR    = 10.0            # degrees from 90 that still count as Q lagging I
+NB_BAND      = 0.01            # of NB's final value
+RESIDUE      = 0.5e-9          # read before the first charge
+SEED_LAG     = (0.5e-9, 2.0e-9)   # after the first charge, three periods or more around 1 ns after the seed
+SEED_CYCLES  = 2
+SEED_LOCK    = 0.05            # the wrong-sequence seed runs 1 to 2 % off lock for its first nanoseconds
+RUNS         = ("run1", "run2", "run3", "run4")
+TANKS        = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
+COLUMNS      = sorted({"i(vsup)", "v(xdut.nb)", *TANKS, *DEVICE_COLUMNS})
+
+
+def seed_figures(t, tank_i, tank_q):
+    """Amplitude that the enable edge leaves on each tank before the seed, and the lag of Q
+    behind I just after it."""
+    residue = [waveform.peak_to_peak(t, tank, T_SEED - RESIDUE, T_SEED) / 2 for tank in (tank_i, tank_q)]
+    lag = waveform.phase_lag_deg(t, tank_i, tank_q, T_SEED + SEED_LAG[0], T_SEED + SEED_LAG[1],
+                                 min_cycles=SEED_CYCLES, lock_tolerance=SEED_LOCK)
+    return residue, lag
 
 
 def measure(path):
@@ -34,6 +48,8 @@ def measure(path):
     if abs(lag - 90.0) > MAX_ERROR:
         raise waveform.ExtractionError(f"{path}: ends with Q lagging I by {lag:.1f} degrees")
     settle = max(waveform.settle_time(t, tank, T_ENABLE) for tank in (tank_i, tank_q))
+
+    residue, seed_lag = seed_figures(t, tank_i, tank_q)
 
     # NB after the edge
     nb = table["v(xdut.nb)"]
@@ -49,7 +65,8 @@ def measure(path):
     # whole run, enable edge included
     excursion = max(np.abs(table[tank] - table["v(vdd)"]).max() for tank in TANKS)
     worst = stress.worst_voltage(table, TANK_DEVICES)
-    return {"settle": settle - T_ENABLE, "nb_settle": nb_settle, "nb_step": nb_step,
+    return {"settle": settle - T_ENABLE, "residue": residue, "seed_lag": seed_lag, "lag": lag,
+            "nb_settle": nb_settle, "nb_step": nb_step,
             "power_down": power_down, "excursion": excursion, "stress": worst}
 
 
@@ -62,12 +79,17 @@ def main():
         except waveform.ExtractionError as error:
             sys.exit(f"startup_post: {name} gives no figure: {error}")
         print(f"{name}_settle_ns = {1e9 * results[-1]['settle']:.2f}")
+        print(f"{name}_residue_i_mv = {1e3 * results[-1]['residue'][0]:.3f}")
+        print(f"{name}_residue_q_mv = {1e3 * results[-1]['residue'][1]:.3f}")
+        print(f"{name}_lag_seed_deg = {results[-1]['seed_lag']:.1f}")
+        print(f"{name}_lag_final_deg = {results[-1]['lag']:.1f}")
         print(f"{name}_dev_vmax_v = {results[-1]['stress'].volts:.4f}")
 
     def worst(key, scale):
         return scale * waveform.worst([result[key] for result in results])
 
     print(f"settle_ns = {worst('settle', 1e9):.2f}")
+    print(f"residue_mv = {1e3 * waveform.worst([max(result['residue']) for result in results]):.3f}")
     print(f"nb_settle_ns = {worst('nb_settle', 1e9):.2f}")
     print(f"nb_step_mv = {worst('nb_step', 1e3):.2f}")
     print(f"pd_ua = {worst('power_down', 1e6):.3f}")

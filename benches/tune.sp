@@ -1,14 +1,16 @@
-* tune: TROQ tuning span, buffered swing and device voltage over band steps
+* tune: TROQ tuning span, swing, supply current and stress over band steps
 *==============================================================================
 * tune.sp : core with its loads, 20 points in one stepped transient
 *==============================================================================
 * Start at full amplitude in the right sequence at 0.2 ns, in band 0 at 0.2 V.
-* The points then run: band 0 at 0.6 V, a step to band 7 (0.6, 0.2, 0 V,
-* 1.0 V and VDD), a step back to band 0 at 1.0 V, and bands 1 to 6 at 1.0 and
-* 0.2 V in odd bands and the reverse in even ones. The quad bench runs every
-* band at 0.6 V as well. Point 0 lasts 10 ns and the others 7 ns, of which the
-* last 4 ns are measured. 143 ns in all.
-* Every tank device's nodes are saved for the worst voltage over the run.
+* The points then run: band 0 at 0.6 V, a step to band 7 (0.6, 0.2 and
+* 1.0 V), a step back to band 0 (0 V, 1.0 V and VDD), and bands 1 to 6 at 1.0
+* and 0.2 V in odd bands and the reverse in even ones. The quad bench runs
+* every band at 0.6 V as well. Point 0 lasts 10 ns and the others 7 ns, of
+* which the last 4 ns are measured. 143 ns in all.
+* The control ends 0 V and VDD are taken at band 0, whose swing is the largest,
+* right after the step down from band 7, which turns every bank bit off.
+* Every tank device's nodes and the supply current are saved.
 
 .include benches/troq_core.inc
 .include benches/troq_pins.inc
@@ -43,11 +45,11 @@ set wr_singlescale
 set wr_vecnames
 
 * ---- points ------------------------------------------------------------------
-compose band    values 0   0   7   7   7   7   7   0   1   1   2   2   3   3
+compose band    values 0   0   7   7   7   0   0   0   1   1   2   2   3   3
 +                      4   4   5   5   6   6
-compose control values 0.2 0.6 0.6 0.2 0   1.0 1.2 1.0 1.0 0.2 0.2 1.0 1.0 0.2
+compose control values 0.2 0.6 0.6 0.2 1.0 0   1.0 1.2 1.0 0.2 0.2 1.0 1.0 0.2
 +                      0.2 1.0 1.0 0.2 0.2 1.0
-let control[6] = vsup
+let control[7] = vsup
 let first = 10e-9
 let pitch = 7e-9
 let edge  = 100e-12
@@ -99,7 +101,7 @@ alter @vb0[pwl] = pwl_b0
 * ---- run ---------------------------------------------------------------------
 * The node list is that of benches/tank_devices.py.
 let tstop = first + (n - 1)*pitch
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd) v(pkd_out)
+save i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd) v(pkd_out)
 + v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp) v(xdut.vpk)
 + v(xdut.xcore.xbi_b0n) v(xdut.xcore.xbi_b0p) v(xdut.xcore.xbi_b1n) v(xdut.xcore.xbi_b1p)
 + v(xdut.xcore.xbi_b2n) v(xdut.xcore.xbi_b2p) v(xdut.xcore.xbq_b0n) v(xdut.xcore.xbq_b0p)
@@ -109,7 +111,7 @@ save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd) v
 + v(xdut.xcore.xki_gatep) v(xdut.xcore.xkq_cn) v(xdut.xcore.xkq_cp) v(xdut.xcore.xkq_cs)
 + v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep)
 tran 5p $&tstop 0 6p
-wrdata tune_run.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd)
+wrdata tune_run.txt i(vsup) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vtune) v(b2) v(b1) v(b0) v(vdd)
 + v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp) v(xdut.vpk)
 + v(xdut.xcore.xbi_b0n) v(xdut.xcore.xbi_b0p) v(xdut.xcore.xbi_b1n) v(xdut.xcore.xbi_b1p)
 + v(xdut.xcore.xbi_b2n) v(xdut.xcore.xbi_b2p) v(xdut.xcore.xbq_b0n) v(xdut.xcore.xbq_b0p)

@@ -12,7 +12,8 @@ post = importlib.util.module_from_spec(spec); spec.loader.exec_module(post)
 STEP = 5e-12
 
 def make_run(path, f_vco, count, done=1, err=0, t_end=400e-9, t_test=30e-9, test_falls=True,
-             t_open=210e-9, window=40e-9, div4_ratio=4, stop=None, vco_on=True, x_bit=False):
+             t_open=210e-9, window=40e-9, div4_ratio=4, stop=None, vco_on=True, x_bit=False,
+             band=3, control=0.2):
     t = np.arange(0, t_end + STEP / 2, STEP)
     vco = 0.15 * np.sin(2 * np.pi * f_vco * t) if vco_on else 0 * t
     out_ip, out_in = 1.09 + vco, 1.09 - vco
@@ -31,10 +32,14 @@ def make_run(path, f_vco, count, done=1, err=0, t_end=400e-9, t_test=30e-9, test
     if x_bit:
         count_v = np.where(on, count + 0.5, 0.0)
     stop_v = np.full_like(t, t_end if stop is None else stop)
-    with open(path, "w") as handle:
-        handle.write(" time out_ip out_in div4 test window done err count stop\n")
-        for row in zip(t, out_ip, out_in, div4, test, flag, done_v, err_v, count_v, stop_v):
-            handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
+    vtune = np.full_like(t, control)
+    bits = [np.full_like(t, 1.2 * ((band >> bit) & 1)) for bit in (2, 1, 0)]
+    band_v, control_v = np.full_like(t, band), np.full_like(t, control)
+    columns = np.column_stack([t, out_ip, out_in, div4, test, flag, done_v, err_v, count_v, stop_v, vtune, *bits,
+                               band_v, control_v])
+    np.savetxt(path, columns, fmt="%.8e", delimiter=" ",
+               header=" time out_ip out_in div4 test window done err count stop vtune b2 b1 b0 band control",
+               comments="")
 
 def good_folder(folder, f_lo=2.36e9, f_hi=2.50e9, c_lo=24, c_hi=25):
     make_run(folder / "count_lo.txt", f_lo, c_lo)
@@ -57,6 +62,7 @@ def test_known_answer(tmp_path):
     assert values["f_lo_ghz"] == pytest.approx(2.36, abs=1e-3)
     assert values["f_hi_ghz"] == pytest.approx(2.50, abs=1e-3)
     assert values["count_lo"] == 24 and values["count_hi"] == 25
+    assert values["band_lo"] == 3 and values["vtune_lo_v"] == pytest.approx(0.2)
 
 def test_worst_both_orders(tmp_path):
     for c_lo, c_hi, worst in ((26, 25, 2.4), (24, 27, 2.0)):
@@ -103,3 +109,25 @@ def test_band_run_with_err(tmp_path):
     make_run(tmp_path / "count_lo.txt", 2.36e9, 0, done=1, err=1)
     done = run_post(tmp_path)
     assert done.returncode != 0 and "not a count" in done.stderr
+
+def setting_table(band, control, pins=None):
+    t = np.linspace(0, 100e-9, 101)
+    pin_band, pin_control = (band, control) if pins is None else pins
+    table = {"time": t, "vtune": np.full_like(t, pin_control), "band": np.full_like(t, band),
+             "control": np.full_like(t, control)}
+    for bit in range(3):
+        table[f"b{bit}"] = np.full_like(t, 1.2 * ((pin_band >> bit) & 1))
+    return table
+
+def test_setting_against_pins():
+    assert post.setting(setting_table(6, 1.0), 20e-9, 80e-9, 1.2) == (6, 1.0)
+    assert post.setting(setting_table(1, 0.2), 20e-9, 80e-9, 1.2) == (1, 0.2)
+    for pins in ((2, 1.0), (6, 0.2), (3, 1.0)):
+        with pytest.raises(post.ExtractionError):
+            post.setting(setting_table(6, 1.0, pins), 20e-9, 80e-9, 1.2)
+    table = setting_table(6, 1.0)
+    table["band"][50] = 5
+    with pytest.raises(post.ExtractionError):
+        post.setting(table, 20e-9, 80e-9, 1.2)
+    with pytest.raises(post.ExtractionError):
+        post.setting(setting_table(6.5, 1.0, (6, 1.0)), 20e-9, 80e-9, 1.2)

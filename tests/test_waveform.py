@@ -75,6 +75,18 @@ def test_phase_lag_refuses_unlocked_signals():
         phase_lag_deg(t, tone(t, F_VCO), tone(t, 2.45e9, 90.0), 1e-9, 10e-9)
 
 
+def test_phase_lag_pulling_into_lock():
+    t = uneven_time(3e-9)
+    a, b = tone(t, F_VCO), tone(t, 1.02 * F_VCO, 90.0)
+    with pytest.raises(ExtractionError):
+        phase_lag_deg(t, a, b, 0.5e-9, 2.0e-9, min_cycles=2)
+    drift = 360 * 0.02 * F_VCO * 1.25e-9    # b gains on a, read at the window's centre
+    assert phase_lag_deg(t, a, b, 0.5e-9, 2.0e-9, min_cycles=2, lock_tolerance=0.05) == \
+        pytest.approx(90 - drift, abs=3)
+    with pytest.raises(ExtractionError):
+        phase_lag_deg(t, a, tone(t, 1.1 * F_VCO), 0.5e-9, 2.0e-9, min_cycles=2, lock_tolerance=0.05)
+
+
 # ------------------------------------------------------------------------------
 #  Frequency and crossings
 # ------------------------------------------------------------------------------

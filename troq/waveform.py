@@ -248,13 +248,18 @@ def harmonics(times, signals, fundamental, count, origin=None):
 #  Phase
 # ------------------------------------------------------------------------------
 
-def phase_lag_deg(t, a, b, t_from, t_to, min_cycles=20):
-    """Angle in degrees, in (-180, 180], by which the fundamental of b lags that of a."""
+def phase_lag_deg(t, a, b, t_from, t_to, min_cycles=20, lock_tolerance=LOCK_TOLERANCE):
+    """Angle in degrees, in (-180, 180], by which the fundamental of b lags that of a.
+
+    The fit is at the frequency of a. lock_tolerance is the largest relative
+    difference of the two frequencies, looser only where the cores are still
+    pulling into lock.
+    """
     t, a, b = _signals(t, a, b)
     edges = _periods(t, a, t_from, t_to, None, min_cycles)
     f_a = (edges.size - 1) / (edges[-1] - edges[0])
     f_b = frequency(t, b, t_from, t_to, min_cycles)
-    if abs(f_b / f_a - 1) > LOCK_TOLERANCE:
+    if abs(f_b / f_a - 1) > lock_tolerance:
         raise ExtractionError(f"b runs at {f_b:.6g} Hz and a at {f_a:.6g} Hz, not locked")
 
     # fit over whole periods of a
