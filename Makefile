@@ -79,15 +79,17 @@ EXTRACTED := build/extracted
 # Always redrawn (about 10 s), so a patched script never meets an older GDS or
 # netlist. Magic's netlist (signoff extract, written only when the layout
 # matches its schematic) is then written again with its parallel fingers
-# merged, and that is the extracted core that every bench simulates. A layout
-# that does not match leaves no netlist, and signoff's lvs check reports why.
+# merged and every tail group named from its nets (XNB_xci_td_xci_ts), and that
+# is the extracted core that every bench simulates. A layout that does not
+# match leaves no netlist, and signoff's lvs check reports why.
 layout:
 	mkdir -p $(BUILD)/layout
 	rm -f $(EXTRACTED)/troq_qvco.spice $(EXTRACTED)/troq_qvco_merged.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd output=$(BUILD)/layout/troq_qvco.gds -r layout/troq_qvco.py
 	$(SIGNOFF) extract layout/extract.toml troq_qvco || echo "layout: signoff extract failed, so no netlist of the drawn core was written"
 	if [ -f $(EXTRACTED)/troq_qvco.spice ]; then \
-	    $(PYTHON) layout/merge_parallel.py $(EXTRACTED)/troq_qvco.spice $(EXTRACTED)/troq_qvco_merged.spice NB ENT; fi
+	    $(PYTHON) layout/merge_parallel.py $(EXTRACTED)/troq_qvco.spice $(EXTRACTED)/troq_qvco_merged.spice \
+	        NB ENT BE0 BE1 BE2 VBC --probe NB; fi
 
 # ==============================================================================
 #  Set-up, main job and tests

@@ -25,11 +25,12 @@ def _devices():
         tank_p, tank_n = _column(f"xdut.{plus}"), _column(f"xdut.{minus}")
         core, coupler, bank = f"xc{side}", f"xk{side}", f"xb{side}"
 
-        # cross-coupled pair and tail
-        tail = _inner(core, "tail")
+        # cross-coupled pair, tail cascode and base tail
+        tail, drain = _inner(core, "tail"), _inner(core, "td")
         devices += [(f"{CORE}.{core}.xm1", tank_n, tank_p, tail),
                     (f"{CORE}.{core}.xm2", tank_p, tank_n, tail),
-                    (f"{CORE}.{core}.xmt", _column("xdut.nb"), tail, _inner(core, "ts"))]
+                    (f"{CORE}.{core}.xmk", _column("xdut.vbc"), tail, drain),
+                    (f"{CORE}.{core}.xmt", _column("xdut.nb"), drain, _inner(core, "ts"))]
 
         # coupler pair and cascodes
         source = _inner(coupler, "cs")

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 #  merge_parallel.py   Parallel bias fingers of the extracted core as one instance
 # ------------------------------------------------------------------------------
-# Usage: python3 layout/merge_parallel.py IN.spice OUT.spice GATE [GATE ...]
+# Usage: python3 layout/merge_parallel.py IN.spice OUT.spice GATE [GATE ...] [--probe GATE ...]
 #
 # Magic extracts every gate stripe as a MOS of its own, and a run's cost follows
 # the number of instances. Fingers of one model, w and l whose gate is one of the
@@ -19,7 +19,16 @@
 # times as much as the average of N fingers. On a varactor or a pair at the tank
 # that would overstate the capacitance mismatch, so those fingers stay apart.
 # Every other line passes unchanged.
+#
+# Magic numbers its devices in no lasting order, so a bench can't probe one by
+# its extracted name. Every MOS on a --probe gate, merged or single, is renamed
+# X<GATE>_<a>_<b>, where a and b are its drain and source nets in alphabetical
+# order (XNB_xci_td_xci_ts is the I core's base tail). It is written with a as
+# its drain, so its line does not follow Magic's choice of sides (the kit's PSP
+# reports ids, vds and gm the same either way). Two instances that would take
+# one name stop the merge.
 
+import argparse
 import re
 import sys
 
@@ -45,6 +54,8 @@ def parse_mos(line):
     """Name, drain, gate, source, bulk, model and parameters of one MOS line."""
     fields = line.split()
     if len(fields) < 6 or fields[5] not in MOS_MODELS:
+        if any(field in MOS_MODELS for field in fields):
+            raise MergeError(f"MOS line without four nets: {line}")
         return None
     params = {}
     for item in fields[6:]:
@@ -60,13 +71,15 @@ def parse_mos(line):
     return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
 
 
-def merge(lines, gates):
+def merge(lines, gates, probes=()):
     """The lines with each group of parallel fingers on the given gate nets written
-    as one instance, and the number of MOS instances before and after."""
+    as one instance, every MOS on a probe gate named from its nets, and the number
+    of MOS instances before and after."""
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the netlist")
     out = []
     groups = {}
+    singles = []
     kept = 0
     for line in lines:
         if line.startswith("+"):
@@ -77,6 +90,8 @@ def merge(lines, gates):
             continue
         name, drain, gate, source, bulk, model, params = mos
         if gate not in gates:
+            if gate in probes:
+                singles.append((len(out), mos))
             out.append(line)
             kept += 1
             continue
@@ -97,15 +112,37 @@ def merge(lines, gates):
             out.append(None)
         groups[key][1].append(mos)
 
+    # merged lines, then the probe names, each unique in the netlist
+    entries = list(groups.values()) + [(index, [mos]) for index, mos in singles]
+    probed = [(index, fingers) for index, fingers in entries if fingers[0][2] in probes]
     for index, fingers in groups.values():
         out[index] = merged_line(fingers)
+    skipped = {index for index, _ in probed}
+    taken = {}
+    for index, text in enumerate(out):
+        for words in [] if index in skipped else [part.split() for part in text.split("\n")]:
+            if words and not words[0].startswith("*"):
+                taken[words[0].lower()] = words[0]
+    for index, fingers in probed:
+        first, drain, gate, source, *_ = fingers[0]
+        low, high = sorted((drain, source), key=lambda net: (net.lower(), net))
+        name = f"X{gate}_{low}_{high}"
+        if name.lower() in taken:
+            raise MergeError(f"{name} would name both {taken[name.lower()]} and {first}")
+        taken[name.lower()] = first
+        out[index] = merged_line(fingers, name, low)
+
     fingers = sum(len(members) for _, members in groups.values())
     return [part for line in out for part in line.split("\n")], kept + fingers, kept + len(groups)
 
 
-def merged_line(fingers):
-    """One instance for fingers in parallel, junctions summed side by side."""
-    name, drain, gate, source, bulk, model, params = fingers[0]
+def merged_line(fingers, name=None, drain=None):
+    """One instance for fingers in parallel, junctions summed side by side. It takes
+    the first finger's name and drain side unless others are given."""
+    first, first_drain, gate, first_source, bulk, model, params = fingers[0]
+    name = name or first
+    drain = drain or first_drain
+    source = first_source if drain == first_drain else first_drain
     total = dict.fromkeys(JUNCTION, 0.0)
     for _, d, _, _, _, _, p in fingers:
         same = d == drain
@@ -127,20 +164,26 @@ def merged_line(fingers):
 
 
 def main(argv):
-    if len(argv) < 4:
-        print("usage: merge_parallel.py IN.spice OUT.spice GATE [GATE ...]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="merge_parallel.py")
+    parser.add_argument("source", metavar="IN.spice")
+    parser.add_argument("target", metavar="OUT.spice")
+    parser.add_argument("gates", metavar="GATE", nargs="+")
+    parser.add_argument("--probe", metavar="GATE", action="append", default=[])
     try:
-        with open(argv[1]) as handle:
+        arguments = parser.parse_args(argv[1:])
+    except SystemExit as error:
+        return error.code
+    try:
+        with open(arguments.source) as handle:
             lines = handle.read().splitlines()
-        result, before, after = merge(lines, set(argv[3:]))
+        result, before, after = merge(lines, set(arguments.gates), set(arguments.probe))
     except (OSError, MergeError) as error:
         print(f"merge_parallel: {error}", file=sys.stderr)
         return 1
-    with open(argv[2], "w") as handle:
-        handle.write(f"* generated by layout/merge_parallel.py from {argv[1]}\n")
+    with open(arguments.target, "w") as handle:
+        handle.write(f"* generated by layout/merge_parallel.py from {arguments.source}\n")
         handle.write("\n".join(result) + "\n")
-    print(f"merge_parallel: {before} MOS in, {after} out, {argv[2]}")
+    print(f"merge_parallel: {before} MOS in, {after} out, {arguments.target}")
     return 0
 
 

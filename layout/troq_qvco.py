@@ -232,7 +232,9 @@ def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0
 
     above and below are lists of (net, width). tie is "ptap" (a VSS tie under the lowest
     track, which must be VSS) or the net of an n-well tie at the row's start. Each track
-    runs from its first terminal to reach(net). Returns the tracks by net."""
+    runs from its first terminal to reach(net), or to its last terminal where reach
+    gives None. A gate with no track below is left to the caller. Returns the tracks
+    by net and the gate bars left, as (net, x1, y1, x2, y2)."""
     tallest = max(unit.finger for unit in units)
     tracks = {}
     level = y + tallest + 0.5
@@ -253,7 +255,7 @@ def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0
         cursor += 1.0 + 0.9
 
     # devices and gate stubs
-    starts = {}
+    starts, ends, loose = {}, {}, []
     for unit in units:
         strips, bar = mos_unit(cv, unit, cursor, y)
         terminals += [(start, net, 0.16) for start, net in strips]
@@ -262,11 +264,15 @@ def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0
         points = [bar[0] + span * index / steps for index in range(steps + 1)]
         if span < STRIP_PAD + 0.2:
             points = [bar[0] + span / 2]
+        cursor += unit.width + gap
+        if unit.gate not in tracks:
+            loose.append((unit.gate, bar[0], y - 0.50, bar[1], y - 0.24))
+            continue
         low, _ = min(tracks[unit.gate])
         for start in points:
             cv.wire("m1", unit.gate, start, low, start + STRIP_PAD, y - 0.24)
         starts[unit.gate] = min(starts.get(unit.gate, bar[0]), bar[0])
-        cursor += unit.width + gap
+        ends[unit.gate] = max(ends.get(unit.gate, bar[1]), bar[1])
     end = cursor - gap
     if tie != "ptap":
         cv.rect("nwell", x - 0.4, y - 0.4, end + 0.4, y + tallest + 0.4)
@@ -281,18 +287,22 @@ def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0
         cv.wire("m1", net, centre - width / 2, y + 0.1, centre + width / 2, high)
         cv.wire("m1", net, centre - pad / 2, low, centre + pad / 2, high)
         starts[net] = min(starts.get(net, centre - pad / 2), centre - pad / 2)
+        ends[net] = max(ends.get(net, centre + pad / 2), centre + pad / 2)
 
     # tracks
     for net, spans in tracks.items():
+        far = reach(net)
+        if far is None:
+            far = ends[net]
         for low, high in spans:
-            cv.wire("m2", net, x if net == "VSS" else starts.get(net, x), low, reach(net), high)
+            cv.wire("m2", net, x if net == "VSS" else starts.get(net, x), low, far, high)
 
     # substrate tie under the lowest track
     if tie == "ptap":
         low, high = tracks["VSS"][-1]
         cv.pcell("ptap1", x, low, w=f"{end - x:.3f}u", l=f"{high - low:.3f}u")
         cv.wire("m1", "VSS", x + 0.1, low + 0.1, end - 0.1, high - 0.1)
-    return tracks
+    return tracks, loose
 
 
 # ------------------------------------------------------------------------------
@@ -331,30 +341,44 @@ def lane(cv, net, x, y1, y2, width=0.5):
 # ------------------------------------------------------------------------------
 #  Block sizes: width and length (um) as in cells/, and the fingers drawn
 # ------------------------------------------------------------------------------
-# Fingers are drawn wide, because Magic extracts every finger as a device of its
-# own and the simulation cost follows the device count.
+# Tail and switch fingers are drawn at the sizes of the reference unit and its
+# switch replica, because the kit's narrow-width effect makes a wider finger
+# carry more current per um than the reference. The other devices keep wide
+# fingers, because Magic extracts every finger as a device of its own and only
+# the bias and switch fingers are merged afterwards.
 
-CORE_PAIR        = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
-CORE_TAIL        = (64.0, 0.50, 4)      # troq_lc_core XMT
-CORE_SEGMENTS    = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))   # XMT0, XMT1, XMT2
-CORE_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))    # XMS0, XMS1, XMS2
-CORE_SWITCH      = (46.0, 0.13, 2)      # troq_lc_core XMS
-CORE_CAP         = 24.2                 # troq_lc_core XCFP, XCFN side
-COUPLER_PAIR     = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL     = (76.0, 0.50, 5)      # troq_coupler XMT, four 16u fingers and one 12u
-COUPLER_SEGMENTS = ((4.0, 0.50, 1), (8.0, 0.50, 1), (16.0, 0.50, 1))    # XMT0, XMT1, XMT2
-COUPLER_BAND_SWITCH = ((2.0, 0.13, 1), (4.0, 0.13, 1), (8.0, 0.13, 1))  # XMS0, XMS1, XMS2
-COUPLER_SWITCH   = (52.0, 0.13, 2)      # troq_coupler XMS
-COUPLER_CASCODE  = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
-COUPLER_SERIES   = 1.93                 # troq_coupler XRSP, XRSN length
-COUPLER_BIAS     = 40.0                 # troq_coupler XRBP, XRBN length
-COUPLER_CAP      = 6.0                  # troq_coupler XCAP, XCAN side
-VARACTOR         = (72.0, 0.50, 4)      # troq_varactor XM1
-BANK_CAPS        = (11.3, 14.8, 19.7)   # troq_bank XC0P ... XC2N sides
-BANK_SWITCHES    = ((12.0, 0.13, 1), (24.0, 0.13, 1), (48.0, 0.13, 1))  # troq_bank XS0 ... XS2
-BANK_PULLDOWN    = (1.0, 0.13, 1)       # troq_bank XD*
-BANK_PULLUP      = (1.0, 0.13, 1)       # troq_bank XU*
-TAIL_FINGER      = 16.0                 # widest tail finger
+CORE_PAIR           = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
+CORE_CASCODE        = (60.0, 0.13, 5)      # troq_lc_core XMK
+CORE_TAIL           = (96.0, 0.50)         # troq_lc_core XMT
+CORE_SEGMENTS       = ((4.0, 0.50), (12.0, 0.50), (24.0, 0.50))   # XMT0, XMT1, XMT2
+CORE_SWITCH         = (48.0, 0.13)         # troq_lc_core XMS
+CORE_BAND_SWITCH    = ((2.0, 0.13), (6.0, 0.13), (12.0, 0.13))    # XMS0, XMS1, XMS2
+CORE_CAP            = 24.2                 # troq_lc_core XCFP, XCFN side
+COUPLER_PAIR        = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
+COUPLER_TAIL        = (100.0, 0.50)        # troq_coupler XMT
+COUPLER_SEGMENTS    = ((4.0, 0.50), (12.0, 0.50), (24.0, 0.50))   # XMT0, XMT1, XMT2
+COUPLER_SWITCH      = (50.0, 0.13)         # troq_coupler XMS
+COUPLER_BAND_SWITCH = ((2.0, 0.13), (6.0, 0.13), (12.0, 0.13))    # XMS0, XMS1, XMS2
+COUPLER_CASCODE     = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
+COUPLER_SERIES      = 1.93                 # troq_coupler XRSP, XRSN length
+COUPLER_BIAS        = 40.0                 # troq_coupler XRBP, XRBN length
+COUPLER_CAP         = 6.0                  # troq_coupler XCAP, XCAN side
+VARACTOR            = (72.0, 0.50, 4)      # troq_varactor XM1
+BANK_CAPS           = (11.3, 14.8, 19.7)   # troq_bank XC0P ... XC2N sides
+BANK_SWITCHES       = ((12.0, 0.13, 1), (24.0, 0.13, 1), (48.0, 0.13, 1))  # troq_bank XS0 ... XS2
+BANK_PULLDOWN       = (1.0, 0.13, 1)       # troq_bank XD*
+BANK_PULLUP         = (1.0, 0.13, 1)       # troq_bank XU*
+TAIL_FINGER         = 4.0                  # troq_bias XMR, the reference unit
+SWITCH_FINGER       = 2.0                  # troq_bias XMRS, the unit's switch replica
+
+
+class Row:
+    """Units of one row with their tracks above and below, the tie and the gap.
+    A centred row shares its centre line with the other centred rows."""
+
+    def __init__(self, name, units, above, below, tie="ptap", gap=0.6, centred=False):
+        self.name, self.units, self.above, self.below = name, units, above, below
+        self.tie, self.gap, self.centred = tie, gap, centred
 
 
 def device(kind, size, drain, gate, source):
@@ -370,71 +394,98 @@ def halves(kind, size, drain, gate, source):
     return [Unit(kind, width / count, length, count // 2, drain, gate, source) for _ in range(2)]
 
 
+def fingers_of(width, finger):
+    """Number of fingers of one width that make up a device; it must come out whole."""
+    count = int(round(width / finger))
+    if count < 1 or abs(count * finger - width) > 1e-6:
+        raise RuntimeError(f"{width}u is not a whole number of {finger}u fingers")
+    return count
+
+
 # ------------------------------------------------------------------------------
 #  Rows of one half
 # ------------------------------------------------------------------------------
 
-def tail_units(width, length, drain, source, key):
-    """A tail device as single fingers of TAIL_FINGER, the remainder one shorter finger."""
-    units = []
-    while width > 1e-6:
-        finger = min(TAIL_FINGER, width)
-        units.append((key if finger == TAIL_FINGER else f"{key}{finger:g}",
-                      Unit("n", finger, length, 1, drain, "NB", source)))
-        width -= finger
-    return units
+def tail_groups():
+    """Bases and band segments of both tails as (key, units, length, drain, source)."""
+    bases = [("core", CORE_TAIL, "td", "ts"), ("coupler", COUPLER_TAIL, "cs", "cts")]
+    segments = [(f"core{bit}", size, "td", f"s{bit}") for bit, size in enumerate(CORE_SEGMENTS)]
+    segments += [(f"coupler{bit}", size, "cs", f"cs{bit}") for bit, size in enumerate(COUPLER_SEGMENTS)]
+    return ([(key, fingers_of(size[0], TAIL_FINGER), size[1], drain, source) for key, size, drain, source in bases],
+            [(key, fingers_of(size[0], TAIL_FINGER), size[1], drain, source) for key, size, drain, source in segments])
 
 
-def symmetric(items):
-    """Order keyed units as a palindrome, each key spread evenly over the row."""
-    groups = {}
-    for key, unit in items:
-        groups.setdefault(key, []).append(unit)
-    pairs = {key: len(units) // 2 for key, units in groups.items()}
-    total = sum(pairs.values())
-    placed = {key: 0 for key in groups}
+def palindrome(groups, gate):
+    """Tail units of several groups in one row, each group mirrored about the centre.
+
+    groups holds (key, units, length, drain, source). Each half of a group is drawn
+    as two-finger devices (drains inside) and at most one single finger, spread
+    evenly along the half. A group with an odd count puts one finger in the middle.
+    When several do, those fingers sit side by side, paired outward from the centre
+    with the smallest groups innermost, and only they are off the centre line."""
+    shape = {key: (length, drain, source) for key, _, length, drain, source in groups}
+
+    def unit(key, fingers):
+        length, drain, source = shape[key]
+        return Unit("n", TAIL_FINGER, length, fingers, drain, gate, source)
+
+    # one half, groups spread evenly
+    chunks = {key: [2] * (units // 4) + [1] * (units // 2 % 2) for key, units, *_ in groups}
+    total = sum(len(sizes) for sizes in chunks.values())
+    placed = dict.fromkeys(chunks, 0)
     left = []
     for index in range(total):
-        key = max((key for key in groups if placed[key] < pairs[key]),
-                  key=lambda key: (pairs[key] * (index + 1) / total - placed[key], pairs[key]))
+        key = max((key for key in chunks if placed[key] < len(chunks[key])),
+                  key=lambda key: (len(chunks[key]) * (index + 1) / total - placed[key], len(chunks[key])))
+        left.append((key, chunks[key][placed[key]]))
         placed[key] += 1
-        left.append(groups[key][placed[key] - 1])
-    centre = [units[-1] for units in groups.values() if len(units) % 2]
-    return left + centre + left[::-1]
+
+    # odd fingers in the middle
+    odd = sorted((units, order, key) for order, (key, units, *_) in enumerate(groups) if units % 2)
+    centre = [odd.pop(0)[2]] if len(odd) % 2 else []
+    for first, second in zip(odd[::2], odd[1::2]):
+        centre = [first[2]] + centre + [second[2]]
+
+    return ([unit(key, fingers) for key, fingers in left] + [unit(key, 1) for key in centre]
+            + [unit(key, fingers) for key, fingers in reversed(left)])
+
+
+def switch(size, drain, gate):
+    width, length = size
+    return Unit("n", SWITCH_FINGER, length, fingers_of(width, SWITCH_FINGER), drain, gate, "VSS")
 
 
 def plan_rows(crossed):
-    """Each row as (units, tracks above, tracks below, tie, gap)."""
+    """Rows of one half from the bottom up."""
     rows = []
 
-    # tails: core and coupler fingers interleaved as one palindrome
-    items = tail_units(CORE_TAIL[0], CORE_TAIL[1], "tail", "ts", "core")
-    for bit, (width, length, _) in enumerate(CORE_SEGMENTS):
-        items += tail_units(width, length, "tail", f"s{bit}", f"core{bit}")
-    items += tail_units(COUPLER_TAIL[0], COUPLER_TAIL[1], "cs", "cts", "coupler")
-    for bit, (width, length, _) in enumerate(COUPLER_SEGMENTS):
-        items += tail_units(width, length, "cs", f"cs{bit}", f"coupler{bit}")
-    units = symmetric(items)
-    sources = ["ts", "cts"] + [f"{prefix}{bit}" for prefix in ("s", "cs") for bit in range(3)]
-    above = [("tail", 1.4), ("cs", 1.4)] + [(net, 1.4 if net in ("ts", "cts") else 0.5) for net in sources]
-    rows.append((units, above, [("NB", 0.6), ("VSS", 0.8)], "ptap", 0.3))
+    # tail switches, one row for each tail: band segments and enable
+    for name, drain, prefix, bands, enable in (("core switches", "ts", "s", CORE_BAND_SWITCH, CORE_SWITCH),
+                                               ("coupler switches", "cts", "cs", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
+        units = [switch(size, f"{prefix}{bit}", f"BE{bit}") for bit, size in enumerate(bands)]
+        units.append(switch(enable, drain, "ENT"))
+        above = [(drain, 1.4)] + [(f"{prefix}{bit}", 0.5) for bit in range(3)] + [("VSS", 2.0)]
+        below = [("ENT", 0.5)] + [(f"BE{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)]
+        rows.append(Row(name, units, above, below))
 
-    # tail switches: band segments and enables
-    units = []
-    for prefix, drain, sizes, enable in (("s", "ts", CORE_BAND_SWITCH, CORE_SWITCH),
-                                         ("cs", "cts", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
-        units += [device("n", size, f"{prefix}{bit}", f"B{bit}", drain) for bit, size in enumerate(sizes)]
-        units.append(device("n", enable, drain, "ENT", "VSS"))
-    above = [("ts", 1.4), ("cts", 1.4)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)] + [("VSS", 2.0)]
-    rows.append((units, above, [("ENT", 0.5), ("B0", 0.5), ("B1", 0.5), ("B2", 0.5), ("VSS", 0.8)], "ptap", 0.6))
+    # tails: the bases split over the rows below and above the band segments, so
+    # every group of both tails is centred near the middle of the band row
+    bases, segments = tail_groups()
+    lower = [(key, units // 2, *rest) for key, units, *rest in bases]
+    upper = [(key, units - units // 2, *rest) for key, units, *rest in bases]
+    base_tracks = [("td", 1.4), ("cs", 1.4), ("ts", 1.4), ("cts", 1.4)]
+    segment_tracks = [("td", 1.4), ("cs", 1.4)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)]
+    for name, groups, above in (("lower tails", lower, base_tracks), ("band tails", segments, segment_tracks),
+                                ("upper tails", upper, base_tracks)):
+        rows.append(Row(name, palindrome(groups, "NB"), above, [("NB", 0.6), ("VSS", 0.8)], gap=0.3, centred=True))
 
     # coupling pair ABBA
     pair_u = halves("n", COUPLER_PAIR, "cu", "gu", "cs")
     pair_l = halves("n", COUPLER_PAIR, "cl", "gl", "cs")
-    rows.append(([pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.8), ("cl", 0.8), ("cs", 1.4)],
-                 [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)], "ptap", 0.6))
+    rows.append(Row("coupling pair", [pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.8), ("cl", 0.8), ("cs", 1.4)],
+                    [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)]))
 
-    # tank row: core pair ABBA between the cascodes
+    # tank row: core pair ABBA between the cascodes, the tail cascode at the outer end
     pair_p = halves("n", CORE_PAIR, "P", "N", "tail")
     pair_n = halves("n", CORE_PAIR, "N", "P", "tail")
     source_p, source_n = ("cl", "cu") if crossed else ("cu", "cl")
@@ -442,29 +493,30 @@ def plan_rows(crossed):
     cascode_n = halves("n", COUPLER_CASCODE, "N", "VDD", source_n)
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
-    rows.append((left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
-                 [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4)],
-                 [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)], "ptap", 0.6))
+    tail_cascode = device("n", CORE_CASCODE, "tail", "VBC", "td")
+    rows.append(Row("tank", [tail_cascode] + left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
+                    [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4), ("td", 1.4)],
+                    [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)]))
 
     # varactors
     for node in ("N", "P"):
-        rows.append(([device("n", VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
-                     [(node, 0.5), ("VSS", 0.8)], "ptap", 0.6))
+        rows.append(Row(f"varactor {node}", [device("n", VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
+                        [(node, 0.5), ("VSS", 0.8)]))
 
     # bank pull-ups, then switches and pull-downs
     bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
     pullups = [device("p", BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
-    rows.append((pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
-                 [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0))
+    rows.append(Row("bank pull-ups", pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
+                    [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0))
     switches = [device("n", BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
     pulldowns = [device("n", BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
-    rows.append((switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
-                 [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)], "ptap", 0.6))
+    rows.append(Row("bank switches", switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
+                    [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)]))
     return rows
 
 
-def row_width(units, tie, gap):
-    return sum(unit.width for unit in units) + gap * (len(units) - 1) + (0.0 if tie == "ptap" else 1.9)
+def row_width(row):
+    return sum(unit.width for unit in row.units) + row.gap * (len(row.units) - 1) + (0.0 if row.tie == "ptap" else 1.9)
 
 
 # ------------------------------------------------------------------------------
@@ -477,25 +529,26 @@ BUS_TM2    = 3.0               # width of the TopMetal2 tank bus over a column
 ROW_GAP    = 0.8
 LANE_SPACE = 0.4
 LINE_PITCH = 1.1
-GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0"]
-WIDE       = {"VSS": 6.0, "VDD": 1.0}   # VSS returns every tail current, about 5 mA
+GLOBALS    = ["VSS", "VDD", "NB", "ENT", "VBC", "VPK", "VTUNE", "B2", "B1", "B0", "BE2", "BE1", "BE0"]
+WIDE       = {"VSS": 6.0, "VDD": 1.0}   # VSS returns every tail current, about 7 mA at band 7
 
 # Lanes from the axis outward: the other tank's inputs first, the own tank last with
 # VSS between its two nodes. The coupler's inner nodes sit by the inputs, away from
 # the own tank: the crossing swaps them between the halves, so a tank lane beside
 # one of them would couple unequally to I and Q.
 LANES      = ["U", "L", "VDD", "cu", "cl", "gu", "gl", "su", "sl", "NB", "ENT", "VBC", "VPK", "VTUNE",
-              "B2", "B1", "B0", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1", "cs2",
-              "s0", "s1", "s2", "cts", "ts", "cs", "tail", "N", "VSS", "P"]
-LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "tail": 1.4, "cs": 1.4, "ts": 1.4, "cts": 1.4,
+              "B2", "B1", "B0", "BE2", "BE1", "BE0", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1",
+              "cs2", "s0", "s1", "s2", "cts", "ts", "cs", "td", "N", "VSS", "P"]
+LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "td": 1.4, "cs": 1.4, "ts": 1.4, "cts": 1.4,
               "cu": 0.8, "cl": 0.8}
 
-DEVICES     = max([row_width(units, tie, gap) + 1.0 for units, _, _, tie, gap in plan_rows(False)]
+DEVICES     = max([row_width(row) + 1.0 for row in plan_rows(False)]
                   + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
 DEVICES_X   = TIN_COLUMN[1] + 2.0
 LANES_X     = DEVICES_X + DEVICES
+CENTRE_X    = LANES_X - 1.0 - max(row_width(row) for row in plan_rows(False) if row.centred) / 2   # tail rows
 HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
 LANE_X      = {}
 _x = HALF_WIDTH - 0.6
@@ -505,7 +558,10 @@ for _net in LANES:
 
 
 def lane_end(net):
-    """Right end of the tracks of net: the far edge of its lane."""
+    """Right end of the tracks of net: the far edge of its lane, or None for a net
+    that stays within its row."""
+    if net not in LANE_X:
+        return None
     return LANE_X[net] + LANE_WIDTH.get(net, 0.5)
 
 
@@ -529,12 +585,12 @@ def stack_rows():
     rows = plan_rows(False)
     cursor, ys = ROWS_Y, []
     passives, lines = None, None
-    for index, (units, above, below, _, _) in enumerate(rows):
-        if index == 3:
+    for row in rows:
+        if row.name == "tank":
             passives = cursor
             lines = [cursor + PASSIVE_HEIGHT + 0.6 + LINE_PITCH * step for step in range(4)]
             cursor = lines[-1] + 1.5
-        high, low = row_height(units, above, below)
+        high, low = row_height(row.units, row.above, row.below)
         ys.append(cursor + low)
         cursor = ys[-1] + high + ROW_GAP
     return ys, passives, lines, cursor
@@ -544,7 +600,8 @@ ROW_Y, PASSIVES_Y, LINE_Y, ROWS_TOP = stack_rows()
 
 
 def draw_passives(cv, y0, note):
-    """Bias and series resistors of the coupler under their tracks, the coupling MIMs over them."""
+    """Bias and series resistors of the coupler under their tracks, the coupling MIMs
+    over them. Returns the tracks by net."""
     x0 = DEVICES_X + 0.5
     levels = [y0 + 0.5 + RESISTOR_PITCH * level for level in range(4)]
     heads = []
@@ -591,6 +648,7 @@ def draw_passives(cv, y0, note):
         stack(cv, top, "m4", "m5", *land)
         cv.wire("m4", top, land[0], y + 2.7, lane_end(top), y + 3.7)
         note(top, y + 2.7, y + 3.7)
+    return tracks
 
 
 def draw_half(cv, crossed, line_levels):
@@ -606,13 +664,24 @@ def draw_half(cv, crossed, line_levels):
         span[0], span[1] = min(span[0], low), max(span[1], high)
 
     # ---- transistor rows and the coupler passives --------------------------
-    draw_passives(cv, PASSIVES_Y, note)
-    for (units, above, below, tie, gap), y in zip(plan_rows(crossed), ROW_Y):
-        start = DEVICES_X + DEVICES - 1.0 - row_width(units, tie, gap)
-        tracks = mos_row(cv, start, y, units, above, below, lane_end, tie=tie, gap=gap)
+    passive_tracks = draw_passives(cv, PASSIVES_Y, note)
+    for row, y in zip(plan_rows(crossed), ROW_Y):
+        start = DEVICES_X + DEVICES - 1.0 - row_width(row)
+        if row.centred:
+            start = round(CENTRE_X - row_width(row) / 2, 2)
+        tracks, loose = mos_row(cv, start, y, row.units, row.above, row.below, lane_end, tie=row.tie, gap=row.gap)
         for net, items in tracks.items():
             for low, high in items:
                 note(net, low, high)
+
+        # The tail cascode's gate drops straight onto the passives' VBC track,
+        # because a VBC track under the tank row would run beside a tank track.
+        for net, x1, y1, x2, y2 in loose:
+            if net not in passive_tracks:
+                raise RuntimeError(f"gate {net} of row {row.name} has neither a track nor a passive track below")
+            cv.wire("m2", net, x1, y1, x2, y2)
+            middle = (x1 + x2) / 2
+            cv.wire("m3", net, middle - 0.25, passive_tracks[net][0], middle + 0.25, y2)
 
     # ---- tank columns: fixed capacitors and the bank MIMs --------------------
     level = ROWS_Y
