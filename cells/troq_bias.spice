@@ -20,17 +20,36 @@ XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's swit
 * NB and VBC filters
 XRNB  nbr   NB    VSS   rhigh w=0.5u l=734u                    ; 2 Mohm
 XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, corner near 8 kHz
-XCNK  ENT   NB    cap_cmim w=12u l=12u                         ; returns the charge that the tail channels take at enable
 XRVB  IREF  VBC   VSS   rhigh w=0.5u l=734u                    ; 2 Mohm
 XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF
 
 * kick return: each enable line hands back the channel charge that its units take
+XCNK  ENT   NB    cap_cmim w=13.4u l=13.4u
+XCVK  ENT   VBC   cap_cmim w=8u    l=8u
 XCK0  BE0   NB    cap_cmim w=3.8u l=3.8u
 XCK1  BE1   NB    cap_cmim w=5.5u l=5.5u
 XCK2  BE2   NB    cap_cmim w=7.7u l=7.7u
 XCV0  BE0   VBC   cap_cmim w=1.8u l=1.8u
 XCV1  BE1   VBC   cap_cmim w=2.6u l=2.6u
 XCV2  BE2   VBC   cap_cmim w=3.7u l=3.7u
+
+* filter bypass for about 200 ns after EN rises, so the enable kick settles through
+* the reference rather than through the 2 Mohm filters
+XRFD  ENT   byd   VSS   rhigh w=0.5u l=550u                    ; 1.5 Mohm
+XCFD  byd   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF
+XFDO  byd   enb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; rearms at once with EN low
+XF1P  bydb  byd   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XF1N  bydb  byd   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+XF2P1 bypb   ENT   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XF2P2 bypb   bydb  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u
+XF2N1 bypb   ENT   byn   VSS  sg13_lv_nmos w=1u   l=0.13u
+XF2N2 byn   bydb  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
+XF3P  byp    bypb   VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
+XF3N  byp    bypb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
+XBNN  nbr   byp    NB    VSS  sg13_lv_nmos w=2u   l=0.13u
+XBNP  nbr   bypb   NB    VDD  sg13_lv_pmos w=4u   l=0.13u
+XBVN  IREF  byp    VBC   VSS  sg13_lv_nmos w=2u   l=0.13u
+XBVP  IREF  bypb   VBC   VDD  sg13_lv_pmos w=4u   l=0.13u
 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
