@@ -38,7 +38,7 @@ RDQN  dqn  tqn 2
 * schematic cores and couplers on their own bias, drains read at VDD
 ISRF  0    srf   50u
 XBS   srf  EN   0    B2   B1   B0   nbs  vbcs vbbs nbds vpks ents tes
-+ bes2 bes1 bes0 VDD  0    troq_bias
++ bes2 bes1 bes0 bgs2 bgs1 bgs0 VDD  0    troq_bias
 XCI   cip  cin  bes2 bes1 bes0 nbs  vbcs ents VDD  0    troq_lc_core
 XCQ   cqp  cqn  bes2 bes1 bes0 nbs  vbcs ents VDD  0    troq_lc_core
 XKI   kip  kin  gip  gin  bes2 bes1 bes0 vbcs nbs  ents VDD 0 troq_coupler

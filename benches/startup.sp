@@ -10,7 +10,7 @@
 * both tanks in phase, which would drown a seed at the kT/C level, so the
 * seed is set ten times above it and the post prints both.
 * EN is low for the first 3 ns, where the power-down current is read. Each run
-* lasts 44 ns, so a settling later than about 31 ns after EN can't be read and
+* lasts 54 ns, so a settling later than about 41 ns after EN can't be read and
 * fails the row rather than pass it. Every tank device's nodes are saved for
 * the worst voltage over each run.
 
@@ -62,13 +62,13 @@ set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd)
 + v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep) )
 save $columns
 
-tran 5p 44n 0 6p
+tran 5p 54n 0 6p
 wrdata startup_run1.txt $columns
 
 alterparam qi=0
 alterparam qs=32e-15
 reset
-tran 5p 44n 0 6p
+tran 5p 54n 0 6p
 wrdata startup_run2.txt $columns
 
 alterparam b2=1
@@ -78,13 +78,13 @@ alterparam quarter=110p
 alterparam qi=95e-18
 alterparam qs=0
 reset
-tran 5p 44n 0 6p
+tran 5p 54n 0 6p
 wrdata startup_run3.txt $columns
 
 alterparam qi=0
 alterparam qs=32e-15
 reset
-tran 5p 44n 0 6p
+tran 5p 54n 0 6p
 wrdata startup_run4.txt $columns
 .endc
 .end

@@ -15,7 +15,7 @@ from troq import stress, waveform  # noqa: E402
 
 T_ENABLE     = 3e-9
 T_SEED       = 4e-9            # first charge of every start, 1 ns after EN
-T_STOP       = 44e-9
+T_STOP       = 54e-9
 FINAL        = 10e-9           # where the sequence and NB's final value are read
 FINAL_CYCLES = 16              # band 7 at ff_hot runs near 2.1 GHz, 21 periods in FINAL
 MAX_ERROR    = 10.0            # degrees from 90 that still count as Q lagging I

@@ -25,4 +25,4 @@ CPKR  PKD_REF 0  1p
 
 * load replica: same rppd as the buffer load, to read its resistance here
 IREP  0     rrep   1m
-XRREP rrep  0      0     rppd w=2u l=2.77u
+XRREP rrep  0      0     rppd w=2u l=7u

@@ -5,30 +5,31 @@
 * gates at VDD carry the current into the tank, so the pair's drain and Miller
 * capacitance stay off the tank. GP drives the device that feeds TP.
 * The series gate resistors add the coupling-path lag that selects Q lagging I.
-* The tail takes the same band segments as the core, so the coupling ratio
-* holds across the bands. The pair, with its gates on VBC, also holds the tail
-* at the reference's drain voltage.
+* The tail adds one, two and four units with the band bits, fewer than the
+* core, because the pair's common source, which is the tail's drain, falls as
+* the pair's current rises. The pair, with its gates on VBC, holds the tail at
+* the reference's drain voltage.
 
 .subckt troq_coupler TP TN GP GN BE2 BE1 BE0 VBC NB ENT VDD VSS
 
 * gate coupling
 XRSP  GP    gsp   VSS  rppd w=0.5u l=1.93u                  ; 1 kohm for the least skew, a wrong sequence ends within 14 ns
 XRSN  GN    gsn   VSS  rppd w=0.5u l=1.93u
-XCAP  gsp   gatep cap_cmim w=6u l=6u                        ; 54 fF
-XCAN  gsn   gaten cap_cmim w=6u l=6u
+XCAP  gsp   gatep cap_cmim w=10u l=10u                      ; 150 fF
+XCAN  gsn   gaten cap_cmim w=10u l=10u
 XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed, corner far below 2.4 GHz
 XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 
 * coupling pair
-XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2   ; 24x the VBC replica
+XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2   ; 12u fingers as drawn, whose Vgs the replica matches
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2 
 
 * tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=96u  l=0.5u  ng=24  ; 19 units, coupling ratio 1.2 (band 0) to 1.1 (band 7)
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=96u  l=0.5u  ng=24  ; 24 units, 1.2 mA
 XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
-XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u  l=0.5u  ng=1   ; 1 unit a band step
+XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1
 XMS0  s0    BE0   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u  l=0.5u  ng=2
+XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
 XMS1  s1    BE1   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
 XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
 XMS2  s2    BE2   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=4

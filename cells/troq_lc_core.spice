@@ -2,12 +2,13 @@
 * troq_lc_core.spice : cross-coupled NMOS pair with band-weighted tail
 *==============================================================================
 * EN opens the tail at its source, so NB stays settled while the core is off.
-* The band segments add binary tail current in step with the bank, because the
-* coil's parallel resistance falls with frequency and band 7 needs the most
-* current for the same swing. Each segment has its own switch, driven by B AND
-* EN, so every unit sees one switch of the same density as the reference's.
-* The cascode on VBC holds the tail units at the reference's drain voltage,
-* which the pair's source would otherwise set from VDD.
+* The band segments add tail current in step with the bank, 16 units at band 0
+* to 37 at band 7, because the coil's parallel resistance falls with frequency
+* and the closed bank switches add loss. Each segment has its own switch,
+* driven by B AND EN, so every unit sees one switch of the reference's
+* density. Each group also has its own cascode slice on VBC at the density of
+* the reference's replica, which holds its units at the reference's drain
+* voltage at every band code.
 * The fixed capacitance goes to VSS rather than across the tank. The coil
 * halves are not coupled, so the common mode resonates near twice the carrier,
 * and with the capacitor across the tank its 2f swing added 0.1 V to the tank
@@ -26,7 +27,7 @@ XMK1  tail  VBC  d1    VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 XMK2  tail  VBC  d2    VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
 
 * tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
-XMT   td    NB   ts    VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 17 units, 0.85 mA at band 0
+XMT   td    NB   ts    VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 16 units, 0.8 mA
 XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=16
 XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=12u  l=0.5u  ng=3
 XMS0  s0    BE0  VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=3

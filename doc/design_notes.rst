@@ -204,3 +204,79 @@ gate length with them. Only the fingers on NB and ENT (tails and tail switches) 
 now (112 instances), whose length spread sets a current ratio and an on-resistance. The
 sweep on that netlist (commit f91d8d5) gave 0.147 to 2.065 degrees, 26 samples over
 1 degree and a sigma of 0.70 degree at band 0, 0.6 V.
+
+20. Tails above their design current
+====================================
+
+The drawn macro's tails ran 1.4 to 1.5 times their design current. Three causes were
+separated with scratch decks through ``signoff sim``. The kit's PSP model gives a 16 um
+finger 31 % more current than four 4 um fingers at the same bias, and the drawn tails had
+16 um fingers against the reference's single 4 um finger. The reference saw 36 mV across
+its 1u switch replica while a base unit saw 12 to 18 mV across the shared enable switch,
+which at a gm/Id of 9 is worth up to 23 %. The reference's drain sat at its gate, near
+0.5 V, while the coupler tails' drains sat at 0.2 to 0.33 V, in the knee, and the core
+tails' at 0.47 to 0.79 V, and a 0.5 um unit changes its current by 3 % for 100 mV there.
+The tails are now drawn in 4 um fingers, every tail group has its own switch of 2u a unit,
+and the reference unit sits under a replica of the coupler pair with its gate on VBC, so
+its drain is held where the coupler pair holds the coupler tail. The core tails got
+cascodes on VBC to the same level.
+
+21. Tails at their design current were too weak
+================================================
+
+With the old unit counts at their design current (20 and 23 units at band 4), the model
+read -105.1 dBc/Hz at ff_hot on the schematic against -109.3 for the old schematic, whose
+tails ran about 1.2 times over. The oscillation then ran close to its start-up margin,
+and the amplitude fell from 0.46 V to 0.27 V. The design values were raised to 28 units
+a core and 28 a coupler at band 4, near what the drawn macro had really carried.
+
+22. Tail drain voltage moving with the band
+===========================================
+
+With one core cascode of fixed width, its source moved by 65 mV from band 0 to band 7,
+because the core's current more than doubles over the bands, and the core tails read
+1.074 to 0.987 of their design at ss_hot. Each core tail group now has its own cascode
+slice, two 2u fingers a unit, which holds every group at the replica's density. The
+coupler pair's common source moved by 67 mV as well, with the coupler current going from
+20 to 38 units, and the coupler segments were cut to one, two and four units (24 to 31).
+
+23. Coupler pair fingers against the replica
+============================================
+
+The coupler pair is drawn in 12 um fingers, and at the same current density its gate
+voltage is 42 mV below that of a 2 um finger, so the drawn coupler's common source sat
+45 mV above a 2u replica's drain and its tails ran 2.5 % high. The replica was made two
+2 um fingers at half the pair's density, which matches the 12 um fingers' gate voltage
+within a few millivolts, and the core cascode slices took the same density.
+
+24. Kicks on the filtered bias lines
+====================================
+
+With the 2 Mohm filters in place, the enable edge pulled NB down by 7 to 22 mV and VBC by
+36 to 48 mV, and a step from band 0 to band 7 pulled NB by 15 mV, each left to recover
+over tens of microseconds. The channel charge of the units that switch on is now handed
+back by small capacitors from ENT and from each BE line to NB and VBC, which leaves a band
+step within 2.5 mV. For about 240 ns after EN rises, transmission gates bypass both
+filters, so the rest of the enable kick settles through the reference (within 0.05 mV of
+its value before the edge at 300 ns, tt).
+
+25. A node name used twice
+==========================
+
+The bypass one-shot first named its output ``fs``, which was also the source node of the
+PMOS mirror's NMOS, so the mirror ran in power-down and the power-down current read 44 uA.
+The one-shot's nodes were renamed.
+
+26. Off bank plates below VSS
+=============================
+
+Three mechanisms pulled the open bank plates below VSS. A PMOS park device conducts more
+on the high half of the plate's swing than on the low half, so it pumped the open plates'
+mean down, which the drawn macro showed as VPK collapsing. A switch that opens at one
+instant leaves each plate with the tank voltage of that instant, so a plate starts its
+open state offset by up to the swing (-0.3 to -0.4 V at tt). A plate that was held at VSS
+while its bit was on starts its open state at VSS. Every plate now sits at VPK (0.3 VDD)
+through a 100 kohm resistor in both states, and the bit lines reach the switches through
+resistors, so a switch opens over about a nanosecond, several periods. The switches were
+made twice as wide, because their gate drive now starts at VPK rather than VSS. Make-
+before-break drive of park switches was tried first and dropped for the pumping above.

@@ -321,14 +321,14 @@ def count_section(run):
     body = {key: [] for key in ("setting_lo", "count_lo", "f_lo", "tune_lo", "offset_lo",
                                 "setting_hi", "count_hi", "f_hi", "tune_hi", "offset_hi", "error")}
     for corner in run.names:
-        figures = run.figures("count", corner, ["count_lo", "f_lo_ghz", "count_hi", "f_hi_ghz", "err_counts"])
-        deck = run.path("count", corner, "run.sp")
+        figures = run.figures("count", corner, ["count_lo", "f_lo_ghz", "count_hi", "f_hi_ghz", "err_counts",
+                                                "band_lo", "vtune_lo_v", "band_hi", "vtune_hi_v"])
         quad = quad_frequencies(run, corner)
         for end in ("lo", "hi"):
-            band = int(deck_parameter(deck, f"b_{end}"))
-            control = deck_parameter(deck, f"vt_{end}")
+            band = int(figures[f"band_{end}"])
+            control = figures[f"vtune_{end}_v"]
             if (band, control) not in quad:
-                raise RunError(f"{deck}: band {band} at {control} V is not a point of the quad run")
+                raise RunError(f"count at {corner}: band {band} at {control} V is not a point of the quad run")
             normal = quad[band, control]
             body[f"setting_{end}"].append(f"{band}, {control:g} V")
             body[f"count_{end}"].append(f"{figures[f'count_{end}']:g}")

@@ -60,3 +60,13 @@ def test_tank_devices_exist():
             if node.startswith("xdut."):
                 _, last, nodes, _ = resolve(node)
                 assert last in nodes, f"{column} of {device}"
+
+
+def test_load_replica_is_the_buffer_load():
+    """The osc bench reads the buffer current through a replica of the buffer's load."""
+    def geometry(text, name):
+        line = next(line for line in text.splitlines() if line.startswith(name))
+        return sorted(word for word in line.split(";")[0].split() if word.startswith(("w=", "l=", "rppd")))
+    buffer = (ROOT / "cells" / "troq_buf.spice").read_text()
+    pins = (ROOT / "benches" / "troq_pins.inc").read_text()
+    assert geometry(buffer, "XRL") == geometry(pins, "XRREP")

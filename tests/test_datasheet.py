@@ -138,8 +138,8 @@ def test_missing_or_garbled_input_fails(case, tmp_path, damage):
         with open(case / "run" / "spec" / "osc" / "tt" / "post.log", "a") as handle:
             handle.write("idd_ma = 9.000\n")
     else:
-        path = case / "run" / "spec" / "count" / "tt" / "run.sp"
-        path.write_text(path.read_text().replace("b_hi=1", "b_high=1"))
+        path = case / "run" / "spec" / "count" / "tt" / "post.log"
+        path.write_text(path.read_text().replace("band_hi = 1\n", ""))
     with pytest.raises(SystemExit) as stop:
         generate(case, tmp_path / "tables.rst")
     assert stop.value.code not in (0, None)
