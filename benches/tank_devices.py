@@ -25,12 +25,15 @@ def _devices():
         tank_p, tank_n = _column(f"xdut.{plus}"), _column(f"xdut.{minus}")
         core, coupler, bank = f"xc{side}", f"xk{side}", f"xb{side}"
 
-        # cross-coupled pair, tail cascode and base tail
-        tail, drain = _inner(core, "tail"), _inner(core, "td")
+        # cross-coupled pair
+        tail = _inner(core, "tail")
         devices += [(f"{CORE}.{core}.xm1", tank_n, tank_p, tail),
-                    (f"{CORE}.{core}.xm2", tank_p, tank_n, tail),
-                    (f"{CORE}.{core}.xmk", _column("xdut.vbc"), tail, drain),
-                    (f"{CORE}.{core}.xmt", _column("xdut.nb"), drain, _inner(core, "ts"))]
+                    (f"{CORE}.{core}.xm2", tank_p, tank_n, tail)]
+
+        # tail cascode slices and the tail units below them, base first
+        for suffix, drain, source in (("", "td", "ts"), ("0", "d0", "s0"), ("1", "d1", "s1"), ("2", "d2", "s2")):
+            devices += [(f"{CORE}.{core}.xmk{suffix}", _column("xdut.vbc"), tail, _inner(core, drain)),
+                        (f"{CORE}.{core}.xmt{suffix}", _column("xdut.nb"), _inner(core, drain), _inner(core, source))]
 
         # coupler pair and cascodes
         source = _inner(coupler, "cs")
@@ -43,15 +46,10 @@ def _devices():
         for node, name in ((tank_p, f"xv{side}p"), (tank_n, f"xv{side}n")):
             devices.append((f"{CORE}.{name}.xm1", node, _column("vtune"), _column("vtune")))
 
-        # band switches, pull-downs and park pull-ups
+        # band switches between the bottom plates
         for bit in range(3):
-            gate = _column(f"b{bit}")
-            bottom_p, bottom_n = _inner(bank, f"b{bit}p"), _inner(bank, f"b{bit}n")
-            devices += [(f"{CORE}.{bank}.xs{bit}", gate, bottom_p, bottom_n),
-                        (f"{CORE}.{bank}.xd{bit}p", gate, bottom_p, "0"),
-                        (f"{CORE}.{bank}.xd{bit}n", gate, bottom_n, "0"),
-                        (f"{CORE}.{bank}.xu{bit}p", gate, bottom_p, _column("xdut.vpk")),
-                        (f"{CORE}.{bank}.xu{bit}n", gate, bottom_n, _column("xdut.vpk"))]
+            devices.append((f"{CORE}.{bank}.xs{bit}", _column(f"b{bit}"),
+                            _inner(bank, f"b{bit}p"), _inner(bank, f"b{bit}n")))
 
         # detector followers
         for node, name in ((tank_p, "xf1" if side == "i" else "xf3"),

@@ -174,10 +174,10 @@ def via_points(box, size, space, enclose_low, enclose_high):
 # ------------------------------------------------------------------------------
 
 class Unit:
-    """One PCell transistor: finger width, length, fingers and nets."""
+    """One PCell NMOS: finger width, length, fingers and nets."""
 
-    def __init__(self, kind, finger, length, fingers, drain, gate, source):
-        self.kind, self.finger, self.length, self.fingers = kind, finger, length, fingers
+    def __init__(self, finger, length, fingers, drain, gate, source):
+        self.finger, self.length, self.fingers = finger, length, fingers
         self.drain, self.gate, self.source = drain, gate, source
 
     @property
@@ -189,13 +189,31 @@ class Unit:
         return self.fingers * self.pitch + 0.3
 
 
+class Resistor:
+    """One upright rhigh PCell in a row, its top head on a track above the row and its
+    bottom head on a track below. Its finger is the height that it takes in the row,
+    as a transistor's finger width is."""
+
+    def __init__(self, size, top, bottom):
+        self.body, self.length = size
+        self.top, self.bottom = top, bottom
+
+    @property
+    def finger(self):
+        return self.length + 0.5
+
+    @property
+    def width(self):
+        return self.body + 0.4
+
+
 TRACK_SPACE = 0.4
 STRIP_PAD   = 0.21
 
 
 def mos_unit(cv, unit, x, y):
     """Place one transistor with its gate fingers joined below; returns strip x positions and nets."""
-    cv.pcell("nmos" if unit.kind == "n" else "pmos", x, y, model="sg13_lv_nmos" if unit.kind == "n" else "sg13_lv_pmos",
+    cv.pcell("nmos", x, y, model="sg13_lv_nmos",
              w=f"{unit.finger * unit.fingers:.3f}u", l=f"{unit.length:.3f}u", ng=str(unit.fingers))
 
     # gate bar
@@ -227,14 +245,14 @@ def row_height(units, above, below):
             0.9 + sum(width + TRACK_SPACE for _, width in below) - TRACK_SPACE)
 
 
-def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0):
-    """A row of transistors with M2 tracks above (drains, sources) and below (gates).
+def mos_row(cv, x, y, units, above, below, reach, gap=0.6, stubs=3.0):
+    """A row of transistors and upright resistors with M2 tracks above (drains, sources,
+    top heads) and below (gates, bottom heads).
 
-    above and below are lists of (net, width). tie is "ptap" (a VSS tie under the lowest
-    track, which must be VSS) or the net of an n-well tie at the row's start. Each track
-    runs from its first terminal to reach(net), or to its last terminal where reach
-    gives None. A gate with no track below is left to the caller. Returns the tracks
-    by net and the gate bars left, as (net, x1, y1, x2, y2)."""
+    above and below are lists of (net, width), and the lowest track below must be VSS,
+    which gets the row's substrate tie. Each track runs from its first terminal to
+    reach(net), or to its last terminal where reach gives None. Returns the tracks by
+    net."""
     tallest = max(unit.finger for unit in units)
     tracks = {}
     level = y + tallest + 0.5
@@ -246,48 +264,53 @@ def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0
         tracks.setdefault(net, []).append((level - width, level))
         level -= width + TRACK_SPACE
 
-    # n-well and its tie
+    def track_below(net):
+        if net not in tracks:
+            raise RuntimeError(f"no track below the row for {net}")
+        return min(tracks[net])[0]
+
+    # resistors, devices and gate stubs
     cursor = x
     terminals = []
-    if tie != "ptap":
-        cv.pcell("ntap1", cursor, y, w="1u", l=f"{max(tallest, 1.0):.3f}u")
-        terminals.append((cursor + 0.08, tie, 0.84))
-        cursor += 1.0 + 0.9
+    starts, ends = {}, {}
 
-    # devices and gate stubs
-    starts, ends, loose = {}, {}, []
+    def extend(net, left, right):
+        starts[net] = min(starts.get(net, left), left)
+        ends[net] = max(ends.get(net, right), right)
+
     for unit in units:
+        if isinstance(unit, Resistor):
+            cv.pcell("rhigh", cursor + 0.2, y, w=f"{unit.body:.3f}u", l=f"{unit.length:.3f}u", b="0")
+            centre = cursor + 0.2 + unit.body / 2
+            terminals.append((centre - 0.15, unit.top, 0.3, y + unit.length + 0.15))
+            cv.wire("m1", unit.bottom, centre - 0.15, track_below(unit.bottom), centre + 0.15, y - 0.15)
+            extend(unit.bottom, centre - 0.15, centre + 0.15)
+            cursor += unit.width + gap
+            continue
         strips, bar = mos_unit(cv, unit, cursor, y)
-        terminals += [(start, net, 0.16) for start, net in strips]
+        terminals += [(start, net, 0.16, y + 0.1) for start, net in strips]
         span = bar[1] - bar[0] - STRIP_PAD
         steps = max(1, int(span / stubs))
         points = [bar[0] + span * index / steps for index in range(steps + 1)]
         if span < STRIP_PAD + 0.2:
             points = [bar[0] + span / 2]
         cursor += unit.width + gap
-        if unit.gate not in tracks:
-            loose.append((unit.gate, bar[0], y - 0.50, bar[1], y - 0.24))
-            continue
-        low, _ = min(tracks[unit.gate])
+        low = track_below(unit.gate)
         for start in points:
             cv.wire("m1", unit.gate, start, low, start + STRIP_PAD, y - 0.24)
-        starts[unit.gate] = min(starts.get(unit.gate, bar[0]), bar[0])
-        ends[unit.gate] = max(ends.get(unit.gate, bar[1]), bar[1])
+        extend(unit.gate, *bar)
     end = cursor - gap
-    if tie != "ptap":
-        cv.rect("nwell", x - 0.4, y - 0.4, end + 0.4, y + tallest + 0.4)
 
-    # drain and source strips up to their track
-    for start, net, width in terminals:
+    # drain, source and head strips up to their track
+    for start, net, width, bottom in terminals:
         if net not in tracks:
             raise RuntimeError(f"no track above the row for {net}")
         low, high = max(tracks[net])
         pad = max(width, STRIP_PAD)
         centre = start + width / 2
-        cv.wire("m1", net, centre - width / 2, y + 0.1, centre + width / 2, high)
+        cv.wire("m1", net, centre - width / 2, bottom, centre + width / 2, high)
         cv.wire("m1", net, centre - pad / 2, low, centre + pad / 2, high)
-        starts[net] = min(starts.get(net, centre - pad / 2), centre - pad / 2)
-        ends[net] = max(ends.get(net, centre + pad / 2), centre + pad / 2)
+        extend(net, centre - pad / 2, centre + pad / 2)
 
     # tracks
     for net, spans in tracks.items():
@@ -298,11 +321,10 @@ def mos_row(cv, x, y, units, above, below, reach, tie="ptap", gap=0.6, stubs=3.0
             cv.wire("m2", net, x if net == "VSS" else starts.get(net, x), low, far, high)
 
     # substrate tie under the lowest track
-    if tie == "ptap":
-        low, high = tracks["VSS"][-1]
-        cv.pcell("ptap1", x, low, w=f"{end - x:.3f}u", l=f"{high - low:.3f}u")
-        cv.wire("m1", "VSS", x + 0.1, low + 0.1, end - 0.1, high - 0.1)
-    return tracks, loose
+    low, high = tracks["VSS"][-1]
+    cv.pcell("ptap1", x, low, w=f"{end - x:.3f}u", l=f"{high - low:.3f}u")
+    cv.wire("m1", "VSS", x + 0.1, low + 0.1, end - 0.1, high - 0.1)
+    return tracks
 
 
 # ------------------------------------------------------------------------------
@@ -341,57 +363,64 @@ def lane(cv, net, x, y1, y2, width=0.5):
 # ------------------------------------------------------------------------------
 #  Block sizes: width and length (um) as in cells/, and the fingers drawn
 # ------------------------------------------------------------------------------
-# Tail and switch fingers are drawn at the sizes of the reference unit and its
-# switch replica, because the kit's narrow-width effect makes a wider finger
-# carry more current per um than the reference. The other devices keep wide
-# fingers, because Magic extracts every finger as a device of its own and only
-# the bias and switch fingers are merged afterwards.
+# Tail, switch and tail cascode fingers are drawn at the sizes of the reference
+# unit and its switch and cascode replicas, because the kit's narrow-width effect
+# makes a wider finger carry more current per um than the reference. The other
+# devices keep wide fingers, because Magic extracts every finger as a device of
+# its own and only the fingers on NB, ENT, BE0 to BE2 and VBC are merged.
 
 CORE_PAIR           = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
-CORE_CASCODE        = (60.0, 0.13, 5)      # troq_lc_core XMK
-CORE_TAIL           = (96.0, 0.50)         # troq_lc_core XMT
-CORE_SEGMENTS       = ((4.0, 0.50), (12.0, 0.50), (24.0, 0.50))   # XMT0, XMT1, XMT2
-CORE_SWITCH         = (48.0, 0.13)         # troq_lc_core XMS
-CORE_BAND_SWITCH    = ((2.0, 0.13), (6.0, 0.13), (12.0, 0.13))    # XMS0, XMS1, XMS2
+CORE_CASCODES       = ((64.0, 0.13), (12.0, 0.13), (24.0, 0.13), (48.0, 0.13))   # XMK, XMK0, XMK1, XMK2
+CORE_TAIL           = (64.0, 0.50)         # troq_lc_core XMT
+CORE_SEGMENTS       = ((12.0, 0.50), (24.0, 0.50), (48.0, 0.50))  # XMT0, XMT1, XMT2
+CORE_SWITCH         = (32.0, 0.13)         # troq_lc_core XMS
+CORE_BAND_SWITCH    = ((6.0, 0.13), (12.0, 0.13), (24.0, 0.13))   # XMS0, XMS1, XMS2
 CORE_CAP            = 24.2                 # troq_lc_core XCFP, XCFN side
 COUPLER_PAIR        = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL        = (100.0, 0.50)        # troq_coupler XMT
-COUPLER_SEGMENTS    = ((4.0, 0.50), (12.0, 0.50), (24.0, 0.50))   # XMT0, XMT1, XMT2
-COUPLER_SWITCH      = (50.0, 0.13)         # troq_coupler XMS
-COUPLER_BAND_SWITCH = ((2.0, 0.13), (6.0, 0.13), (12.0, 0.13))    # XMS0, XMS1, XMS2
+COUPLER_TAIL        = (96.0, 0.50)         # troq_coupler XMT
+COUPLER_SEGMENTS    = ((4.0, 0.50), (8.0, 0.50), (16.0, 0.50))    # XMT0, XMT1, XMT2
+COUPLER_SWITCH      = (48.0, 0.13)         # troq_coupler XMS
+COUPLER_BAND_SWITCH = ((2.0, 0.13), (4.0, 0.13), (8.0, 0.13))     # XMS0, XMS1, XMS2
 COUPLER_CASCODE     = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
 COUPLER_SERIES      = 1.93                 # troq_coupler XRSP, XRSN length
 COUPLER_BIAS        = 40.0                 # troq_coupler XRBP, XRBN length
 COUPLER_CAP         = 6.0                  # troq_coupler XCAP, XCAN side
 VARACTOR            = (72.0, 0.50, 4)      # troq_varactor XM1
 BANK_CAPS           = (11.3, 14.8, 19.7)   # troq_bank XC0P ... XC2N sides
-BANK_SWITCHES       = ((12.0, 0.13, 1), (24.0, 0.13, 1), (48.0, 0.13, 1))  # troq_bank XS0 ... XS2
-BANK_PULLDOWN       = (1.0, 0.13, 1)       # troq_bank XD*
-BANK_PULLUP         = (1.0, 0.13, 1)       # troq_bank XU*
+BANK_SWITCHES       = ((24.0, 0.13), (48.0, 0.13), (96.0, 0.13))  # troq_bank XS0, XS1, XS2
+BANK_PARK           = (0.5, 37.0)          # troq_bank XR0P ... XR2N, rhigh width and length
 TAIL_FINGER         = 4.0                  # troq_bias XMR, the reference unit
 SWITCH_FINGER       = 2.0                  # troq_bias XMRS, the unit's switch replica
+CASCODE_FINGER      = 2.0                  # troq_bias XMC, the unit's cascode replica
+BANK_FINGER         = 48.0                 # widest bank switch finger, the height of the bank row
+SPREAD              = 8                    # a band segment of this many units also fills the base rows
+
+# M2 tracks and M3 lanes of the tail currents (others 0.5 um)
+TAIL_WIDTH = {"td": 1.4, "ts": 1.4, "cs": 1.4, "cts": 1.4, "tail": 1.4, "d2": 0.8, "s2": 0.8}
 
 
 class Row:
-    """Units of one row with their tracks above and below, the tie and the gap.
-    A centred row shares its centre line with the other centred rows."""
+    """Units of one row with their tracks above and below and the gap between units.
+    A centred row shares its centre line with the other centred rows. A spilling
+    row is right-aligned like the others but may run out of the devices column to
+    the left, where the tank columns hold no capacitor."""
 
-    def __init__(self, name, units, above, below, tie="ptap", gap=0.6, centred=False):
+    def __init__(self, name, units, above, below, gap=0.6, centred=False, spill=False):
         self.name, self.units, self.above, self.below = name, units, above, below
-        self.tie, self.gap, self.centred = tie, gap, centred
+        self.gap, self.centred, self.spill = gap, centred, spill
 
 
-def device(kind, size, drain, gate, source):
+def device(size, drain, gate, source):
     """One transistor of total width and length size[:2] in size[2] fingers."""
     width, length, count = size
-    return Unit(kind, width / count, length, count, drain, gate, source)
+    return Unit(width / count, length, count, drain, gate, source)
 
 
-def halves(kind, size, drain, gate, source):
+def halves(size, drain, gate, source):
     """A transistor as two equal units for interleaving, each with its drain strips
     shared between fingers (an even finger count puts the drains inside)."""
     width, length, count = size
-    return [Unit(kind, width / count, length, count // 2, drain, gate, source) for _ in range(2)]
+    return [Unit(width / count, length, count // 2, drain, gate, source) for _ in range(2)]
 
 
 def fingers_of(width, finger):
@@ -402,17 +431,37 @@ def fingers_of(width, finger):
     return count
 
 
+def tracks_of(nets):
+    return [(net, TAIL_WIDTH.get(net, 0.5)) for net in nets]
+
+
 # ------------------------------------------------------------------------------
 #  Rows of one half
 # ------------------------------------------------------------------------------
 
-def tail_groups():
-    """Bases and band segments of both tails as (key, units, length, drain, source)."""
+def tail_rows():
+    """Groups of the lower, band and upper tail rows as (key, units, length, drain, source).
+
+    The bases are split between the lower and upper rows and the band segments go
+    into the band row between them, so every group of both tails is centred on the
+    middle of the band row. A segment of SPREAD units or more puts a quarter of
+    them in each base row, which evens out the three rows."""
     bases = [("core", CORE_TAIL, "td", "ts"), ("coupler", COUPLER_TAIL, "cs", "cts")]
-    segments = [(f"core{bit}", size, "td", f"s{bit}") for bit, size in enumerate(CORE_SEGMENTS)]
+    segments = [(f"core{bit}", size, f"d{bit}", f"s{bit}") for bit, size in enumerate(CORE_SEGMENTS)]
     segments += [(f"coupler{bit}", size, "cs", f"cs{bit}") for bit, size in enumerate(COUPLER_SEGMENTS)]
-    return ([(key, fingers_of(size[0], TAIL_FINGER), size[1], drain, source) for key, size, drain, source in bases],
-            [(key, fingers_of(size[0], TAIL_FINGER), size[1], drain, source) for key, size, drain, source in segments])
+    lower, band, upper = [], [], []
+    for key, (width, length), drain, source in bases:
+        units = fingers_of(width, TAIL_FINGER)
+        lower.append((key, units // 2, length, drain, source))
+        upper.append((key, units - units // 2, length, drain, source))
+    for key, (width, length), drain, source in segments:
+        units = fingers_of(width, TAIL_FINGER)
+        side = units // 4 if units >= SPREAD else 0
+        if side:
+            lower.append((key, side, length, drain, source))
+            upper.append((key, side, length, drain, source))
+        band.append((key, units - 2 * side, length, drain, source))
+    return lower, band, upper
 
 
 def palindrome(groups, gate):
@@ -427,7 +476,7 @@ def palindrome(groups, gate):
 
     def unit(key, fingers):
         length, drain, source = shape[key]
-        return Unit("n", TAIL_FINGER, length, fingers, drain, gate, source)
+        return Unit(TAIL_FINGER, length, fingers, drain, gate, source)
 
     # one half, groups spread evenly
     chunks = {key: [2] * (units // 4) + [1] * (units // 2 % 2) for key, units, *_ in groups}
@@ -452,7 +501,14 @@ def palindrome(groups, gate):
 
 def switch(size, drain, gate):
     width, length = size
-    return Unit("n", SWITCH_FINGER, length, fingers_of(width, SWITCH_FINGER), drain, gate, "VSS")
+    return Unit(SWITCH_FINGER, length, fingers_of(width, SWITCH_FINGER), drain, gate, "VSS")
+
+
+def bank_switch(size, drain, gate, source):
+    """A bank switch in the fewest equal fingers that the bank row takes."""
+    width, length = size
+    count = max(1, int(-(-width // BANK_FINGER)))
+    return Unit(width / count, length, count, drain, gate, source)
 
 
 def plan_rows(crossed):
@@ -464,59 +520,56 @@ def plan_rows(crossed):
                                                ("coupler switches", "cts", "cs", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
         units = [switch(size, f"{prefix}{bit}", f"BE{bit}") for bit, size in enumerate(bands)]
         units.append(switch(enable, drain, "ENT"))
-        above = [(drain, 1.4)] + [(f"{prefix}{bit}", 0.5) for bit in range(3)] + [("VSS", 2.0)]
+        above = tracks_of([drain] + [f"{prefix}{bit}" for bit in range(3)]) + [("VSS", 2.0)]
         below = [("ENT", 0.5)] + [(f"BE{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)]
         rows.append(Row(name, units, above, below))
 
-    # tails: the bases split over the rows below and above the band segments, so
-    # every group of both tails is centred near the middle of the band row
-    bases, segments = tail_groups()
-    lower = [(key, units // 2, *rest) for key, units, *rest in bases]
-    upper = [(key, units - units // 2, *rest) for key, units, *rest in bases]
-    base_tracks = [("td", 1.4), ("cs", 1.4), ("ts", 1.4), ("cts", 1.4)]
-    segment_tracks = [("td", 1.4), ("cs", 1.4)] + [(f"{prefix}{bit}", 0.5) for prefix in ("s", "cs") for bit in range(3)]
-    for name, groups, above in (("lower tails", lower, base_tracks), ("band tails", segments, segment_tracks),
-                                ("upper tails", upper, base_tracks)):
-        rows.append(Row(name, palindrome(groups, "NB"), above, [("NB", 0.6), ("VSS", 0.8)], gap=0.3, centred=True))
+    # tails, drains above sources
+    for name, groups in zip(("lower tails", "band tails", "upper tails"), tail_rows()):
+        nets = list(dict.fromkeys([drain for *_, drain, _ in groups] + [source for *_, source in groups]))
+        rows.append(Row(name, palindrome(groups, "NB"), tracks_of(nets), [("NB", 0.6), ("VSS", 0.8)],
+                        gap=0.3, centred=True))
+
+    # core tail cascodes, the base slice next to the lanes
+    slices = [Unit(CASCODE_FINGER, length, fingers_of(width, CASCODE_FINGER), "tail", "VBC", source)
+              for (width, length), source in zip(CORE_CASCODES, ("td", "d0", "d1", "d2"))]
+    rows.append(Row("tail cascodes", slices[::-1], tracks_of(["tail", "td", "d0", "d1", "d2"]),
+                    [("VBC", 0.5), ("VSS", 0.8)], gap=0.3, spill=True))
 
     # coupling pair ABBA
-    pair_u = halves("n", COUPLER_PAIR, "cu", "gu", "cs")
-    pair_l = halves("n", COUPLER_PAIR, "cl", "gl", "cs")
+    pair_u = halves(COUPLER_PAIR, "cu", "gu", "cs")
+    pair_l = halves(COUPLER_PAIR, "cl", "gl", "cs")
     rows.append(Row("coupling pair", [pair_u[0], pair_l[0], pair_l[1], pair_u[1]], [("cu", 0.8), ("cl", 0.8), ("cs", 1.4)],
                     [("gu", 0.5), ("gl", 0.5), ("VSS", 0.8)]))
 
-    # tank row: core pair ABBA between the cascodes, the tail cascode at the outer end
-    pair_p = halves("n", CORE_PAIR, "P", "N", "tail")
-    pair_n = halves("n", CORE_PAIR, "N", "P", "tail")
+    # tank row: core pair ABBA between the cascodes
+    pair_p = halves(CORE_PAIR, "P", "N", "tail")
+    pair_n = halves(CORE_PAIR, "N", "P", "tail")
     source_p, source_n = ("cl", "cu") if crossed else ("cu", "cl")
-    cascode_p = halves("n", COUPLER_CASCODE, "P", "VDD", source_p)
-    cascode_n = halves("n", COUPLER_CASCODE, "N", "VDD", source_n)
+    cascode_p = halves(COUPLER_CASCODE, "P", "VDD", source_p)
+    cascode_n = halves(COUPLER_CASCODE, "N", "VDD", source_n)
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
-    tail_cascode = device("n", CORE_CASCODE, "tail", "VBC", "td")
-    rows.append(Row("tank", [tail_cascode] + left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
-                    [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4), ("td", 1.4)],
+    rows.append(Row("tank", left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
+                    [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4)],
                     [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)]))
 
     # varactors
     for node in ("N", "P"):
-        rows.append(Row(f"varactor {node}", [device("n", VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
+        rows.append(Row(f"varactor {node}", [device(VARACTOR, "VTUNE", node, "VTUNE")], [("VTUNE", 0.8)],
                         [(node, 0.5), ("VSS", 0.8)]))
 
-    # bank pull-ups, then switches and pull-downs
+    # bank: park resistors beside the switches, bottom plates above, VPK below
     bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
-    pullups = [device("p", BANK_PULLUP, net, f"B{net[1]}", "VPK") for net in bottoms]
-    rows.append(Row("bank pull-ups", pullups, [(net, 0.5) for net in bottoms] + [("VPK", 0.6), ("VDD", 0.6)],
-                    [(f"B{bit}", 0.5) for bit in range(3)], "VDD", 1.0))
-    switches = [device("n", BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
-    pulldowns = [device("n", BANK_PULLDOWN, net, f"B{net[1]}", "VSS") for net in bottoms]
-    rows.append(Row("bank switches", switches + pulldowns, [(net, 0.5) for net in bottoms] + [("VSS", 0.8)],
-                    [(f"B{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)]))
+    parks = [Resistor(BANK_PARK, net, "VPK") for net in bottoms]
+    switches = [bank_switch(BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
+    rows.append(Row("bank", parks + switches, [(net, 0.5) for net in bottoms],
+                    [(f"B{bit}", 0.5) for bit in range(3)] + [("VPK", 0.6), ("VSS", 0.8)]))
     return rows
 
 
 def row_width(row):
-    return sum(unit.width for unit in row.units) + row.gap * (len(row.units) - 1) + (0.0 if row.tie == "ptap" else 1.9)
+    return sum(unit.width for unit in row.units) + row.gap * (len(row.units) - 1)
 
 
 # ------------------------------------------------------------------------------
@@ -538,22 +591,27 @@ WIDE       = {"VSS": 6.0, "VDD": 1.0}   # VSS returns every tail current, about 
 # one of them would couple unequally to I and Q.
 LANES      = ["U", "L", "VDD", "cu", "cl", "gu", "gl", "su", "sl", "NB", "ENT", "VBC", "VPK", "VTUNE",
               "B2", "B1", "B0", "BE2", "BE1", "BE0", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "cs0", "cs1",
-              "cs2", "s0", "s1", "s2", "cts", "ts", "cs", "td", "N", "VSS", "P"]
-LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "td": 1.4, "cs": 1.4, "ts": 1.4, "cts": 1.4,
-              "cu": 0.8, "cl": 0.8}
+              "cs2", "s0", "s1", "s2", "cts", "ts", "d0", "d1", "d2", "tail", "cs", "td", "N", "VSS", "P"]
+LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "cu": 0.8, "cl": 0.8, **TAIL_WIDTH}
 
-DEVICES     = max([row_width(row) + 1.0 for row in plan_rows(False)]
+# The bank gate lines are driven through resistors in the bias block, so their
+# wiring sets how fast a band code settles, and B1 falls as B2 rises. Their lanes
+# keep 1.6 um from their neighbours (extra space on the axis side of the lanes
+# named), which took B2 from 154 to 86 fF.
+LANE_GAP   = {"B2": 1.2, "B1": 1.2, "B0": 1.2, "BE2": 1.2}
+
+DEVICES     = max([row_width(row) + 1.0 for row in plan_rows(False) if not row.spill]
                   + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
 DEVICES_X   = TIN_COLUMN[1] + 2.0
 LANES_X     = DEVICES_X + DEVICES
 CENTRE_X    = LANES_X - 1.0 - max(row_width(row) for row in plan_rows(False) if row.centred) / 2   # tail rows
-HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE for net in LANES) + 0.6
+HALF_WIDTH  = LANES_X + sum(LANE_WIDTH.get(net, 0.5) + LANE_SPACE + LANE_GAP.get(net, 0.0) for net in LANES) + 0.6
 LANE_X      = {}
 _x = HALF_WIDTH - 0.6
 for _net in LANES:
-    _x -= LANE_WIDTH.get(_net, 0.5) + LANE_SPACE
+    _x -= LANE_WIDTH.get(_net, 0.5) + LANE_SPACE + LANE_GAP.get(_net, 0.0)
     LANE_X[_net] = _x
 
 
@@ -571,7 +629,6 @@ for _net in GLOBALS:
     BUS_Y[_net] = (_level, _level + WIDE.get(_net, 0.8))
     _level += WIDE.get(_net, 0.8) + 0.6
 ROWS_Y = _level + 1.0
-PORT_Y = ROWS_Y - 2.5          # the N port's TopMetal2, under the P column over the buses
 
 # coupler passives: four resistor levels under seven tracks, two MIMs over them
 RESISTOR_PITCH = 1.4
@@ -598,10 +655,26 @@ def stack_rows():
 
 ROW_Y, PASSIVES_Y, LINE_Y, ROWS_TOP = stack_rows()
 
+# The fixed capacitors sit right under the bank, whose M4 wires must pass above
+# the tank lines, and the ports beside them. The TopMetal2 buses then span the
+# capacitors only, which saved 8 to 9 fF a node against capacitors at the bottom.
+BANK_Y  = LINE_Y[-1] + 1.5
+CAPS_Y  = BANK_Y - CORE_CAP - 2.0
+PORT_Y  = CAPS_Y - 2.5          # the N port's TopMetal2, under the P column
+
+# heights free in the TIN column below its port, and the left end that a spilling
+# row keeps clear of the TopMetal2 bus
+SPILL_Y = (ROWS_Y, PORT_Y - 3.0)
+SPILL_X = TIN_COLUMN[0] + (COLUMN + BUS_TM2) / 2 + 2.0
+
+# local nets that meet a tank line, and the heights of the line stack
+TANK_LANES = ("P", "N", "U", "L")
+STACK_Y    = (LINE_Y[0] - 0.3, LINE_Y[-1] + 0.8)
+
 
 def draw_passives(cv, y0, note):
     """Bias and series resistors of the coupler under their tracks, the coupling MIMs
-    over them. Returns the tracks by net."""
+    over them."""
     x0 = DEVICES_X + 0.5
     levels = [y0 + 0.5 + RESISTOR_PITCH * level for level in range(4)]
     heads = []
@@ -636,27 +709,33 @@ def draw_passives(cv, y0, note):
         start = min(x for x, _, name in heads if name == net)
         cv.wire("m2", net, start, tracks[net][0], lane_end(net), tracks[net][1])
 
-    # coupling MIMs, plates out to their lanes on M4
+    # Coupling MIMs, each plate joined to its own track: through a via stack where
+    # the track runs under the plate, else on M3 (top) or on M4 out to the lane
+    # (bottom). An M4 wire from the upper MIM ran under the lowest tank line of its
+    # half and coupled up to 0.45 fF to it, unequally in I and Q.
     cap_x = x0 + FOLDED + 1.0
     for index, (top, bottom) in enumerate((("sl", "gl"), ("su", "gu"))):
         y = y0 + 0.6 + index * (COUPLER_CAP + 2.4)
         plate, _ = mim(cv, cap_x, y, COUPLER_CAP, top, bottom)
-        cv.wire("m4", bottom, plate[0] + 0.5, y, lane_end(bottom), y + 1.0)
-        note(bottom, y, y + 1.0)
+        low, high = tracks[bottom]
+        if plate[1] < low and high < plate[3]:
+            stack(cv, bottom, "m2", "m5", plate[0] + 0.5, low, plate[0] + 2.5, high)
+        else:
+            cv.wire("m4", bottom, plate[0] + 0.5, y, lane_end(bottom), y + 1.0)
+            note(bottom, y, y + 1.0)
         land = (plate[2] + 0.8, y + 2.2, plate[2] + 2.8, y + 4.4)
         cv.wire("tm1", top, cap_x + 2.0, y + 2.2, land[2], land[3])
-        stack(cv, top, "m4", "m5", *land)
-        cv.wire("m4", top, land[0], y + 2.7, lane_end(top), y + 3.7)
-        note(top, y + 2.7, y + 3.7)
-    return tracks
+        stack(cv, top, "m3", "m5", *land)
+        drop = land[0] + 0.2 + 1.1 * index
+        cv.wire("m3", top, drop, min(land[1], tracks[top][0]), drop + 0.5, max(land[3], tracks[top][1]))
 
 
-def draw_half(cv, crossed, line_levels):
+def draw_half(cv, crossed):
     """One core with its coupler, varactors and bank, in local coordinates.
 
     crossed swaps the coupling nodes between the pair drains and the cascode sources
-    (the I coupler), which restores the sign of the crossed tank lines. line_levels
-    gives the height at which each tank line leaves its lane. Returns the top edge."""
+    (the I coupler), which restores the sign of the crossed tank lines. Returns the
+    top edge."""
     spans = {}
 
     def note(net, low, high):
@@ -664,34 +743,29 @@ def draw_half(cv, crossed, line_levels):
         span[0], span[1] = min(span[0], low), max(span[1], high)
 
     # ---- transistor rows and the coupler passives --------------------------
-    passive_tracks = draw_passives(cv, PASSIVES_Y, note)
+    draw_passives(cv, PASSIVES_Y, note)
     for row, y in zip(plan_rows(crossed), ROW_Y):
         start = DEVICES_X + DEVICES - 1.0 - row_width(row)
         if row.centred:
             start = round(CENTRE_X - row_width(row) / 2, 2)
-        tracks, loose = mos_row(cv, start, y, row.units, row.above, row.below, lane_end, tie=row.tie, gap=row.gap)
+        rise, drop = row_height(row.units, row.above, row.below)
+        inside = start >= DEVICES_X or (row.spill and start > SPILL_X and SPILL_Y[0] < y - drop and y + rise < SPILL_Y[1])
+        if not inside:
+            raise RuntimeError(f"row {row.name} runs out of the devices column beside a tank capacitor")
+        tracks = mos_row(cv, start, y, row.units, row.above, row.below, lane_end, gap=row.gap)
         for net, items in tracks.items():
             for low, high in items:
                 note(net, low, high)
 
-        # The tail cascode's gate drops straight onto the passives' VBC track,
-        # because a VBC track under the tank row would run beside a tank track.
-        for net, x1, y1, x2, y2 in loose:
-            if net not in passive_tracks:
-                raise RuntimeError(f"gate {net} of row {row.name} has neither a track nor a passive track below")
-            cv.wire("m2", net, x1, y1, x2, y2)
-            middle = (x1 + x2) / 2
-            cv.wire("m3", net, middle - 0.25, passive_tracks[net][0], middle + 0.25, y2)
-
     # ---- tank columns: fixed capacitors and the bank MIMs --------------------
-    level = ROWS_Y
+    level = CAPS_Y
     for node, column in (("P", TIP_COLUMN), ("N", TIN_COLUMN)):
         x0 = column[0] + (COLUMN - CORE_CAP) / 2
         plate, _ = mim(cv, x0, level + 0.6, CORE_CAP, node, "VSS")
         cv.wire("m4", "VSS", plate[0] + 1.0, level + 1.0, plate[0] + 3.0, level + CORE_CAP)
         cv.wire("m3", "VSS", plate[0] + 1.0, BUS_Y["VSS"][0], plate[0] + 3.0, level + CORE_CAP)
     # the bank's M4 wires cross the rows above the passives and the tank lines
-    level = max(level + CORE_CAP + 1.2, LINE_Y[-1] + 1.5)
+    level = BANK_Y
     gaps = []
     for bit in (2, 1, 0):
         gaps.append(level)
@@ -720,22 +794,31 @@ def draw_half(cv, crossed, line_levels):
 
     # TopMetal2 buses over the columns, the N port reached under the P column
     top = max(caps_top, ROWS_TOP) + 1.0
-    cv.wire("tm2", "P", 0.0, ROWS_Y + 4.0, bus["P"][1], ROWS_Y + 8.0)
-    cv.wire("tm2", "P", bus["P"][0], ROWS_Y + 2.0, bus["P"][1], caps_top)
+    cv.wire("tm2", "P", 0.0, CAPS_Y + 4.0, bus["P"][1], CAPS_Y + 8.0)
+    cv.wire("tm2", "P", bus["P"][0], CAPS_Y + 2.0, bus["P"][1], caps_top)
     cv.wire("tm2", "N", bus["N"][0], PORT_Y - 2.0, bus["N"][1], caps_top)
     cv.wire("tm2", "N", 0.0, PORT_Y - 2.0, bus["N"][1], PORT_Y + 2.0)
 
     # ---- lanes ---------------------------------------------------------------
+    # Each tank lane crosses the whole line stack at the input lanes' width, so an
+    # I lane and its Q partner have equal lengths and crossings, whatever the
+    # levels of their own lines.
     for net in LANES:
         low, high = spans.get(net, [None, None])
         if net in GLOBALS:
             low = BUS_Y[net][0]
-        if net in line_levels:
-            level = line_levels[net]
-            low, high = (level, level + 0.5) if low is None else (min(low, level), max(high, level + 0.5))
+        if net in TANK_LANES:
+            low = STACK_Y[0] if low is None else min(low, STACK_Y[0])
+            high = STACK_Y[1] if high is None else max(high, STACK_Y[1])
         if low is None:
             raise RuntimeError(f"lane {net} joins nothing")
-        lane(cv, net, LANE_X[net], low, high, LANE_WIDTH.get(net, 0.5))
+        width = LANE_WIDTH.get(net, 0.5)
+        if net not in TANK_LANES:
+            lane(cv, net, LANE_X[net], low, high, width)
+            continue
+        for part_low, part_high, part_width in ((low, STACK_Y[0], width), (*STACK_Y, 0.5), (STACK_Y[1], high, width)):
+            if min(high, part_high) > max(low, part_low):
+                lane(cv, net, LANE_X[net] + width - part_width, max(low, part_low), min(high, part_high), part_width)
     return top
 
 
@@ -743,12 +826,17 @@ def draw_half(cv, crossed, line_levels):
 #  Whole core
 # ------------------------------------------------------------------------------
 
-# tank lines: each tank's P and N reach the other coupler's L and U inputs
+# Tank lines: each tank's P and N reach the other coupler's L and U inputs. Over
+# its own half every P line runs on the lowest level of the stack and every N line
+# two levels up, so the I and Q lines pass the same wiring. At the axis each I line
+# steps up one level and its Q partner steps down over it on M5, so each line is
+# the mirror image of its partner but for the metal of that step. Extracted, this
+# left the I and Q nodes within 0.1 fF.
+LINE_LEVEL = {"P": 0, "N": 2}
+ON_M5      = ("TQP", "TQN")
 HALVES = {
-    "I": dict(flip=False, names={"P": "TIP", "N": "TIN", "U": "TQN", "L": "TQP"}, crossed=True,
-              levels={"P": LINE_Y[3], "N": LINE_Y[2], "L": LINE_Y[1], "U": LINE_Y[0]}),
-    "Q": dict(flip=True, names={"P": "TQP", "N": "TQN", "U": "TIN", "L": "TIP"}, crossed=False,
-              levels={"P": LINE_Y[1], "N": LINE_Y[0], "L": LINE_Y[3], "U": LINE_Y[2]}),
+    "I": dict(flip=False, names={"P": "TIP", "N": "TIN", "U": "TQN", "L": "TQP"}, crossed=True),
+    "Q": dict(flip=True, names={"P": "TQP", "N": "TQN", "U": "TIN", "L": "TIP"}, crossed=False),
 }
 
 
@@ -761,6 +849,23 @@ def lane_edges(half, net):
     return HALF_WIDTH - local - width, HALF_WIDTH - local
 
 
+def tank_line(cv, net, left, right, left_y, right_y, metal):
+    """A tank line on M4 from x = left at left_y to x = right at right_y, stepping at
+    the axis in a 0.3 um column. With metal M5 the step and the wire just either
+    side of it are on M5, so it can cross a partner that steps the other way on M4."""
+    step = (min(left_y, right_y), max(left_y, right_y) + 0.5)
+    if metal == "m4":
+        cv.wire("m4", net, left, left_y, 0.15, left_y + 0.5)
+        cv.wire("m4", net, -0.15, step[0], 0.15, step[1])
+        cv.wire("m4", net, -0.15, right_y, right, right_y + 0.5)
+        return
+    cv.wire("m4", net, left, left_y, -0.4, left_y + 0.5)
+    cv.wire("m5", net, -0.75, left_y, 0.15, left_y + 0.5)
+    cv.wire("m5", net, -0.15, step[0], 0.15, step[1])
+    cv.wire("m5", net, -0.15, right_y, 0.75, right_y + 0.5)
+    cv.wire("m4", net, 0.4, right_y, right, right_y + 0.5)
+
+
 def draw_core(layout):
     cell = layout.create_cell("troq_qvco")
     cv = Canvas(layout, cell)
@@ -770,23 +875,32 @@ def draw_core(layout):
     for name, half in HALVES.items():
         cv.flip, cv.shift = half["flip"], (HALF_WIDTH if half["flip"] else -HALF_WIDTH)
         cv.names, cv.prefix = half["names"], name + "_"
-        top = draw_half(cv, half["crossed"], half["levels"])
+        top = draw_half(cv, half["crossed"])
     cv.flip, cv.shift, cv.names, cv.prefix = False, 0.0, {}, ""
 
     # tank lines across the axis, each from a tank lane to the other coupler's input
-    for source, source_net, target, target_net, level in (
-            ("I", "P", "Q", "L", LINE_Y[3]), ("I", "N", "Q", "U", LINE_Y[2]),
-            ("Q", "P", "I", "L", LINE_Y[1]), ("Q", "N", "I", "U", LINE_Y[0])):
-        net = HALVES[source]["names"][source_net]
-        edges = lane_edges(source, source_net) + lane_edges(target, target_net)
-        cv.wire("m4", net, min(edges), level, max(edges), level + 0.5)
+    def target(half, net):
+        return next(node for node in ("U", "L") if HALVES[half]["names"][node] == net)
 
-    # control buses along the bottom edge, each with its pin
+    for node in ("P", "N"):
+        low, high = LINE_Y[LINE_LEVEL[node]], LINE_Y[LINE_LEVEL[node] + 1]
+        inphase, quadrature = HALVES["I"]["names"][node], HALVES["Q"]["names"][node]
+        tank_line(cv, inphase, min(lane_edges("I", node)), max(lane_edges("Q", target("Q", inphase))), low, high,
+                  "m5" if inphase in ON_M5 else "m4")
+        tank_line(cv, quadrature, min(lane_edges("I", target("I", quadrature))), max(lane_edges("Q", node)),
+                  high, low, "m5" if quadrature in ON_M5 else "m4")
+
+    # Control buses along the bottom edge, each with its pin. Only VSS reaches the
+    # tank columns, so the others stop at their pin and at their lane in the Q half,
+    # which keeps the bank gate lines near their gate load.
     x = -HALF_WIDTH + DEVICES_X + 2.0
     for net in GLOBALS:
         low, high = BUS_Y[net]
         width = WIDE.get(net, 0.5)
-        cv.wire("m4", net, -HALF_WIDTH, low, HALF_WIDTH, high)
+        if net == "VSS":
+            cv.wire("m4", net, -HALF_WIDTH, low, HALF_WIDTH, high)
+        else:
+            cv.wire("m4", net, x, low, lane_edges("Q", net)[1], high)
         cv.wire("m3", net, x, 0.0, x + width, high)
         cv.label("m3", net, x + width / 2, 0.25)
         x += width + 0.4
@@ -794,7 +908,7 @@ def draw_core(layout):
     # tank ports at the outer edges
     for name, half in HALVES.items():
         side = -1 if name == "I" else 1
-        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), ROWS_Y + 6.0)
+        cv.label("tm2", half["names"]["P"], side * (HALF_WIDTH - 1.0), CAPS_Y + 6.0)
         cv.label("tm2", half["names"]["N"], side * (HALF_WIDTH - 1.0), PORT_Y)
 
     cv.check_shorts()
