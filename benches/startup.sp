@@ -51,15 +51,20 @@ set wr_singlescale
 set wr_vecnames
 
 * The node list after i(vsup) is that of benches/tank_devices.py.
-set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd)
-+ v(pkd_out) v(xdut.nb) v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp) v(xdut.vpk)
-+ v(xdut.xcore.xbi_b0n) v(xdut.xcore.xbi_b0p) v(xdut.xcore.xbi_b1n) v(xdut.xcore.xbi_b1p)
-+ v(xdut.xcore.xbi_b2n) v(xdut.xcore.xbi_b2p) v(xdut.xcore.xbq_b0n) v(xdut.xcore.xbq_b0p)
-+ v(xdut.xcore.xbq_b1n) v(xdut.xcore.xbq_b1p) v(xdut.xcore.xbq_b2n) v(xdut.xcore.xbq_b2p)
-+ v(xdut.xcore.xci_tail) v(xdut.xcore.xci_ts) v(xdut.xcore.xcq_tail) v(xdut.xcore.xcq_ts)
-+ v(xdut.xcore.xki_cn) v(xdut.xcore.xki_cp) v(xdut.xcore.xki_cs) v(xdut.xcore.xki_gaten)
-+ v(xdut.xcore.xki_gatep) v(xdut.xcore.xkq_cn) v(xdut.xcore.xkq_cp) v(xdut.xcore.xkq_cs)
-+ v(xdut.xcore.xkq_gaten) v(xdut.xcore.xkq_gatep) )
+set columns = ( i(vsup) v(vtune) v(b2) v(b1) v(b0) v(vdd) v(pkd_out) v(xdut.vpk)
++ v(xdut.bg0) v(xdut.bg1) v(xdut.bg2) v(xdut.nb)
++ v(xdut.tin) v(xdut.tip) v(xdut.tqn) v(xdut.tqp)
++ v(xdut.vbc) v(xdut.xcore.xbi_b0n) v(xdut.xcore.xbi_b0p) v(xdut.xcore.xbi_b1n)
++ v(xdut.xcore.xbi_b1p) v(xdut.xcore.xbi_b2n) v(xdut.xcore.xbi_b2p) v(xdut.xcore.xbq_b0n)
++ v(xdut.xcore.xbq_b0p) v(xdut.xcore.xbq_b1n) v(xdut.xcore.xbq_b1p) v(xdut.xcore.xbq_b2n)
++ v(xdut.xcore.xbq_b2p) v(xdut.xcore.xci_d0) v(xdut.xcore.xci_d1) v(xdut.xcore.xci_d2)
++ v(xdut.xcore.xci_s0) v(xdut.xcore.xci_s1) v(xdut.xcore.xci_s2) v(xdut.xcore.xci_tail)
++ v(xdut.xcore.xci_td) v(xdut.xcore.xci_ts) v(xdut.xcore.xcq_d0) v(xdut.xcore.xcq_d1)
++ v(xdut.xcore.xcq_d2) v(xdut.xcore.xcq_s0) v(xdut.xcore.xcq_s1) v(xdut.xcore.xcq_s2)
++ v(xdut.xcore.xcq_tail) v(xdut.xcore.xcq_td) v(xdut.xcore.xcq_ts) v(xdut.xcore.xki_cn)
++ v(xdut.xcore.xki_cp) v(xdut.xcore.xki_cs) v(xdut.xcore.xki_gaten) v(xdut.xcore.xki_gatep)
++ v(xdut.xcore.xkq_cn) v(xdut.xcore.xkq_cp) v(xdut.xcore.xkq_cs) v(xdut.xcore.xkq_gaten)
++ v(xdut.xcore.xkq_gatep) )
 save $columns
 
 tran 5p 54n 0 6p

@@ -48,7 +48,7 @@ def _devices():
 
         # band switches between the bottom plates
         for bit in range(3):
-            devices.append((f"{CORE}.{bank}.xs{bit}", _column(f"b{bit}"),
+            devices.append((f"{CORE}.{bank}.xs{bit}", _column(f"xdut.bg{bit}"),
                             _inner(bank, f"b{bit}p"), _inner(bank, f"b{bit}n")))
 
         # detector followers

@@ -20,7 +20,7 @@ XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's swit
 
 * NB and VBC filters
 XRNB  nbr   NB    VSS   rhigh w=0.5u l=734u                    ; 2.4 Mohm
-XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, corner near 8 kHz
+XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, corner near 7 kHz
 XRVB  IREF  VBC   VSS   rhigh w=0.5u l=734u                    ; 2.4 Mohm
 XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF, corner near 33 kHz
 

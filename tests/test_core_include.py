@@ -70,3 +70,14 @@ def test_load_replica_is_the_buffer_load():
     buffer = (ROOT / "cells" / "troq_buf.spice").read_text()
     pins = (ROOT / "benches" / "troq_pins.inc").read_text()
     assert geometry(buffer, "XRL") == geometry(pins, "XRREP")
+
+
+def test_stress_decks_save_every_tank_node():
+    """The tune and startup decks save the nodes that tank_devices.py reads."""
+    from tank_devices import COLUMNS
+    for deck in ("tune.sp", "startup.sp"):
+        text = re.sub(r"\n\+", " ", (ROOT / "benches" / deck).read_text().lower())
+        found = re.search(r"^set columns = \((.*?)\)\s*$", text, re.M)
+        assert found, deck
+        saved = set(found[1].split())
+        assert not [column for column in COLUMNS if column not in saved], deck
