@@ -12,8 +12,8 @@ from troq import steps, waveform  # noqa: E402
 from troq.waveform import ExtractionError  # noqa: E402
 
 BAND_RUNS  = ("lo", "hi")
-COLUMNS    = ["out_ip", "out_in", "div4", "test", "window", "done", "err", "count", "stop",
-              "vtune", "b2", "b1", "b0", "band", "control"]
+OUTCOME    = ["out_ip", "out_in", "div4", "test", "window", "done", "err", "count", "stop"]
+COLUMNS    = OUTCOME + ["vtune", "b2", "b1", "b0", "band", "control"]
 
 READ_BEFORE = 1e-9    # results are read this long before TEST falls
 CHECK_SPAN  = 20e-9   # DIV4 is checked over this span before the window
@@ -26,9 +26,9 @@ HYSTERESIS  = 0.05    # of the swing, for the crossings
 #  Tables
 # ------------------------------------------------------------------------------
 
-def read_run(path):
+def read_run(path, columns=COLUMNS):
     """One run's table, checked against its planned end in the column stop."""
-    table = waveform.read_table(path, COLUMNS)
+    table = waveform.read_table(path, columns)
     planned = table["stop"]
     if np.ptp(planned) != 0:
         raise ExtractionError(f"{path}: column stop is not constant")

@@ -8,7 +8,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
-from count_post import outcome, read_run  # noqa: E402
+from count_post import OUTCOME, outcome, read_run  # noqa: E402
 from troq.waveform import ExtractionError  # noqa: E402
 
 RUNS = ("noiref", "enlow")
@@ -18,7 +18,7 @@ def main(folder):
     failures = []
     for name in RUNS:
         try:
-            _, _, done, err, count = outcome(read_run(os.path.join(folder, f"countidle_{name}.txt")))
+            _, _, done, err, count = outcome(read_run(os.path.join(folder, f"countidle_{name}.txt"), OUTCOME))
         except ExtractionError as error:
             failures.append(f"run {name}: {error}")
             continue

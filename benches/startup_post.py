@@ -2,6 +2,7 @@
 #  startup_post.py   Settling from the enable edge, NB, power-down, stress
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -22,20 +23,34 @@ MAX_ERROR    = 10.0            # degrees from 90 that still count as Q lagging I
 NB_BAND      = 0.01            # of NB's final value
 RESIDUE      = 0.5e-9          # read before the first charge
 SEED_LAG     = (0.5e-9, 2.0e-9)   # after the first charge, three periods or more around 1 ns after the seed
-SEED_CYCLES  = 2
-SEED_LOCK    = 0.05            # the wrong-sequence seed runs 1 to 2 % off lock for its first nanoseconds
+SEED_CYCLES  = 3
 RUNS         = ("run1", "run2", "run3", "run4")
 TANKS        = ("v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)")
 COLUMNS      = sorted({"i(vsup)", "v(xdut.nb)", *TANKS, *DEVICE_COLUMNS})
 
 
-def seed_figures(t, tank_i, tank_q):
+def seed_figures(t, tank_i, tank_q, frequency):
     """Amplitude that the enable edge leaves on each tank before the seed, and the lag of Q
-    behind I just after it."""
+    behind I just after it, both fitted at the run's final frequency, because the cores
+    are not yet locked to each other there."""
     residue = [waveform.peak_to_peak(t, tank, T_SEED - RESIDUE, T_SEED) / 2 for tank in (tank_i, tank_q)]
-    lag = waveform.phase_lag_deg(t, tank_i, tank_q, T_SEED + SEED_LAG[0], T_SEED + SEED_LAG[1],
-                                 min_cycles=SEED_CYCLES, lock_tolerance=SEED_LOCK)
-    return residue, lag
+    start, stop = T_SEED + SEED_LAG[0], T_SEED + SEED_LAG[1]
+    periods = math.floor((stop - start) * frequency)
+    if periods < SEED_CYCLES:
+        raise waveform.ExtractionError(f"{periods} periods of {frequency:.4g} Hz after the seed")
+    stop = start + periods / frequency
+    if t[-1] < stop:
+        raise waveform.ExtractionError(f"the record ends at {t[-1]:.4g} s, inside the seed window")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 8 * periods:
+        raise waveform.ExtractionError("too few samples after the seed")
+    signals = np.column_stack([tank_i[inside], tank_q[inside]])
+    phasors = waveform.harmonics(t[inside], signals, frequency, 1, origin=0.0)[0]
+    swing = np.ptp(signals, axis=0) / 2
+    if not np.all((swing > 0) & (np.abs(phasors) >= waveform.MIN_FUNDAMENTAL * swing)):
+        raise waveform.ExtractionError("a tank has no clear fundamental after the seed")
+    lag = math.degrees(np.angle(phasors[0]) - np.angle(phasors[1]))
+    return residue, 180.0 - (180.0 - lag) % 360.0
 
 
 def measure(path):
@@ -49,7 +64,8 @@ def measure(path):
         raise waveform.ExtractionError(f"{path}: ends with Q lagging I by {lag:.1f} degrees")
     settle = max(waveform.settle_time(t, tank, T_ENABLE) for tank in (tank_i, tank_q))
 
-    residue, seed_lag = seed_figures(t, tank_i, tank_q)
+    frequency = waveform.frequency(t, tank_i, T_STOP - FINAL, T_STOP, min_cycles=FINAL_CYCLES)
+    residue, seed_lag = seed_figures(t, tank_i, tank_q, frequency)
 
     # NB after the edge
     nb = table["v(xdut.nb)"]

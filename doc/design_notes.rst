@@ -280,3 +280,40 @@ through a 100 kohm resistor in both states, and the bit lines reach the switches
 resistors, so a switch opens over about a nanosecond, several periods. The switches were
 made twice as wide, because their gate drive now starts at VPK rather than VSS. Make-
 before-break drive of park switches was tried first and dropped for the pumping above.
+
+27. Buffer current read through a stale replica
+===============================================
+
+The osc bench reads the buffers' current as their mean output drop over a replica of the
+load resistor. The replica had kept the first circuit's geometry (2 um by 2.77 um) while
+the load grew to 3.8 um and then 7 um, so the figure overstated the buffer current by the
+ratio of the two resistors. The replica now has the load's geometry, and a test of the
+bench netlists keeps the two equal.
+
+28. Coupling too weak once the tails ran at their design
+========================================================
+
+With the tails at their design current the tank swing fell, the coupler pair no longer
+switched fully, and the skew bench on the drawn core read 0.403 degree per fF at tt and
+0.511 at ss_cold against the 0.4 limit (coupling ratio 0.34 at ss_cold, lag 64 degrees).
+The coupling capacitors were raised from 54 fF to 150 fF, which brings more of the other
+tank's swing to the pair's gates, and the skew bench read 0.313 and 0.380.
+
+29. Bank bit lines slowed by their own wiring
+=============================================
+
+The core bench checks that each band bit is within a tenth of VDD of its rail in the
+measured window. On the redrawn core B2 read 1.077 V at tt, because its bus carried about
+190 fF of wiring, 67 fF of it to B1, which falls as B2 rises. Shorter buses and more space
+between the bank's gate lanes brought B2 to 86 fF.
+
+30. Simulator traps met on the way
+==================================
+
+In the ngspice control language ``compose ... values 27 -20`` computes 27 - 20, so the
+negative temperatures of the count table are written in parentheses, and ``$bit[pwl]`` is
+read as an index into ``$bit``, so the count deck wrote no band bits and counted band 0
+until ``{$bit}`` was used (its post now checks the pins against the stated setting). In
+ngspice's integrated noise the per-device totals of OSDI devices are wrong while their
+spectra are right, so the model reads the spectra only, and after a swept ``.noise`` the
+integrated plot is current, so the deck selects the spectrum by name.

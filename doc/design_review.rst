@@ -264,3 +264,79 @@ Two more cases were found by reading the plan and the specification.
        ``signoff/troq.toml`` puts the extracted netlist into every whole-circuit bench.
      - ``signoff/troq_qvco.toml`` (drc, lvs, core_quadrature); every bench of
        ``signoff/troq.toml`` runs the extracted core.
+
+6. Review of the drawn macro
+============================
+
+The landed macro was reviewed by reading its netlists, benches and waveforms, with a repeated
+CI run in a fresh clone and an analysis of its phase noise by the impulse sensitivity
+function. The table below keeps each finding with the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The tails ran 1.4 to 1.5 times their design current (3.00 to 3.28 mA of coil DC a
+       tank at band 4 against 2.15 mA), and the coupling ratio rode on switch drops.
+     - Serious
+     - Tails drawn in 4 um fingers as the reference unit; one switch a tail group at the
+       reference's density, the segments' switches driven by B AND EN; the reference unit
+       held at the tails' drain voltage by a replica of the coupler pair on VBC, and the
+       core tails by cascode slices on VBC. Design values raised to keep the swing
+       (28 units a core and 28 a coupler at band 4). Design notes 20 to 23.
+     - tail (tail_current: every tail within 5 % of its design at every band code and
+       corner, from a running transient); model (``sigma_m_pct``).
+   * - D2
+     - Noise on NB pushes all four tails in step (357 MHz/V at tt), which the linear
+       estimate at the bias point cannot see; about -110 dBc/Hz at tt.
+     - Serious
+     - NB and VBC filtered by 2.4 Mohm into 10 pF and 2 pF at the gate side, with kick
+       return capacitors and a 240 ns bypass after EN; the model adds each line's noise
+       through its pushing.
+     - model (bias_noise: the bias lines' share at 1 MHz, -120 dBc/Hz or lower;
+       phase_noise includes it); planted fault ``bias_filter_shorted`` must fail
+       bias_noise; startup (``nb_step_mv``, ``nb_settle_ns``).
+   * - D3
+     - VTUNE at 0 V put 1.707 V on a varactor at band 0, ff_cold, a point no bench ran.
+     - Serious
+     - The tune bench takes its 0 V and VDD points at band 0, the band of the largest
+       swing, and the design values keep that swing under the limit.
+     - tune (device_voltage, ``band0_vtune0_ghz``, ``monotonic_0_to_vdd``).
+   * - D4
+     - The production test cannot see the Q half.
+     - Serious
+     - Not built in this step: a test select and a detector for each half.
+     - Listed in ``signoff/pending`` until built.
+   * - D5
+     - The enable edge left 1.2 to 2.9 mV on both tanks, which drowned the 45 uV seeds.
+     - Moderate
+     - The wrong-sequence seed is about 30 mV, and the bench prints the residue and the lag
+       one nanosecond after the seed.
+     - startup (``residue_mv``, ``runN_lag_seed_deg``, ``runN_lag_final_deg``, startup).
+   * - D6
+     - VPK fell from 0.69 to 0.38 V after a band step and the open plates swung to -0.4 V.
+     - Moderate
+     - Every bottom plate rests at VPK through its own resistor in both states, and the
+       bit lines reach the switches through resistors. Design note 26.
+     - tune (off_plate_min, ``vpk_min_v``, ``vpk_max_v``).
+   * - D7
+     - ``make osc`` failed on a fresh clone for want of the drawn core's netlist.
+     - Serious for a user
+     - Every make target that simulates builds the layout first.
+     - ``tests/test_makefile.py`` (dry runs of every target).
+   * - D8
+     - The buffers spent half the supply for twice the needed swing, and supply_current
+       was judged at band 4 alone.
+     - Moderate
+     - Buffers at half their former quiescent current (1:8 from the VBB replica) into a
+       910 ohm load. The osc bench's replica of the buffer load had stayed at the first
+       circuit's geometry, which overstated the old buffer current, and now follows the
+       load (a test keeps them equal).
+     - tune (``vpp_min_mv`` and ``idd_bN_ma`` at every band code and corner), osc
+       (supply_current).

@@ -18,11 +18,11 @@ sys.path.insert(0, ROOT)
 from troq import runs, steps, waveform  # noqa: E402
 from troq.runs import RunError  # noqa: E402
 
-CORE_BENCHES = ("osc", "quad", "tune", "startup", "count", "countidle", "skew")
+CORE_BENCHES = ("osc", "quad", "tune", "tail", "startup", "count", "countidle", "skew")
 OTHER_SOURCES = {"divider": "schematic", "model": "model", "logic": "RTL", "flow": "routed netlist"}
 CONTROLS = (0.2, 0.6, 1.0)
 BANDS = range(8)
-SECTIONS = ("run", "rows", "core", "operating", "tuning", "kvco", "kvco_halves", "coverage",
+SECTIONS = ("run", "rows", "core", "operating", "supply", "tuning", "kvco", "kvco_halves", "coverage",
             "mismatch", "count", "detector", "timing")
 RANGE_GHZ = (2.36, 2.50)
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -220,8 +220,17 @@ OPERATING = [
     ("Least differential swing at the outputs", "mVpp", "tune", "vpp_min_mv", "post.log", 1, 4),
     ("Tank peak above VDD", "mV", "tune", "excursion_mv", "post.log", 1, 3),
     ("Largest LV device voltage, tune run", "V", "tune", "dev_vmax_v", "post.log", 1, 4),
+    ("Lowest open bank plate, tune run", "V", "tune", "off_plate_min_v", "post.log", 1, 3),
+    ("VPK, lowest over the tune run", "V", "tune", "vpk_min_v", "post.log", 1, 3),
+    ("VPK, highest over the tune run", "V", "tune", "vpk_max_v", "post.log", 1, 3),
+    ("Tail current, worst off its design", "%", "tail", "err_pct", "post.log", 1, 3),
     ("Start-up to within 1 dB", "ns", "startup", "settle_ns", "post.log", 1, 4),
     ("Supply current with EN low", "uA", "startup", "pd_ua", "post.log", 1, 3),
+    ("Tank residue of the enable edge", "mV", "startup", "residue_mv", "post.log", 1, 3),
+    ("Frequency pushing of NB, model", "MHz/V", "model", "k_nb_mhz_per_v", "command.log", 1, 4),
+    ("Frequency pushing of VBC, model", "MHz/V", "model", "k_vbc_mhz_per_v", "command.log", 1, 3),
+    ("Frequency pushing of VDD, model", "MHz/V", "model", "k_vdd_mhz_per_v", "command.log", 1, 4),
+    ("Bias lines' share of the phase noise at 1 MHz", "dBc/Hz", "model", "pn_bias_dbc", "command.log", 1, 4),
     ("Divider chain and converter current", "mA", "divider", "idd_div_ma", "run.log", 1, 3),
 ]
 
@@ -236,6 +245,14 @@ def operating_section(run):
                  for corner in run.names]
         body.append([label, unit, *cells, bench])
     return list_table(["Parameter", "Unit", *run.names, "Bench"], body)
+
+
+def supply_section(run):
+    names = [f"idd_b{band}_ma" for band in BANDS]
+    figures = {corner: run.figures("tune", corner, names) for corner in run.names}
+    body = [[str(band), *[number(figures[corner][f"idd_b{band}_ma"], 4) for corner in run.names]]
+            for band in BANDS]
+    return list_table(["Band", *run.names], body)
 
 
 def band_ends(run, corner):
@@ -443,6 +460,7 @@ def generate(run, rows, sections, label):
         "rows": lambda: rows_section(run, rows),
         "core": lambda: core_section(run),
         "operating": lambda: operating_section(run),
+        "supply": lambda: supply_section(run),
         "tuning": lambda: tuning_section(run),
         "kvco": lambda: kvco_section(run),
         "kvco_halves": lambda: kvco_halves_section(run),

@@ -28,7 +28,7 @@ limit, with the drawn core extracted (the netlist of section 4).
      - Method, step limit
      - Comparison run
      - Frequency against gear, 2 ps
-   * - quad, tune, skew, core, model
+   * - quad, tune, tail, skew, core, model
      - trapezoidal, 6 ps
      - the core bench of ``signoff/troq_qvco.toml``: the drawn core with the loads of
        quad, every band at 0.6 V, each measured over its last 2.5 ns
@@ -115,15 +115,18 @@ does not find them.
 
 ``make layout`` draws the core, has ``signoff extract`` write Magic's netlist of it
 (capacitance only, written only when the layout matches its schematic), and then writes
-that netlist again with the parallel fingers of its tails and tail switches merged
-(``layout/merge_parallel.py``, gates NB and ENT). The ``extracted`` key of ``troq_qvco`` in
-both configurations names the merged netlist, so every bench simulates it, and signoff's
-lvs check matches it against the schematic again.
+that netlist again with the parallel fingers of its tails, tail switches and tail
+cascodes merged (``layout/merge_parallel.py``, gates NB, ENT, BE0 to BE2 and VBC). The
+``extracted`` key of ``troq_qvco`` in both configurations names the merged netlist, so every
+bench simulates it, and signoff's lvs check matches it against the schematic again.
 
-Magic writes every gate stripe as a transistor of its own, 128 in all. Fingers of one
-model, width and length on NB or ENT whose drain, source and bulk join the same nets are
-one device, and each such group becomes one instance with ``m`` set to its number of
-fingers, which leaves 112 instances. Their junction areas and perimeters are summed on the
+Magic writes every gate stripe as a transistor of its own, 476 in all, because the tails
+are drawn in 4 um fingers and their switches and cascodes in 2 um fingers, the fingers of
+their replicas in the bias block. Fingers of one model, width and length on one of those
+gates whose drain, source and bulk join the same nets are one device, and each such group
+becomes one instance with ``m`` set to its number of fingers, which leaves 96 instances.
+Every group on NB is renamed from its drain and source nets (``XNB_xci_td_xci_ts`` for the
+I core's base tail), so the tail bench can probe each tail group's current. Their junction areas and perimeters are summed on the
 net that each side joins, so the total is unchanged. A finger that Magic writes with
 ``as=0`` gets, before the sum, the junctions that the kit's subcircuit computes for it in
 that case, which is how it simulated before. Every other line passes unchanged.
@@ -140,6 +143,6 @@ quad bench's 100-sample sweep on it gave 34 samples over 1 degree and one over 3
 a current ratio, whose share of the quadrature error is about a tenth of the capacitance
 term, and on the switches it moves an on-resistance in series with a current source.
 
-At the nominal corner the merge changes no figure: with every group merged, the osc,
-startup and quad runs at tt printed the same figures, digit for digit, as the CI run of
-commit aea8ee0 on Magic's own netlist.
+At the nominal corner the merge changed no figure when it was introduced: with every group
+merged, the osc, startup and quad runs at tt printed the same figures, digit for digit, as
+the CI run of commit aea8ee0 on Magic's own netlist.

@@ -184,20 +184,33 @@ def seeded_tanks(residue, seed, q_lead_deg):
 
 
 def test_seed_figures_known():
-    residue, lag = startup_post.seed_figures(*seeded_tanks(3e-3, 30e-3, 90))
+    residue, lag = startup_post.seed_figures(*seeded_tanks(3e-3, 30e-3, 90), 2.6e9)
     assert residue == pytest.approx([3e-3, 3e-3], rel=0.01)
     assert lag == pytest.approx(-90, abs=0.5)
-    residue, lag = startup_post.seed_figures(*seeded_tanks(1.5e-3, 30e-3, -90))
+    residue, lag = startup_post.seed_figures(*seeded_tanks(1.5e-3, 30e-3, -90), 2.6e9)
     assert residue == pytest.approx([1.5e-3, 1.5e-3], rel=0.01)
     assert lag == pytest.approx(90, abs=0.5)
+
+
+def test_seed_lag_of_cores_not_yet_locked():
+    """Q 3 % off I's frequency: the fit at the final frequency reads the mean lag."""
+    t = np.arange(0, 7e-9, 1e-12)
+    tank_i = 30e-3 * np.sin(2 * np.pi * 2.6e9 * t)
+    start = startup_post.T_SEED + startup_post.SEED_LAG[0]
+    centre = start + np.floor(1.5e-9 * 2.6e9) / 2.6e9 / 2
+    tank_q = 30e-3 * np.sin(2 * np.pi * 2.6e9 * (1.03 * (t - centre) + centre) + np.radians(90))
+    _, lag = startup_post.seed_figures(t, tank_i, tank_q, 2.6e9)
+    assert lag == pytest.approx(-90, abs=1)
 
 
 def test_seed_figures_without_oscillation():
     t, tank_i, tank_q = seeded_tanks(3e-3, 30e-3, 90)
     with pytest.raises(ExtractionError):
-        startup_post.seed_figures(t, tank_i, np.zeros_like(t))
+        startup_post.seed_figures(t, tank_i, np.zeros_like(t), 2.6e9)
     with pytest.raises(ExtractionError):
-        startup_post.seed_figures(t[t < 5e-9], tank_i[t < 5e-9], tank_q[t < 5e-9])
+        startup_post.seed_figures(t[t < 5e-9], tank_i[t < 5e-9], tank_q[t < 5e-9], 2.6e9)
+    with pytest.raises(ExtractionError):
+        startup_post.seed_figures(t, tank_i, tank_q, 1.0e9)
 
 
 def test_startup_seed_time_matches_deck():

@@ -15,7 +15,7 @@ from troq.runs import RunError
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
-CASE_SECTIONS = "run,rows,core,operating,tuning,kvco,kvco_halves,coverage,mismatch,count"
+CASE_SECTIONS = "run,rows,core,operating,supply,tuning,kvco,kvco_halves,coverage,mismatch,count"
 
 
 def load(name):
@@ -88,6 +88,13 @@ def test_known_answers(case, tmp_path):
 
     operating = cells(section(text, "operating"))
     assert operating[operating.index("Divider chain and converter current") + 2] == "1.82"
+    assert operating[operating.index("Frequency pushing of VDD, model") + 2:][:2] == ["-290.1", "-290.1"]
+    assert operating[operating.index("Tail current, worst off its design") + 2] == "2.09"
+
+    # supply current by band: band 7 at tt and band 4 at ss_cold
+    supply = cells(section(text, "supply"))
+    assert supply[supply.index("7") + 1] == "9.4"
+    assert supply[supply.index("4") + 2] == "7.9"
 
 
 def test_worst_sample_in_both_orders(case, tmp_path):
