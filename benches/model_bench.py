@@ -37,7 +37,7 @@ PUSH_CYCLES = 5          # whole periods in the 3 ns read, at least 5 above 2 GH
 BIAS_LINES  = ("nb", "vbc")
 PROBE       = 2.4e9      # small-signal capacitance at the bias point
 SKEW_BANDS  = (0, 3)     # the skew bench's
-SEEDS       = range(1, 11)
+SEEDS       = range(1, 31)
 SPREAD_AT   = "tt"       # the corner of the quad bench's mismatch run
 ERROR_LINE  = re.compile(r"^\s*(error\b|error:|fatal)|timestep too small|simulation\(s\) aborted|"
                          r"interrupted due to error|unable to open|unknown subckt|undefined parameter", re.I)

@@ -14,7 +14,7 @@ from troq import waveform  # noqa: E402
 
 STOP     = 8e-9
 MEASURED = 4e-9
-UNIT_W   = 4e-6      # one tail unit, 4u/0.5u
+UNIT_W   = 8e-6      # one tail unit, 8u/1u
 UNIT_A   = 50e-6     # a unit at the bench's 50 uA reference
 BANDS    = range(8)
 TAILS    = {"xci": "troq_lc_core", "xcq": "troq_lc_core", "xki": "troq_coupler", "xkq": "troq_coupler"}

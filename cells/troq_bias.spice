@@ -15,7 +15,7 @@
 * reference stack
 XRAB  IREF  nbr   VSS   rppd w=0.5u l=15.4u                    ; 8 kohm, 0.4 V lifts VBC over the unit's gate
 XMC   nbr   IREF  x     VSS  sg13_lv_nmos w=4u   l=0.13u ng=2  ; 2u fingers at half the pair's density match its 12u fingers
-XMR   x     nbr   rs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; unit: 50 uA
+XMR   x     nbr   rs    VSS  sg13_lv_nmos w=8u   l=1u          ; unit: 50 uA
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch
 
 * NB and VBC filters
@@ -86,7 +86,7 @@ XB2IP BE2   b2b   VDD   VDD  sg13_lv_pmos w=4u   l=0.13u
 XB2IN BE2   b2b   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u
 
 * PMOS mirror fed from NB, on only with EN
-XMF   fx    NB    fs    VSS  sg13_lv_nmos w=4u   l=0.5u        ; one unit, 50 uA
+XMF   fx    NB    fs    VSS  sg13_lv_nmos w=8u   l=1u          ; one unit, 50 uA
 XMFC  pd    VBC   fx    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2  ; holds the unit at x, as in the reference
 XMFS  fs    ENT   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch, gated by EN
 XMPD  pd    pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; PMOS diode

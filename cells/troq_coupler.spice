@@ -24,14 +24,14 @@ XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2   ; 12u fingers as drawn, whose Vgs the replica matches
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2 
 
-* tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
-XMT   cs    NB    ts   VSS  sg13_lv_nmos w=96u  l=0.5u  ng=24  ; 24 units, 1.2 mA
+* tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit
+XMT   cs    NB    ts   VSS  sg13_lv_nmos w=192u  l=1u    ng=24  ; 24 units, 1.2 mA
 XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
-XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1
+XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=8u  l=1u    ng=1
 XMS0  s0    BE0   VSS  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2
+XMT1  cs    NB    s1   VSS  sg13_lv_nmos w=16u  l=1u    ng=2
 XMS1  s1    BE1   VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
-XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMT2  cs    NB    s2   VSS  sg13_lv_nmos w=32u  l=1u    ng=4
 XMS2  s2    BE2   VSS  VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
 
 * cascodes

@@ -26,14 +26,14 @@ XMK0  tail  VBC  d0    VSS  sg13_lv_nmos w=12u  l=0.13u ng=6
 XMK1  tail  VBC  d1    VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 XMK2  tail  VBC  d2    VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
 
-* tail: base and band segments of 4u/0.5u units at 50 uA, 2u of switch a unit
-XMT   td    NB   ts    VSS  sg13_lv_nmos w=64u  l=0.5u  ng=16  ; 16 units, 0.8 mA
+* tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit
+XMT   td    NB   ts    VSS  sg13_lv_nmos w=128u  l=1u    ng=16  ; 16 units, 0.8 mA
 XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=16
-XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=12u  l=0.5u  ng=3
+XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=24u  l=1u    ng=3
 XMS0  s0    BE0  VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=3
-XMT1  d1    NB   s1    VSS  sg13_lv_nmos w=24u  l=0.5u  ng=6
+XMT1  d1    NB   s1    VSS  sg13_lv_nmos w=48u  l=1u    ng=6
 XMS1  s1    BE1  VSS   VSS  sg13_lv_nmos w=12u   l=0.13u ng=6
-XMT2  d2    NB   s2    VSS  sg13_lv_nmos w=48u  l=0.5u  ng=12
+XMT2  d2    NB   s2    VSS  sg13_lv_nmos w=96u  l=1u    ng=12
 XMS2  s2    BE2  VSS   VSS  sg13_lv_nmos w=24u   l=0.13u ng=12
 
 * fixed tank capacitance

@@ -16,10 +16,10 @@ from troq.waveform import ExtractionError  # noqa: E402
 CELL = """
 .subckt tail P N BE2 BE1 BE0 NB VBC ENT VDD VSS
 XMK   tail  VBC  td    VSS  sg13_lv_nmos w=8u   l=0.13u ng=4
-XMT   td    NB   ts    VSS  sg13_lv_nmos w=8u   l=0.5u  ng=2   ; base
+XMT   td    NB   ts    VSS  sg13_lv_nmos w=16u  l=1u    ng=2   ; base
 XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2
-XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1
-XMT2  d2    NB   s2    VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=8u   l=1u    ng=1
+XMT2  d2    NB   s2    VSS  sg13_lv_nmos w=32u  l=1u    ng=4
 .ends tail
 """
 
@@ -80,12 +80,12 @@ def test_ratio_catches_a_factor_of_two_and_a_reversed_group():
 
 def test_a_cell_without_a_base_fails():
     with pytest.raises(tail_post.TailError):
-        tail_post.groups("xci", "XMT0  d0 NB s0 VSS sg13_lv_nmos w=4u l=0.5u\n")
+        tail_post.groups("xci", "XMT0  d0 NB s0 VSS sg13_lv_nmos w=8u l=1u\n")
 
 
 def test_a_fractional_unit_fails():
     with pytest.raises(tail_post.TailError):
-        tail_post.groups("xci", "XMT  td NB ts VSS sg13_lv_nmos w=6u l=0.5u\n")
+        tail_post.groups("xci", "XMT  td NB ts VSS sg13_lv_nmos w=12u l=1u\n")
 
 
 def test_a_stopped_tank_fails():
