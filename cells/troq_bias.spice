@@ -26,11 +26,11 @@ XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF, corner ne
 
 * kick return: each enable line hands back the channel charge that its units take,
 * so a band step leaves NB and VBC within a few millivolts
-XCNK  ENT   NB    cap_cmim w=13.4u l=13.4u
+XCNK  ENT   NB    cap_cmim w=22.8u l=22.8u
 XCVK  ENT   VBC   cap_cmim w=8u    l=8u
-XCK0  BE0   NB    cap_cmim w=3.8u l=3.8u
-XCK1  BE1   NB    cap_cmim w=5.5u l=5.5u
-XCK2  BE2   NB    cap_cmim w=7.7u l=7.7u
+XCK0  BE0   NB    cap_cmim w=6.7u l=6.7u
+XCK1  BE1   NB    cap_cmim w=9.7u l=9.7u
+XCK2  BE2   NB    cap_cmim w=13.6u l=13.6u
 XCV0  BE0   VBC   cap_cmim w=1.8u l=1.8u
 XCV1  BE1   VBC   cap_cmim w=2.6u l=2.6u
 XCV2  BE2   VBC   cap_cmim w=3.7u l=3.7u
