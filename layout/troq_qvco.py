@@ -371,14 +371,14 @@ def lane(cv, net, x, y1, y2, width=0.5):
 
 CORE_PAIR           = (32.0, 0.13, 4)      # troq_lc_core XM1, XM2
 CORE_CASCODES       = ((64.0, 0.13), (12.0, 0.13), (24.0, 0.13), (48.0, 0.13))   # XMK, XMK0, XMK1, XMK2
-CORE_TAIL           = (64.0, 0.50)         # troq_lc_core XMT
-CORE_SEGMENTS       = ((12.0, 0.50), (24.0, 0.50), (48.0, 0.50))  # XMT0, XMT1, XMT2
+CORE_TAIL           = (128.0, 1.0)         # troq_lc_core XMT
+CORE_SEGMENTS       = ((24.0, 1.0), (48.0, 1.0), (96.0, 1.0))     # XMT0, XMT1, XMT2
 CORE_SWITCH         = (32.0, 0.13)         # troq_lc_core XMS
 CORE_BAND_SWITCH    = ((6.0, 0.13), (12.0, 0.13), (24.0, 0.13))   # XMS0, XMS1, XMS2
 CORE_CAP            = 24.2                 # troq_lc_core XCFP, XCFN side
 COUPLER_PAIR        = (24.0, 0.13, 2)      # troq_coupler XMCP, XMCN
-COUPLER_TAIL        = (96.0, 0.50)         # troq_coupler XMT
-COUPLER_SEGMENTS    = ((4.0, 0.50), (8.0, 0.50), (16.0, 0.50))    # XMT0, XMT1, XMT2
+COUPLER_TAIL        = (192.0, 1.0)         # troq_coupler XMT
+COUPLER_SEGMENTS    = ((8.0, 1.0), (16.0, 1.0), (32.0, 1.0))      # XMT0, XMT1, XMT2
 COUPLER_SWITCH      = (48.0, 0.13)         # troq_coupler XMS
 COUPLER_BAND_SWITCH = ((2.0, 0.13), (4.0, 0.13), (8.0, 0.13))     # XMS0, XMS1, XMS2
 COUPLER_CASCODE     = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
@@ -389,7 +389,7 @@ VARACTOR            = (72.0, 0.50, 4)      # troq_varactor XM1
 BANK_CAPS           = (11.3, 14.8, 19.7)   # troq_bank XC0P ... XC2N sides
 BANK_SWITCHES       = ((24.0, 0.13), (48.0, 0.13), (96.0, 0.13))  # troq_bank XS0, XS1, XS2
 BANK_PARK           = (0.5, 37.0)          # troq_bank XR0P ... XR2N, rhigh width and length
-TAIL_FINGER         = 4.0                  # troq_bias XMR, the reference unit
+TAIL_FINGER         = 8.0                  # troq_bias XMR, the reference unit
 SWITCH_FINGER       = 2.0                  # troq_bias XMRS, the unit's switch replica
 CASCODE_FINGER      = 2.0                  # troq_bias XMC, the unit's cascode replica
 BANK_FINGER         = 48.0                 # widest bank switch finger, the height of the bank row
@@ -401,9 +401,9 @@ TAIL_WIDTH = {"td": 1.4, "ts": 1.4, "cs": 1.4, "cts": 1.4, "tail": 1.4, "d2": 0.
 
 class Row:
     """Units of one row with their tracks above and below and the gap between units.
-    A centred row shares its centre line with the other centred rows. A spilling
-    row is right-aligned like the others but may run out of the devices column to
-    the left, where the tank columns hold no capacitor."""
+    A row is right-aligned, or a centred row shares its centre line with the other
+    centred rows. A spilling row may run out of the devices column to the left,
+    below the tank columns' capacitors and ports."""
 
     def __init__(self, name, units, above, below, gap=0.6, centred=False, spill=False):
         self.name, self.units, self.above, self.below = name, units, above, below
@@ -515,20 +515,23 @@ def plan_rows(crossed):
     """Rows of one half from the bottom up."""
     rows = []
 
-    # tail switches, one row for each tail: band segments and enable
-    for name, drain, prefix, bands, enable in (("core switches", "ts", "s", CORE_BAND_SWITCH, CORE_SWITCH),
-                                               ("coupler switches", "cts", "cs", COUPLER_BAND_SWITCH, COUPLER_SWITCH)):
-        units = [switch(size, f"{prefix}{bit}", f"BE{bit}") for bit, size in enumerate(bands)]
+    # Both tails' switches share one row, the core's next to the lanes. That saves
+    # about the height that the 8 um tail fingers add, so the bank gate lanes, whose
+    # wiring slows the band bits, keep their length.
+    units, nets = [], []
+    for drain, prefix, bands, enable in (("cts", "cs", COUPLER_BAND_SWITCH, COUPLER_SWITCH),
+                                         ("ts", "s", CORE_BAND_SWITCH, CORE_SWITCH)):
+        units += [switch(size, f"{prefix}{bit}", f"BE{bit}") for bit, size in enumerate(bands)]
         units.append(switch(enable, drain, "ENT"))
-        above = tracks_of([drain] + [f"{prefix}{bit}" for bit in range(3)]) + [("VSS", 2.0)]
-        below = [("ENT", 0.5)] + [(f"BE{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)]
-        rows.append(Row(name, units, above, below))
+        nets = [drain] + [f"{prefix}{bit}" for bit in range(3)] + nets
+    below = [("ENT", 0.5)] + [(f"BE{bit}", 0.5) for bit in range(3)] + [("VSS", 0.8)]
+    rows.append(Row("tail switches", units, tracks_of(nets) + [("VSS", 2.0)], below, spill=True))
 
     # tails, drains above sources
     for name, groups in zip(("lower tails", "band tails", "upper tails"), tail_rows()):
         nets = list(dict.fromkeys([drain for *_, drain, _ in groups] + [source for *_, source in groups]))
         rows.append(Row(name, palindrome(groups, "NB"), tracks_of(nets), [("NB", 0.6), ("VSS", 0.8)],
-                        gap=0.3, centred=True))
+                        gap=0.3, centred=True, spill=True))
 
     # core tail cascodes, the base slice next to the lanes
     slices = [Unit(CASCODE_FINGER, length, fingers_of(width, CASCODE_FINGER), "tail", "VBC", source)
@@ -749,7 +752,7 @@ def draw_half(cv, crossed):
         if row.centred:
             start = round(CENTRE_X - row_width(row) / 2, 2)
         rise, drop = row_height(row.units, row.above, row.below)
-        inside = start >= DEVICES_X or (row.spill and start > SPILL_X and SPILL_Y[0] < y - drop and y + rise < SPILL_Y[1])
+        inside = start >= DEVICES_X or (row.spill and start > SPILL_X and SPILL_Y[0] <= y - drop and y + rise < SPILL_Y[1])
         if not inside:
             raise RuntimeError(f"row {row.name} runs out of the devices column beside a tank capacitor")
         tracks = mos_row(cv, start, y, row.units, row.above, row.below, lane_end, gap=row.gap)
