@@ -27,8 +27,8 @@ XR1N  b1n  VPK  VSS  rhigh w=0.5u l=37u
 XS1   b1p  B1   b1n  VSS  sg13_lv_nmos w=48u  l=0.13u ng=8 ; near twice bit 0 in effect
 
 * bit 2
-XC2P  P    b2p  cap_cmim w=19.7u l=19.7u                   ; four times bit 0 in effect
-XC2N  N    b2n  cap_cmim w=19.7u l=19.7u
+XC2P  P    b2p  cap_cmim w=20.3u l=20.3u                   ; four times bit 0 in effect
+XC2N  N    b2n  cap_cmim w=20.3u l=20.3u
 XR2P  b2p  VPK  VSS  rhigh w=0.5u l=37u
 XR2N  b2n  VPK  VSS  rhigh w=0.5u l=37u
 XS2   b2p  B2   b2n  VSS  sg13_lv_nmos w=96u  l=0.13u ng=16 ; four times bit 0 in effect

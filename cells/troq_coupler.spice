@@ -21,8 +21,8 @@ XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed,
 XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 
 * coupling pair
-XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2   ; 12u fingers as drawn, whose Vgs the replica matches
-XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=24u  l=0.13u ng=2 
+XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=30u  l=0.13u ng=2   ; 15u fingers as drawn, sized so the tail drains sit where the replica puts its unit
+XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=30u  l=0.13u ng=2 
 
 * tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit
 XMT   cs    NB    ts   VSS  sg13_lv_nmos w=192u  l=1u    ng=24  ; 24 units, 1.2 mA
