@@ -19,10 +19,10 @@ XMR   x     nbr   rs    VSS  sg13_lv_nmos w=8u   l=1u          ; unit: 50 uA
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch
 
 * NB and VBC filters
-XRNB  nbr   NB    VSS   rhigh w=0.5u l=734u                    ; 2.4 Mohm
-XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, corner near 7 kHz
-XRVB  IREF  VBC   VSS   rhigh w=0.5u l=734u                    ; 2.4 Mohm
-XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF, corner near 33 kHz
+XRNB  nbr   NB    VSS   rhigh w=0.5u l=153u                    ; 0.5 Mohm, small enough that gate leakage leaves no offset
+XCNB  NB    VSS   cap_cmim w=82u l=82u                         ; 10 pF, with the tail gates a corner near 15 kHz
+XRVB  IREF  VBC   VSS   rhigh w=0.5u l=153u                    ; 0.5 Mohm
+XCVB  VBC   VSS   cap_cmim w=37u l=37u                         ; 2 pF, corner near 0.15 MHz
 
 * kick return: each enable line hands back the channel charge that its units take,
 * so a band step leaves NB and VBC within a few millivolts

@@ -13,8 +13,8 @@
 .subckt troq_coupler TP TN GP GN BE2 BE1 BE0 VBC NB ENT VDD VSS
 
 * gate coupling
-XRSP  GP    gsp   VSS  rppd w=0.5u l=1.93u                  ; 1 kohm for the least skew, a wrong sequence ends within 14 ns
-XRSN  GN    gsn   VSS  rppd w=0.5u l=1.93u
+XRSP  GP    gsp   VSS  rppd w=0.5u l=0.7u                   ; 0.4 kohm, with XCAP the lag that 1 kohm gave into 54 fF
+XRSN  GN    gsn   VSS  rppd w=0.5u l=0.7u
 XCAP  gsp   gatep cap_cmim w=10u l=10u                      ; 150 fF
 XCAN  gsn   gaten cap_cmim w=10u l=10u
 XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed, corner far below 2.4 GHz

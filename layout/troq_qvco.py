@@ -382,7 +382,7 @@ COUPLER_SEGMENTS    = ((8.0, 1.0), (16.0, 1.0), (32.0, 1.0))      # XMT0, XMT1, 
 COUPLER_SWITCH      = (48.0, 0.13)         # troq_coupler XMS
 COUPLER_BAND_SWITCH = ((2.0, 0.13), (4.0, 0.13), (8.0, 0.13))     # XMS0, XMS1, XMS2
 COUPLER_CASCODE     = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
-COUPLER_SERIES      = 1.93                 # troq_coupler XRSP, XRSN length
+COUPLER_SERIES      = 0.7                  # troq_coupler XRSP, XRSN length
 COUPLER_BIAS        = 40.0                 # troq_coupler XRBP, XRBN length
 COUPLER_CAP         = 10.0                 # troq_coupler XCAP, XCAN side
 VARACTOR            = (72.0, 0.50, 4)      # troq_varactor XM1
@@ -694,7 +694,7 @@ def draw_passives(cv, y0, note):
 
     # series resistors beside them
     for level, (middle, port) in enumerate((("su", "U"), ("sl", "L"))):
-        start = x0 + FOLDED + 5.0 + level
+        start = x0 + FOLDED + 5.0 + level * max(1.0, COUPLER_SERIES + 1.2)
         resistor(cv, start, levels[level], COUPLER_SERIES, middle, port)
         heads += [(start - 0.43, levels[level] + 0.48, middle),
                   (start + COUPLER_SERIES + 0.13, levels[level] + 0.48, port)]

@@ -15,7 +15,7 @@ from troq.runs import RunError
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
-CASE_SECTIONS = "run,rows,core,operating,supply,tuning,kvco,kvco_halves,coverage,mismatch,count"
+CASE_SECTIONS = "run,rows,core,operating,supply,model_figures,model_pushing,tuning,kvco,kvco_halves,coverage,mismatch,count"
 
 
 def load(name):
@@ -90,6 +90,11 @@ def test_known_answers(case, tmp_path):
     assert operating[operating.index("Divider chain and converter current") + 2] == "1.82"
     assert operating[operating.index("Frequency pushing of VDD, model") + 2:][:2] == ["-290.1", "-290.1"]
     assert operating[operating.index("Tail current, worst off its design") + 2] == "2.09"
+
+    pushing = cells(section(text, "model_pushing"))
+    assert pushing[pushing.index("Bias lines' share (dBc/Hz, limit -120)") + 1] == "-131.7"
+    figures = cells(section(text, "model_figures"))
+    assert figures[figures.index("m") + 1] == "0.387"
 
     # supply current by band: band 7 at tt and band 4 at ss_cold
     supply = cells(section(text, "supply"))
