@@ -13,8 +13,8 @@
 .subckt troq_coupler TP TN GP GN BE2 BE1 BE0 VBC NB ENT VDD VSS
 
 * gate coupling
-XRSP  GP    gsp   VSS  rppd w=0.5u l=0.7u                   ; 0.4 kohm, with XCAP the lag that 1 kohm gave into 54 fF
-XRSN  GN    gsn   VSS  rppd w=0.5u l=0.7u
+XRSP  GP    gsp   VSS  rppd w=2u   l=3.6u                   ; 0.5 kohm, wide because the I-Q lag follows its mismatch
+XRSN  GN    gsn   VSS  rppd w=2u   l=3.6u
 XCAP  gsp   gatep cap_cmim w=10u l=10u                      ; 150 fF
 XCAN  gsn   gaten cap_cmim w=10u l=10u
 XRBP  gatep VBC   VSS  rppd w=0.5u l=40u                    ; 20 kohm bias feed, corner far below 2.4 GHz

@@ -297,7 +297,13 @@ With the tails at their design current the tank swing fell, the coupler pair no 
 switched fully, and the skew bench on the drawn core read 0.403 degree per fF at tt and
 0.511 at ss_cold against the 0.4 limit (coupling ratio 0.34 at ss_cold, lag 64 degrees).
 The coupling capacitors were raised from 54 fF to 150 fF, which brings more of the other
-tank's swing to the pair's gates, and the skew bench read 0.313 and 0.380.
+tank's swing to the pair's gates, and the skew bench read 0.313 and 0.380. The 1 kohm
+series gate resistors then gave the coupling path a lag near 65 degrees, and their own
+thermal noise, which the larger capacitors pass on to the pair's gates, made 28 % of the
+model's noise current at ff_hot, which read -108.8 dBc/Hz against the -108 limit. With
+0.4 kohm, which gives the 150 fF capacitors the time constant that 1 kohm gave 54 fF, the
+skew bench read 0.238 and 0.299 degree per fF at tt and ss_cold and the model -110.9 dBc/Hz
+at ff_hot. The full-amplitude start in the wrong sequence still ends within 11 ns at tt.
 
 29. Bank bit lines slowed by their own wiring
 =============================================
@@ -317,3 +323,43 @@ until ``{$bit}`` was used (its post now checks the pins against the stated setti
 ngspice's integrated noise the per-device totals of OSDI devices are wrong while their
 spectra are right, so the model reads the spectra only, and after a swept ``.noise`` the
 integrated plot is current, so the deck selects the spectrum by name.
+
+31. Operating point with EN low
+===============================
+
+With EN low the tail nodes of the cores and couplers are held by nothing but leakage, and
+at ss_cold ngspice's direct operating point failed and fell back to a transient op. That
+op ends long before the bias filters settle, so the start-up bench began with NB at
+0.19 V in place of 0.56 V and nothing oscillated within its 54 ns. The configuration now
+sets ``rshunt=1e12``, a 1 Tohm resistor from every node to ground, with which the direct
+operating point converges at every corner. Across the filter resistor it moves NB by
+under a microvolt.
+
+32. Coupling ratio spread
+=========================
+
+The model's mismatch samples gave a spread of the I coupling ratio over the Q one of
+0.99 % with 4u/0.5u tail units (30 samples, schematic cores and couplers), against the
+0.6 % that the design review budgeted. The switch drops no longer set it; the units' own
+threshold spread does. The units were made 8u/1u, four times the area at the same width
+over length, which keeps their overdrive and drain-voltage knee and gave 0.59 %. The model
+now takes 30 samples, because the spread of ten samples is itself uncertain by about a
+quarter. The coupling capacitors (note 28) were in place for both figures.
+
+33. Coupler tails low at ss_hot
+===============================
+
+With the 8u/1u units the coupler tails read 0.950 of their design at ss_hot, band 7, on
+the drawn core, because the pair's common source sat below the replica's drain there.
+The coupler pair was widened from 24 um to 30 um, which lowers its gate voltage at the
+same current and raises the common source, and the worst tail read 2.3 % at ss_hot.
+
+34. Gate leakage across the filter resistor
+===========================================
+
+At ff_hot the tails read 0.977 to 0.947 of their design, core and coupler alike, because NB
+sat 6 to 10 mV below the reference's gate. The tail gates leak a few nanoamperes at 85 C,
+and with 2.4 Mohm in the filter that is the offset. The filter resistors were cut to
+0.5 Mohm. With the 10 pF capacitor and the tail gates the corner is near 15 kHz, and the
+model's bias-line share at 1 MHz stays below -130 dBc/Hz, against the -120 that the project
+holds.

@@ -338,12 +338,13 @@ def stack(cv, net, low, high, x1, y1, x2, y2):
         cv.wire(metal, net, min(x1, x2) - grow, min(y1, y2) - grow, max(x1, x2) + grow, max(y1, y2) + grow)
 
 
-def resistor(cv, x, y, length, first, second):
-    """Horizontal rppd of 0.5 um width, body from x to x + length; M1 heads at both ends."""
-    cv.pcell("rppd", x + length, y, rotation=1, w="0.5u", l=f"{length:.3f}u", b="0")
-    cv.wire("m1", first, x - 0.43, y + 0.02, x - 0.13, y + 0.48)
-    cv.wire("m1", second, x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
-    return (x - 0.43, y + 0.02, x - 0.13, y + 0.48), (x + length + 0.13, y + 0.02, x + length + 0.43, y + 0.48)
+def resistor(cv, x, y, length, first, second, width=0.5):
+    """Horizontal rppd, body from x to x + length and from y to y + width; M1 heads at both ends."""
+    cv.pcell("rppd", x + length, y, rotation=1, w=f"{width:.3f}u", l=f"{length:.3f}u", b="0")
+    top = y + width - 0.02
+    cv.wire("m1", first, x - 0.43, y + 0.02, x - 0.13, top)
+    cv.wire("m1", second, x + length + 0.13, y + 0.02, x + length + 0.43, top)
+    return (x - 0.43, y + 0.02, x - 0.13, top), (x + length + 0.13, y + 0.02, x + length + 0.43, top)
 
 
 def mim(cv, x, y, side, top, bottom):
@@ -382,7 +383,8 @@ COUPLER_SEGMENTS    = ((8.0, 1.0), (16.0, 1.0), (32.0, 1.0))      # XMT0, XMT1, 
 COUPLER_SWITCH      = (48.0, 0.13)         # troq_coupler XMS
 COUPLER_BAND_SWITCH = ((2.0, 0.13), (4.0, 0.13), (8.0, 0.13))     # XMS0, XMS1, XMS2
 COUPLER_CASCODE     = (64.0, 0.13, 2)      # troq_coupler XKP, XKN
-COUPLER_SERIES      = 0.7                  # troq_coupler XRSP, XRSN length
+COUPLER_SERIES      = 3.6                  # troq_coupler XRSP, XRSN length
+COUPLER_SERIES_W    = 2.0                  # troq_coupler XRSP, XRSN width
 COUPLER_BIAS        = 40.0                 # troq_coupler XRBP, XRBN length
 COUPLER_CAP         = 10.0                 # troq_coupler XCAP, XCAN side
 VARACTOR            = (72.0, 0.50, 4)      # troq_varactor XM1
@@ -604,7 +606,7 @@ LANE_WIDTH = {"P": 1.4, "N": 1.4, "VSS": 3.0, "VDD": 0.8, "cu": 0.8, "cl": 0.8, 
 LANE_GAP   = {"B2": 1.2, "B1": 1.2, "B0": 1.2, "BE2": 1.2}
 
 DEVICES     = max([row_width(row) + 1.0 for row in plan_rows(False) if not row.spill]
-                  + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + COUPLER_SERIES + 8.0])
+                  + [COUPLER_BIAS / 2 + COUPLER_CAP + 6.0, COUPLER_BIAS / 2 + 2 * COUPLER_SERIES + 9.0])
 TIP_COLUMN  = (0.0, COLUMN)
 TIN_COLUMN  = (COLUMN + COLUMN_GAP, 2 * COLUMN + COLUMN_GAP)
 DEVICES_X   = TIN_COLUMN[1] + 2.0
@@ -694,10 +696,10 @@ def draw_passives(cv, y0, note):
 
     # series resistors beside them
     for level, (middle, port) in enumerate((("su", "U"), ("sl", "L"))):
-        start = x0 + FOLDED + 5.0 + level * max(1.0, COUPLER_SERIES + 1.2)
-        resistor(cv, start, levels[level], COUPLER_SERIES, middle, port)
-        heads += [(start - 0.43, levels[level] + 0.48, middle),
-                  (start + COUPLER_SERIES + 0.13, levels[level] + 0.48, port)]
+        start = x0 + FOLDED + 5.0 + level * (COUPLER_SERIES + 1.2)
+        resistor(cv, start, levels[level], COUPLER_SERIES, middle, port, COUPLER_SERIES_W)
+        top = levels[level] + COUPLER_SERIES_W - 0.02
+        heads += [(start - 0.43, top, middle), (start + COUPLER_SERIES + 0.13, top, port)]
 
     # tracks
     track_y = levels[-1] + 0.5 + 0.6

@@ -15,7 +15,7 @@ from troq.runs import RunError
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASE = os.path.join(ROOT, "tests", "cases", "datasheet")
-CASE_SECTIONS = "run,rows,core,operating,supply,model_figures,model_pushing,tuning,kvco,kvco_halves,coverage,mismatch,count"
+CASE_SECTIONS = "run,rows,core,operating,supply,model_figures,model_pushing,model_shares,tuning,kvco,kvco_halves,coverage,mismatch,count"
 
 
 def load(name):
