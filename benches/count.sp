@@ -7,22 +7,22 @@ TROQ count: test-mode count at the bands nearest 2.36 and 2.50 GHz, counter RTL 
 * which resets the counter, and each run is written to its own table.
 *
 *   run  phase         TEST high   EN high     state
-*   lo     0 - 330 ns   30 - 320   147 - 270   band_lo at vt_lo
-*   hi   330 - 640 ns  340 - 630   457 - 580   band_hi at vt_hi
+*   lo     0 - 330 ns   30 - 320   122 - 270   band_lo at vt_lo
+*   hi   330 - 640 ns  340 - 630   432 - 580   band_hi at vt_hi
 *
 * The band and control of each run are those of this corner's row in
 * benches/count_points.inc, nearest 2.36 GHz (lo) and 2.50 GHz (hi) by the
 * tune bench at the same corner. A corner without a row stops the run.
 *
 * The window opens 17 to 18 reference cycles after TEST rises, at about 202
-* and 512 ns. EN rises 55 ns before that, with a full-amplitude start in the
+* and 512 ns. EN rises 80 ns before that, with a full-amplitude start in the
 * right sequence 1 ns later, and falls about 28 ns after the window closes,
 * once the DIV4 domain has handed the word back. DIV4 must run true for the
-* 20 ns checked before the window. The first circuit needed 77 ns for that at
-* ss_hot, because NB recovered slowly from the enable kick; with NB now held,
-* 55 ns passed at tt and ss_hot. The VCO is off for the rest of the settle,
-* which keeps the oscillating part of the run to 246 ns. Runs without IREF and
-* with EN low are in countidle.sp.
+* 20 ns checked before the window. The tank is at full swing at once, but the
+* buffer outputs grow with VBB and the dividers wait for NBD, so the first
+* DIV4 edge came 12 to 38 ns after EN, latest at ss_hot in band 5 at 1.0 V.
+* The VCO is off for the rest of the settle, which keeps the oscillating part
+* of the run to 296 ns. Runs without IREF and with EN low are in countidle.sp.
 
 * ---- settings ----------------------------------------------------------------
 .include benches/count_points.inc
@@ -59,8 +59,8 @@ CDIV4 DIV4    0       5f                       ; counter clock input
 * 0.9 pC across TIP-TIN 1 ns after each EN rise, and across TQP-TQN a quarter
 * period later (about 0.85 V differential each, Q lagging I). Start-up itself is
 * the startup bench's job.
-IKICK xdut.tin xdut.tip pulse(0 {0.9e-12/20p} 148n     2p 2p 18p 310n)
-IKICQ xdut.tqn xdut.tqp pulse(0 {0.9e-12/20p} 148.102n 2p 2p 18p 310n)
+IKICK xdut.tin xdut.tip pulse(0 {0.9e-12/20p} 123n     2p 2p 18p 310n)
+IKICQ xdut.tqn xdut.tqp pulse(0 {0.9e-12/20p} 123.102n 2p 2p 18p 310n)
 
 * ---- reference current -------------------------------------------------------
 IIREF 0       IREF    {iref}
@@ -68,8 +68,8 @@ RIREF IREF    0       1meg
 
 * ---- analog controls, each through 1 kohm ------------------------------------
 * VTUNE and B[2:0] are written in the control section from the corner's row.
-VEN   ven     0       pwl(0 0 147n 0 {147n+edge} {vdd} 270n {vdd} {270n+edge} 0
-+                         457n 0 {457n+edge} {vdd} 580n {vdd} {580n+edge} 0)
+VEN   ven     0       pwl(0 0 122n 0 {122n+edge} {vdd} 270n {vdd} {270n+edge} 0
++                         432n 0 {432n+edge} {vdd} 580n {vdd} {580n+edge} 0)
 REN   ven     EN      1k
 VVT   vvt     0       pwl(0 0.2 1 0.2)
 RVT   vvt     VTUNE   1k

@@ -64,16 +64,21 @@ def compose(name, folder, header, netlist, replace=()):
 
 
 def start(deck):
-    """ngspice on a deck in its own folder, its log beside it."""
+    """ngspice on a deck in its own folder, its output and its messages beside it.
+
+    The messages go to a file of their own, because ngspice writes them unbuffered
+    and they landed inside a printed value of the buffered output."""
     log = open(deck.with_suffix(".log"), "w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    messages = open(deck.with_suffix(".err"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=messages)
 
 
 def finish(process, deck):
-    """Wait for a run and fail on its exit code or an error line in its log."""
+    """Wait for a run and fail on its exit code or an error line in its output or messages."""
     code = process.wait()
     text = deck.with_suffix(".log").read_text(errors="replace")
-    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    messages = deck.with_suffix(".err").read_text(errors="replace")
+    bad = [line for line in (text + "\n" + messages).splitlines() if ERROR_LINE.search(line)]
     if code != 0 or bad:
         raise model.ModelError(f"{deck.name} failed (exit {code}): {' | '.join(bad[:3])}")
     return text

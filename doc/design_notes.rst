@@ -363,3 +363,17 @@ and with 2.4 Mohm in the filter that is the offset. The filter resistors were cu
 0.5 Mohm. With the 10 pF capacitor and the tail gates the corner is near 15 kHz, and the
 model's bias-line share at 1 MHz stays below -130 dBc/Hz, against the -120 that the project
 holds.
+
+35. DIV4 late after the enable edge
+===================================
+
+Once the count bench took its points from the tune bench at each corner, the ss_hot run in
+band 5 at 1.0 V failed: the first DIV4 period before the window held three VCO periods, not
+four. The tank was at full swing 1 ns after EN, but the buffer outputs grew only as VBB
+settled through the buffers' 20 kohm gate feeds, and the dividers, biased from NBD, did not
+toggle until their input reached about 0.6 Vpp differential. The first DIV4 edge came
+37.6 ns after EN, inside the 20 ns that the bench checks before the window. Faster NBD and
+divider bias replicas (twice and four times the current) moved it only to about 30 ns, so
+the cells were left as they were. The tester waits 1 us after EN, and the bench now raises
+EN 80 ns before the window instead of 55 ns. The latest first DIV4 edge is noted in the
+count bench's header.
