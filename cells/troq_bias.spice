@@ -6,7 +6,7 @@
 * under a replica of the coupler pair and the core cascodes, whose gates are
 * on VBC, so its drain is held where every tail unit's drain is held, and it
 * sees one unit's switch in its source. NB and VBC reach the tails through
-* 2 Mohm filters, whose corner lies far below the 1 MHz offset. With EN low
+* 0.5 Mohm filters, whose corner lies far below the 1 MHz offset. With EN low
 * the PMOS mirror starves and VBB and NBD are held at VSS. NBD is live only
 * when EN and TEST are both high.
 
