@@ -11,8 +11,8 @@
 * pulse leaves (about 40 kHz at tt) would swamp it. VDD goes last, because the
 * peak detector and VPK are slow to follow it back.
 * NB and VBC are stepped through 100 pF from a 1 ohm bench source. Their
-* filters (2 Mohm) hold the step for hundreds of microseconds, and the large
-* capacitor holds each line while the others move.
+* filters (0.5 Mohm) with the 100 pF hold the step for about 50 us, and the
+* large capacitor holds each line while the others move.
 
 .include benches/troq_core.inc
 .include benches/troq_pins.inc
