@@ -123,8 +123,17 @@ start kept:
 The model, logic and flow benches and their two faults came in at the same time, about
 15 CPU-minutes in all.
 
+The repair of the bias after the design review of the drawn macro (TROQ design review
+record, section 6) added the tail bench (8 runs of 8 ns a corner, about 6 CPU-minutes in
+all with its fault), the model's pushing transient and line noise, and 30 in place of ten
+mismatch samples in the model, and lengthened the start-up runs from 44 to 54 ns and the
+oscillating part of the count bench from 246 to 296 ns. The drawn core now extracts 476
+transistors, because the tails are drawn in 4 um fingers and their switches and cascodes
+in 2 um fingers, and its merged netlist has 96 instances.
+
 The table below gives each bench as it stands, with the wall time of each run in the CI
-run of commit f91d8d5, where the runs shared the eight cores of the machine, one run a
+run of commit 5797706 (``.ci/run`` in a fresh clone with an empty HOME), from the times of
+the files that each run wrote. The runs shared the eight cores of the machine, one run a
 core, so that a run's wall time is close to its CPU time. The CPU time of the whole of
 ``make test`` is the figure that .ci/run prints.
 
@@ -140,67 +149,76 @@ core, so that a run's wall time is close to its CPU time. The CPU time of the wh
      - whole
      - 3 x 40 ns
      - 5 corners, fault coupler_reversed at tt: 6
-     - 146 to 158 s
+     - 176 to 193 s
    * - quad
      - core with its loads
      - 116 ns
      - 5 corners, 10 samples: 15
-     - 120 to 156 s
+     - 132 to 155 s
    * - tune
      - core with its loads
      - 143 ns
      - 5
-     - 147 to 191 s
+     - 169 to 190 s
+   * - tail
+     - core with its loads
+     - 8 x 8 ns, each band from its own operating point
+     - 5 corners, fault reference_wide at 5 corners: 10
+     - 65 to 86 s
    * - skew
      - core with its loads
      - 2 x 27 ns
      - tt, ss_cold: 2
-     - 82 to 90 s
+     - 52 to 63 s
    * - startup
      - whole
-     - 4 x 44 ns
+     - 4 x 54 ns
      - 5
-     - 249 to 354 s
+     - 275 to 331 s
    * - count
      - whole, test mode, counter in d_cosim
-     - 640 ns, 246 ns oscillating
+     - 640 ns, 296 ns oscillating
      - 5
-     - 324 to 466 s
+     - 266 to 341 s
    * - countidle
      - whole, test mode, counter in d_cosim
      - 1200 ns, nothing oscillates
      - 5
-     - 45 to 54 s
+     - 26 to 28 s
    * - divider
      - chain and converter
      - 309 ns
      - 5
-     - 44 to 68 s
+     - 46 to 57 s
    * - model (command)
      - core with its loads (10 ns, 30 ns where it has not settled), driven, small-signal
-       and .noise runs, ten mismatch runs of the schematic core at tt
+       and .noise runs, a 37 ns pushing transient, 30 mismatch runs of the schematic
+       cells at tt
      - see the circuit
-     - 5 corners, fault reference_wide at 5 corners: 10
-     - 38 to 74 s
+     - 5 corners, fault bias_filter_shorted at 5 corners: 10
+     - 48 to 77 s, 178 s at tt
    * - logic (command)
      - cocotb bench and reset test in Icarus
      - 38 and 16 checks
      - once, fault top_carry_lost: 2
-     - 35 s
+     - 20 s
    * - flow (command)
      - ORFS on troq_count, one thread
      - synthesis to detailed route
      - once
-     - 247 s
+     - 156 s
    * - core (``signoff/troq_qvco.toml``)
      - drawn core alone with its loads
      - 54 ns
      - 5
-     - 60 to 72 s
+     - 45 to 66 s
 
-``make test`` took 152.8 CPU-minutes in all (user 9095 s, sys 76 s) and 24.5 minutes of
-wall time in that run, with the pytest suite, the layout and its checks, and the four
-planted faults. No single run took more than 8 minutes. A second CI run, on commit
-a5a0b3e with the same benches, took 128.2 CPU-minutes (user 7627 s, sys 63 s) and 19.8
-minutes of wall time, and gave the same figures; the cause of the difference in CPU time
-was not traced.
+``make test`` took 151.2 CPU-minutes in all (user 9018 s, sys 55 s) and 24.6 minutes of
+wall time in that run, with the pytest suite, the layout and its checks, and the five
+planted faults. The machine ran nothing else: its load average was 0.69 when the run
+began and about 8 during it, from the run's own parallel simulations. No single run took
+more than 6 minutes. Before this step, two CI runs with one set of benches read
+152.8 CPU-minutes (commit f91d8d5) and 128.2 CPU-minutes (commit a5a0b3e), and a repeat
+of the last CI run beside other jobs read 205.7, so the figure moves with the machine's
+load by more than the benches that this step added. The cause of the spread between the
+first two was not traced.

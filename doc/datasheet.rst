@@ -22,7 +22,7 @@ The macro has the following features:
 - I/Q phase error within 3 degrees without trim, over corners and mismatch;
 - start-up within 100 ns of enable;
 - differential outputs of at least 400 mVpp into 150 fF each;
-- supply current of at most 12 mA at typical, 1.2 V and 27 C;
+- supply current of at most 12 mA at typical, 1.2 V and 27 C (8.5 mA at band 4);
 - a test-mode counter of the VCO divided by 4, with a 25-bit result;
 - a peak detector output for the tank amplitude.
 
@@ -100,7 +100,9 @@ The modes are given in the table below.
        counter are off.
    * - low
      - low
-     - Power-down. Every tail is open and the outputs rest at VDD.
+     - Power-down. Every tail is open at its source switch and the outputs rest at VDD.
+       IREF still runs down the reference stack, so NB and VBC stay biased, and from VDD
+       only the VPK divider and leakage draw current (0.4 to 3.1 uA).
    * - high
      - high
      - Test. The divider chain runs beside the oscillator, and the counter measures once
@@ -109,8 +111,15 @@ The modes are given in the table below.
      - high
      - The divider has no bias, and the counter ends in DONE with ERR and COUNT 0.
 
+When EN rises, a one-shot bypasses the NB and VBC filters for about 240 ns, so the enable
+kick settles through the reference, and the tanks reach their amplitude within 1 dB in
+9.9 to 17.6 ns. In test mode the first DIV4 edge follows EN by 12 to 38 ns, because the
+buffer outputs grow with their bias and the dividers wait for about 0.6 Vpp at their
+input, so a measurement should start at least 100 ns after EN.
+
 The band code and VTUNE may change while the oscillator runs. The frequency follows within
-one 7 ns step of the tune bench, also for a step from band 0 to 7 and back.
+one 7 ns step of the tune bench, also for a step from band 0 to 7 and back, and the tail
+currents follow the band code.
 
 4. Operating conditions
 =======================
@@ -182,11 +191,24 @@ labels all of them "schematic", because only the core is extracted.
    :end-before: .. end rows.
 
 The corners, and the figures of the benches that the rows do not list, are given in the
-table below. Each row names its bench.
+table below. Each row names its bench. The pushing figures are the frequency's slope with
+a small step on each line, from the model bench's transient on the extracted core.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin operating.
    :end-before: .. end operating.
+
+The supply current depends on the band code, because the tails of the cores and couplers
+grow with it. The table below gives the mean supply current in mA of the macro in normal
+mode at each band code and corner, the largest over that band's points of the tune
+bench's running transient (mean over whole periods, core with its loads).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin supply.
+   :end-before: .. end supply.
+
+The specification's supply row holds at typical, 1.2 V and 27 C, where the osc bench reads
+it at band 4. Band 7 draws the most, 9.6 mA at tt and 10.3 mA at ff_cold.
 
 The drawn core alone was checked and simulated by its own configuration in the same run,
 with the results below.
@@ -247,9 +269,9 @@ worst error in each of the ten fixed-seed mismatch samples at tt, on the extract
 
 The figure below shows the same samples against the 3 degree limit and the 1 degree stretch
 goal. It was drawn by ``make datasheet-plots`` from the values of that run. A longer sweep of
-100 samples on the same commit, recorded in the TROQ long sweeps record, gave 0.147 to
-2.065 degrees, none over 3 degrees and 26 over 1 degree, with a sigma of 0.70 degree at the
-worst point (band 0, 0.6 V).
+100 samples on the same commit, recorded in the TROQ long sweeps record, gave 1.243 degrees
+at worst, none over 3 degrees and 12 over 1 degree, with a sigma of 0.39 degree at the
+worst point (band 2, 0.2 V).
 
 .. image:: quad_mismatch.png
    :alt: Quadrature error of each mismatch sample
@@ -260,21 +282,26 @@ worst point (band 0, 0.6 V).
 The phase noise is an estimate of the Python model, because ngspice has no periodic noise
 analysis (TROQ model, section 1). It takes the noise current across one tank from a .noise
 run at the core's bias point, with every device of the extracted core, the loads and the
-coils, and the tank's capacitance and the amplitude from the model bench's transient. The
-estimate at 1 MHz offset at band 4, VTUNE 0.6 V, is given for each corner in the table of
-section 5 (phase_noise), -112.6 dBc/Hz at ff_hot to -118.0 dBc/Hz at ss_cold in the CI run
-named there, against the specification's -108 dBc/Hz.
+coils, and the tank's capacitance and the amplitude from the model bench's transient. To
+that it adds the noise of the bias lines NB and VBC, which move all four tails in step: each
+line's noise density from .noise, times its frequency pushing from a transient with a small
+step on the line (TROQ model, section 3). The estimate at 1 MHz offset at band 4, VTUNE
+0.6 V, is given for each corner in the table of section 5 (phase_noise), -110.9 dBc/Hz at
+ff_hot to -115.1 dBc/Hz at ff_cold in the CI run named there, against the specification's
+-108 dBc/Hz. The bias lines' share is -125.3 dBc/Hz or lower (bias_noise).
 
-The figure below shows the estimate against offset at tt, from that run's model bench. It
-was drawn by ``benches/plot_model_pn.py`` (``make model-pn`` draws it from a new run).
+The figure below shows the estimate against offset at tt, both terms together, from that
+run's model bench. It was drawn by ``benches/plot_model_pn.py`` (``make model-pn`` draws it
+from a new run).
 
 .. image:: model_pn_tt.png
    :alt: Phase-noise estimate against offset at tt
 
-The estimate is linear and time-invariant. It credits neither the second tank of the QVCO
+The tank term is linear and time-invariant. It credits neither the second tank of the QVCO
 nor the cyclostationary shape of the device noise, and it leaves out flicker noise converted
 up to the carrier and the tail noise near twice the carrier, which the estimate at the bias
-point sees only in common mode.
+point sees only in common mode. The supply's own pushing (section 5) is left out of the
+estimate, because the supply's noise is the user's regulator's.
 
 9. Test mode
 ============
@@ -302,8 +329,9 @@ TROQ production test procedure.
 ==========
 
 The core (cores, couplers, varactors and band banks) is drawn by a KLayout script with the
-PDK's cells and measures 267 by 302 um. Its I and Q halves are mirror images, and the tails
-are interleaved in one common-centroid row. The bias, buffers, dividers, converter and peak
+PDK's cells and measures 301 by 326 um. Its I and Q halves are mirror images, and the tail
+units (4 um fingers) and their switches and cascodes (2 um fingers) are interleaved in one
+common-centroid row. The bias, buffers, dividers, converter and peak
 detector are simulated as schematics with estimated wire loads, and the counter is RTL. The figure below shows the
 drawn core, plotted from the GDS that ``make layout`` writes.
 

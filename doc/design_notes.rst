@@ -361,8 +361,8 @@ At ff_hot the tails read 0.977 to 0.947 of their design, core and coupler alike,
 sat 6 to 10 mV below the reference's gate. The tail gates leak a few nanoamperes at 85 C,
 and with 2.4 Mohm in the filter that is the offset. The filter resistors were cut to
 0.5 Mohm. With the 10 pF capacitor and the tail gates the corner is near 15 kHz, and the
-model's bias-line share at 1 MHz stays below -130 dBc/Hz, against the -120 that the project
-holds.
+model's bias-line share at 1 MHz read -125.3 to -131.1 dBc/Hz over the corners in the CI
+run of commit 5797706, against the -120 that the project holds.
 
 35. DIV4 late after the enable edge
 ===================================
@@ -377,3 +377,16 @@ divider bias replicas (twice and four times the current) moved it only to about 
 the cells were left as they were. The tester waits 1 us after EN, and the bench now raises
 EN 80 ns before the window instead of 55 ns. The latest first DIV4 edge is noted in the
 count bench's header.
+
+36. Coupler gate resistors too small to match
+=============================================
+
+The 0.4 kohm series resistors of note 28 were drawn 0.5 um by 0.7 um, and the lag of the
+coupling path follows their mismatch. The model's
+30 mismatch samples of the schematic cells (``signoff sim signoff/troq.toml model --corner
+tt --schematic`` on a copy of commit 5797706 with those resistors put back) gave a spread
+of the I coupler's lag over the Q one of 0.53 degree, and a predicted sigma of the
+quadrature error of 0.51 degree at band 4. The resistors are now 2 um by 3.6 um, about
+0.5 kohm, about twenty times the area, and the model bench of the CI run of commit 5797706 gave
+0.19 degree and 0.32 degree (the latter with the extracted core's transient, the former
+from the same schematic cells).

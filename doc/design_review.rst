@@ -64,6 +64,7 @@ case today.
      - EN opens the tails at their sources; coupler and core tails are separate
        instances so each draws its own mismatch.
      - quad mismatch run (quad_error_mismatch, ten samples at tt, every band code);
+       model (coupling_spread: the ratio's spread within the 0.6 % budgeted, 30 samples);
        startup prints ``nb_settle_ns`` and ``nb_step_mv``.
    * - R6
      - The count window opened while the divider chain was still starting.
@@ -137,7 +138,9 @@ with the run that covers it now.
      - Serious
      - The coupler tail was made larger than the core's (19 against 16 units at band 0,
        one more each per band step), and the series gate resistors cut from 8.3 to
-       1 kohm, about 18 degrees of lag.
+       1 kohm, about 18 degrees of lag. Since then the tails run at their design
+       current with 24 to 31 coupler units against 16 to 37 core units, and the
+       coupling capacitors are 150 fF with 0.5 kohm (design notes 21, 22, 28 and 31).
      - skew (quad_sensitivity, ``sens_deg_per_ff``), quad (quad_error and
        quad_error_mismatch over every band code).
    * - L2
@@ -156,7 +159,9 @@ with the run that covers it now.
        the trapezoidal rule at 6 ps, the drawn core is drawn in fewer, wider fingers, and
        its tail fingers are merged in the simulated netlist.
      - ``doc/cost.rst``; .ci/run prints the CPU time of make test (152.8 CPU-minutes in
-       the CI run of commit f91d8d5, with the model, logic and flow benches).
+       the CI run of commit f91d8d5, with the model, logic and flow benches, and
+       151.2 CPU-minutes in the CI run of commit 5797706, with the tail bench and the
+       model's pushing term as well).
    * - L4
      - The frequency moved by 0.16 % (gear, 5 ps) and 0.64 % (gear, 10 ps) against gear
        with a 2 ps limit.
@@ -296,9 +301,9 @@ function. The table below keeps each finding with the run that covers it now.
      - Noise on NB pushes all four tails in step (357 MHz/V at tt), which the linear
        estimate at the bias point cannot see; about -110 dBc/Hz at tt.
      - Serious
-     - NB and VBC filtered by 2.4 Mohm into 10 pF and 2 pF at the gate side, with kick
+     - NB and VBC filtered by 0.5 Mohm into 10 pF and 2 pF at the gate side, with kick
        return capacitors and a 240 ns bypass after EN; the model adds each line's noise
-       through its pushing.
+       through its pushing. Design notes 24 and 34.
      - model (bias_noise: the bias lines' share at 1 MHz, -120 dBc/Hz or lower;
        phase_noise includes it); planted fault ``bias_filter_shorted`` must fail
        bias_noise; startup (``nb_step_mv``, ``nb_settle_ns``).

@@ -168,8 +168,9 @@ slack is 0.40 ns at the slow corner.
 
 The figures in the table below come from ``signoff sim signoff/troq.toml logic`` and
 ``signoff sim signoff/troq.toml flow``, run on 2026-12-20 on the RTL and on the routed
-counter with its extracted parasitics. The CI run of commit f91d8d5 printed the same five
-figures, and its run of the planted fault top_carry_lost failed logic_bench.
+counter with its extracted parasitics. The CI runs of commits f91d8d5 and 5797706 printed
+the same five figures, and in each the run of the planted fault top_carry_lost failed
+logic_bench (two cases in the run of 5797706).
 
 .. list-table::
    :header-rows: 1

@@ -40,8 +40,8 @@ mismatch samples at tt. The longer sweep repeats that bench over {samples} sampl
 
 Each sample is judged as in CI, by the worst quadrature error over every band code at
 VTUNE 0.2, 0.6 and 1.0 V, on the extracted core with the other blocks as their schematics.
-One quad run took 120 to 156 s of wall time, each on a core of its own, in the CI run of
-commit f91d8d5, so the sweep costs about {minutes} CPU-minutes. The signed error at each
+One quad run took 132 to 155 s of wall time, each on a core of its own, in the CI run of
+commit 5797706 (TROQ sign-off CPU cost), so the sweep costs about {minutes} CPU-minutes. The signed error at each
 point is the lag of Q behind I less 90 degrees, and its sigma over the samples is given
 for the point where it is largest.
 """

@@ -134,7 +134,7 @@ and the transients integrate with the trapezoidal rule and a 6 ps step limit.
        once more at 1 MHz with each device's share, with the sparse solver
      - ``model_bias_noise.sp``
    * - spreads of ΔC/C, Δm/m, Δphi
-     - ten fixed-seed samples (seeds 1 to 10) with the kit's mismatch models at tt:
+     - 30 fixed-seed samples (seeds 1 to 30) with the kit's mismatch models at tt:
        ΔC from the extracted core's I and Q tanks at the bias point, Δm from the DC
        tail currents of schematic troq_lc_core and troq_coupler pairs placed on their
        own troq_bias, Δphi from the phase of the couplers' small-signal current
@@ -152,8 +152,9 @@ shares.
 The pushing comes from one transient. From 10 ns each line is pulsed in turn, up at one
 edge and back at the next, with 4.5 ns from edge to edge. The frequency of the
 buffered I output (``troq/waveform.py``) and the mean of every line are read over the
-last 3 ns before each edge and before the end of the run. NB and VBC are pulsed through 100 pF from a 1 ohm bench source. The 2 Mohm filters
-hold the pulse on the line, and the large capacitor holds each line while the others
+last 3 ns before each edge and before the end of the run. NB and VBC are pulsed through
+100 pF from a 1 ohm bench source. The 0.5 Mohm filters, with the 100 pF, hold the pulse on
+the line for about 50 us, and the large capacitor holds each line while the others
 move. VDD is pulsed at the supply source, ahead of the package resistance of the pins
 include. Each pulse is read against the mean of the windows before and after it, which
 cancels a steady drift of the oscillator, and the three pulses together solve
@@ -163,11 +164,13 @@ cancels a steady drift of the oscillator, and the three pulses together solve
    \Delta f_i = \sum_b K_b\, \Delta v_{b,i}
 
 so a line that is dragged a little by another line's pulse does not bias that line's K.
-At tt NB follows the VBC pulse by 23 uV, which through NB's own pushing is 13 % of the
-frequency change of the VBC pulse. The bench stops when a line does not return after its pulse, or
+In a run at tt on commit 2acf230 (schematic core, 2.4 Mohm filters), NB followed the VBC
+pulse by 23 uV, which through NB's own pushing was 13 % of the frequency change of the
+VBC pulse. The bench stops when a line does not return after its pulse, or
 when the other lines move by more than a tenth of the pulse.
 
-The table below gives the pulses in their order.
+The table below gives the pulses in their order, with the step that reached each line in
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -193,17 +196,18 @@ The table below gives the pulses in their order.
 The line densities v_b come from .noise at the core's bias point with the output on the
 line. Because a kit's poly resistor can lose its noise in ngspice, the bench also runs
 each line at 1 MHz with every device's share and stops when the resistors of troq_bias
-give no thermal noise there. At tt the filter resistor makes 94 % of v_NB^2 (XRNB) and
-95 % of v_VBC^2 (XRVB) at 1 MHz. In a scratch run at tt these shares were set against
-4kT/R times the square of Z, with R of a lone rhigh of the same size from a DC run
-(2.377 Mohm at 1 V) and the magnitude of Z, the line's impedance, from an AC run with a
+give no thermal noise there. In the run on commit 2acf230, with 2.4 Mohm filters, the
+filter resistor made 94 % of v_NB^2 (XRNB) and 95 % of v_VBC^2 (XRVB) at 1 MHz at tt. In
+a scratch run at tt on that commit these shares were set against 4kT/R times the square
+of Z, with R of a lone rhigh of the same size from a DC run (2.377 Mohm at 1 V) and the magnitude of Z, the line's impedance, from an AC run with a
 test current into it. They agreed within
 0.3 % on NB and 0.9 % on VBC, so the kit's rhigh makes its full thermal noise in .noise.
 
 The step must be small enough for the pushing to be linear, and the reading precise
 enough for the step. The table below gives K from the same deck with every step scaled
-(scratch runs through a command bench that calls the model bench's own deck and reader,
-schematic core). Scale 1 is the bench.
+(scratch runs on commit 2acf230 through a command bench that calls the model bench's own
+deck and reader, schematic core, 2.4 Mohm filters). Scale 1 is the bench. These runs were
+not repeated on the present cells.
 
 .. list-table::
    :header-rows: 1
@@ -251,230 +255,56 @@ K_NB from the rising and the falling step agrees within 2.2 % at tt, 3.8 % at ss
 curvature of the pushing and not an error of the reading. The bench's rising step reads
 about 1 % below the slope at the bias point, which moves the NB term by 0.1 dB. K_VBC is
 resolved only to a few MHz/V, and its sign at ss_hot is not known. That is far from
-mattering: with 5.5 nV per root Hz on VBC, VBC alone would reach -120 dBc/Hz at about
-260 MHz/V.
+mattering: with the 8.9 nV per root Hz on VBC at tt of the CI run below, VBC alone would
+reach -120 dBc/Hz near 160 MHz/V, and the bench reads 15.1 MHz/V or less in magnitude at
+every corner.
 
-The table below gives the pushing figures of the model bench, from
-``signoff sim signoff/troq.toml model --corner CORNER --schematic`` on commit 2acf230 with
-the schematic core (the drawn core did not yet match the schematic). The bias-line figures
-are the model's, and ss_cold and ff_cold were not run.
+The table below gives the pushing figures and the phase-noise terms of the model bench at
+each corner, from the CI run named in section 4, with the drawn core extracted. The line
+densities are the model's inputs from .noise, and the terms the model's.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model_pushing.
+   :end-before: .. end model_pushing.
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_hot
-   * - k_nb_mhz_per_v (MHz/V)
-     - 577.5
-     - 292.1
-     - 321.6
-   * - k_vbc_mhz_per_v (MHz/V)
-     - 8.8
-     - -5.8
-     - 2.2
-   * - k_vdd_mhz_per_v (MHz/V)
-     - -289.8
-     - -301.5
-     - -66.8
-   * - vn_nb_nv_rthz (nV per root Hz at 1 MHz)
-     - 1.076
-     - 1.321
-     - 1.062
-   * - vn_vbc_nv_rthz (nV per root Hz at 1 MHz)
-     - 5.463
-     - 6.625
-     - 5.302
-   * - pn_lti_dbc (dBc/Hz)
-     - -112.57
-     - -111.64
-     - -109.17
-   * - pn_bias_dbc (dBc/Hz, limit -120)
-     - -127.12
-     - -131.24
-     - -132.34
-   * - pn_1mhz_dbc (dBc/Hz, limit -108)
-     - -112.42
-     - -111.59
-     - -109.15
-   * - amp_i_v (V)
-     - 0.639
-     - 0.573
-     - 0.494
-   * - CPU time of the bench (s)
-     - 78.6
-     - 61.4
-     - 56.9
-
-The bias lines' share is 15 to 23 dB below the LTI term, and NB makes nearly all of it.
-The total misses the stretch row (-112 dBc/Hz) at ss_hot and ff_hot on the LTI term
-alone. The pushing transient takes about 31 CPU-seconds at tt and the line noise about
-2, and the tt run adds the ten mismatch samples.
+The bias lines' share is 12 to 20 dB below the LTI term, and NB makes most of it. The
+total misses the stretch row (-112 dBc/Hz) at ss_hot and ff_hot on the LTI term alone.
 
 4. Figures
 ==========
 
 The table below gives the model's figures at each corner, from the model bench of the CI
-run of commit f91d8d5 (``signoff run signoff/troq.toml``). The transistor frequency comes
-from the extracted core with its loads, and every other figure is the model's. The CPU
-time is the one that the bench prints for its own simulations (user plus sys), with the
-eight cores of the machine shared by eight runs.
+run of commit 5797706 (``.ci/run`` in a fresh clone, ``signoff run signoff/troq.toml``).
+The transistor frequency comes from the extracted core with its loads, and every other
+figure is the model's. The CPU time is the one that the bench prints for its own
+simulations (user plus sys), with the eight cores of the machine shared by eight runs.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model_figures.
+   :end-before: .. end model_figures.
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - ff_cold
-   * - transistor frequency, extracted core (GHz)
-     - 2.3458
-     - 2.4901
-     - 2.2991
-     - 2.2418
-     - 2.4025
-   * - model frequency (GHz)
-     - 2.3457
-     - 2.4877
-     - 2.2984
-     - 2.2404
-     - 2.4028
-   * - LC resonance (GHz)
-     - 2.3268
-     - 2.4724
-     - 2.2805
-     - 2.2293
-     - 2.3789
-   * - f_err_pct (%, limit 1.5)
-     - 0.001
-     - 0.098
-     - 0.033
-     - 0.064
-     - 0.014
-   * - C, large-signal (pF)
-     - 1.170
-     - 1.036
-     - 1.218
-     - 1.274
-     - 1.119
-   * - C, small-signal at the bias point (pF)
-     - 1.197
-     - 1.086
-     - 1.247
-     - 1.287
-     - 1.140
-   * - loaded Q
-     - 7.83
-     - 8.15
-     - 7.42
-     - 7.31
-     - 8.07
-   * - A (V)
-     - 0.649
-     - 0.788
-     - 0.541
-     - 0.522
-     - 0.737
-   * - I_core, I_c (mA)
-     - 1.00, 0.50
-     - 1.07, 0.54
-     - 0.94, 0.41
-     - 0.93, 0.38
-     - 1.06, 0.59
-   * - m
-     - 0.50
-     - 0.50
-     - 0.44
-     - 0.41
-     - 0.56
-   * - phi (deg)
-     - 53.1
-     - 59.1
-     - 52.4
-     - 58.1
-     - 50.9
-   * - i_n (pA per root Hz)
-     - 15.3
-     - 13.0
-     - 17.0
-     - 19.8
-     - 13.7
-   * - pn_1mhz_dbc (dBc/Hz, limit -108)
-     - -116.0
-     - -118.0
-     - -113.8
-     - -112.6
-     - -117.6
-   * - CPU time (s)
-     - 78.5
-     - 63.1
-     - 42.9
-     - 43.1
-     - 44.4
-
-The model frequency is within 0.1 % of the transistor transient at every corner. It
-lies 0.5 % to 1.0 % above the LC resonance, and the large-signal capacitance is 1 % to
-5 % below the small-signal one, so neither part can be left out against the 1.5 %
-limit. The tt run is the longest because it adds the ten mismatch samples. The real
-part of the tank admittance at A, which would be zero for a model that also set the
-amplitude, is 0.10 to 0.14 mS against the 2.0 to 2.5 mS of the tank's losses.
+The model frequency is within 0.52 % of the transistor transient at every corner, against
+the 1.5 % limit. It lies 1.1 % to 1.7 % above the LC resonance, and the large-signal
+capacitance is 1 % to 5 % below the small-signal one, so neither part can be left out
+against the limit. The tt run is the longest because it adds the 30 mismatch samples.
 
 5. Phase noise
 ==============
 
-In the CI run of section 4 the estimate is met at every corner, and the stretch row
-(-112 dBc/Hz) as well. That run predates the pushing term. The worst corner is ff_hot,
-where the swing is least and the noise current greatest. The figure below gives the
-estimate at tt from 100 kHz to 10 MHz, made by ``make model-pn`` from the same tt run
-(``benches/plot_model_pn.py``, written to ``build/`` and copied here), so it holds the
-LTI term alone. The bench now writes the total of both terms to ``model_pn_curve.txt``.
+In the CI run of section 4 the estimate, with the pushing term of section 3, meets the
+-108 dBc/Hz row at every corner, from -115.1 dBc/Hz at ff_cold to -110.9 dBc/Hz at ff_hot,
+and misses the -112 dBc/Hz stretch row at ss_hot and ff_hot. The worst corner is ff_hot,
+where the noise current is greatest and the swing small. The figure below gives the
+estimate at tt from 100 kHz to 10 MHz, both terms together, made by
+``benches/plot_model_pn.py`` from ``model_pn_curve.txt`` of that tt run.
 
 .. image:: model_pn_tt.png
 
-The table below gives the shares of the noise current at the bias point.
+The table below gives the shares of the noise current at the bias point, in percent.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Share (%)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - ff_cold
-   * - core (pairs, couplers, gate resistors, varactors, bank)
-     - 83.2
-     - 85.2
-     - 81.1
-     - 81.4
-     - 84.5
-   * - coils
-     - 16.7
-     - 14.7
-     - 18.8
-     - 18.5
-     - 15.4
-   * - tails (gate on NB)
-     - 0.004
-     - 0.005
-     - 0.004
-     - 0.003
-     - 0.005
-   * - troq_bias (NB reference)
-     - 0.001
-     - 0.003
-     - 0.000
-     - 0.000
-     - 0.002
-   * - loads (buffers, detector, dividers, wires)
-     - 0.11
-     - 0.10
-     - 0.14
-     - 0.11
-     - 0.12
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model_shares.
+   :end-before: .. end model_shares.
 
 The tails and the NB reference reach the tank only as common mode at the bias point,
 so their share of the LTI term is near zero. Their noise at the offset reaches the phase
@@ -487,10 +317,11 @@ point, where its transconductance is greatest.
 =============
 
 The table below sets the model's predicted standard deviation of the quadrature error
-beside the quad bench's mismatch runs. The spreads are from the tt run of section 4. The
-quad figures are from the CI run of the same commit (ten samples at tt, worst over every
-band code and three controls, extracted core) and from the 100-sample sweep recorded in
-the TROQ long sweeps record. The model's figure is at band 4 and VTUNE 0.6 V.
+beside the quad bench's mismatch runs. The spreads are from the tt run of section 4 (30
+samples of the schematic cells). The quad figures are from the CI run of the same commit
+(ten samples at tt, worst over every band code and three controls, extracted core) and
+from the 100-sample sweep on the same commit recorded in the TROQ long sweeps record. The
+model's figure is at band 4 and VTUNE 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -498,27 +329,31 @@ the TROQ long sweeps record. The model's figure is at band 4 and VTUNE 0.6 V.
    * - Quantity
      - Value
    * - sigma of ΔC/C (model spread)
-     - 0.056 %
-   * - sigma of Δm/m (model spread)
-     - 1.09 %
+     - 0.045 %
+   * - sigma of Δm/m (model spread, coupling_spread)
+     - 0.528 %
    * - sigma of Δphi (model spread)
-     - 0.44 degree
+     - 0.19 degree
    * - predicted sigma of the quadrature error, band 4
-     - 0.47 degree
+     - 0.32 degree
    * - sweep, sigma of the signed error at band 4, 0.6 V (100 samples)
-     - 0.648 degree
-   * - sweep, largest sigma at one point (band 0, 0.6 V)
-     - 0.702 degree
+     - 0.291 degree
+   * - sweep, largest sigma at one point (band 2, 0.2 V)
+     - 0.393 degree
+   * - sweep, worst of 100 samples, every band
+     - 1.243 degrees, 12 of 100 above 1 degree
    * - quad bench in CI, worst of ten samples, every band
-     - 1.228 degrees, one of ten above 1 degree
+     - 1.195 degrees, two of ten above 1 degree
 
-The ratio and lag terms make most of the predicted sigma, and the capacitance term
-little, because the kit draws one MIM variation for every capacitor and the varactors
-are large. The prediction at band 4 is 27 % below the sweep's sigma at the same point.
-The ratio and lag spreads come from mismatch runs of the schematic cells, not of the
-drawn core, and the cause of the difference was not isolated. The spread
-of Δm/m, 1.09 %, is above the 0.6 % that the design review budgeted (TROQ design review
-of the architecture, finding R5).
+Taken one at a time with the model's quality factor, ratio and lag at tt, the
+capacitance term gives 0.29 degree of the predicted 0.32, the ratio term 0.10 and the lag
+term 0.10. The ratio and lag terms, which made most of the prediction before, fell with
+the larger tail units (TROQ design notes, note 32) and the wider coupler series
+resistors (note 36). The prediction at band 4 is 9 % above the sweep's sigma at the same
+point. The ratio and lag spreads come from mismatch runs of the schematic cells, not of
+the drawn core. The spread of Δm/m, 0.528 %, is within the 0.6 % that the design review budgeted
+(TROQ design review of the architecture, finding R5), which the project's
+coupling_spread row holds.
 
 The table below sets the model's prediction of the skew bench's figure beside the
 bench's own, from the CI run of section 4 (extracted core). The bench's figure is
@@ -531,33 +366,42 @@ the worst of bands 0 and 3.
      - tt
      - ss_cold
    * - model, band 0
-     - 0.437
-     - 0.510
+     - 0.385
+     - 0.459
    * - model, band 3
-     - 0.316
-     - 0.361
+     - 0.280
+     - 0.318
    * - model, band 4
-     - 0.303
-     - 0.350
+     - 0.266
+     - 0.306
    * - model, worst of bands 0 and 3
-     - 0.437
-     - 0.510
+     - 0.385
+     - 0.459
+   * - skew bench, band 0
+     - 0.239
+     - 0.300
+   * - skew bench, band 3
+     - 0.194
+     - 0.233
    * - skew bench, worst of bands 0 and 3
-     - 0.374
-     - 0.394
+     - 0.239
+     - 0.300
 
-The model is 17 % (tt) and 29 % (ss_cold) above the bench. Its band 0 figure takes the
-coupler's current, lag and amplitude of band 4, while the tails grow by one unit a
-band step and the swing rises toward band 0, which the model leaves out.
+The bench's bands are its lag changes over the added capacitance that it prints (10.0 fF
+at tt, 9.0 fF at ss_cold, where the MIM is thin). The model is 61 % (tt) and 53 %
+(ss_cold) above the bench at band 0, and 44 % and 37 % at band 3. Its band 0 and band 3
+figures take the coupler's current, lag and amplitude of band 4, while the band weights
+of the tails give band 0 a coupler-to-core ratio of 1.5 in units against 1.0 at band 4,
+which the model leaves out. That does not explain band 3, and the cause of the rest was
+not isolated: the model overstates this sensitivity, so it is a safe bound and not a
+prediction.
 
 7. Planted faults
 =================
 
-Two planted faults move the model's figures. Each was applied with ``patch -p1`` to a
-copy of the project at commit 2acf230 and run through
-``signoff sim signoff/troq.toml model --corner tt --schematic`` (schematic core). Neither
-was run at the other corners. The table below gives the figures that they move, beside
-the unpatched run of section 3.
+Two planted faults act on the bias, and both were run in the CI run of section 4 at
+every corner. The table below gives the figures that they move at tt, beside the
+unpatched run.
 
 .. list-table::
    :header-rows: 1
@@ -566,39 +410,43 @@ the unpatched run of section 3.
      - unpatched
      - ``reference_wide``
      - ``bias_filter_shorted``
+   * - tail bench, worst tail off its design (%, limit 5)
+     - 3.02
+     - 52.2
+     - not run
    * - amp_i_v (V)
-     - 0.639
-     - 0.259
-     - 0.645
+     - 0.621
+     - not run
+     - 0.623
    * - k_nb_mhz_per_v (MHz/V)
-     - 577.5
-     - 490.8
-     - 572.9
+     - 446.8
+     - not run
+     - 445.9
    * - vn_nb_nv_rthz (nV per root Hz)
-     - 1.076
-     - 1.081
-     - 12.21
+     - 1.59
+     - not run
+     - 8.05
    * - pn_lti_dbc (dBc/Hz)
-     - -112.57
-     - -105.96
-     - -112.63
+     - -113.5
+     - not run
+     - -113.6
    * - pn_bias_dbc (dBc/Hz, limit -120)
-     - -127.12
-     - -128.51
-     - -106.11
+     - -125.9
+     - not run
+     - -111.9
    * - pn_1mhz_dbc (dBc/Hz, limit -108)
-     - -112.42
-     - -105.94
-     - -105.24
+     - -113.3
+     - not run
+     - -109.6
 
 The fault ``reference_wide`` (``tests/faults/reference_wide.patch``) draws the reference
-unit XMR of troq_bias 8 um wide in place of 4 um, so every tail mirrors about half its
-current. The tank amplitude falls to 0.26 V, and the estimate rises to -105.9 dBc/Hz,
-which fails phase_noise. The amplitude still moved 3.1 % over the last 2 ns of the 10 ns
-transient, below the 5 % at which the bench runs it again.
+unit XMR of troq_bias 16 um wide, two units, in place of 8 um, so every tail mirrors about
+half its current. signoff runs the tail bench on it, which read the tails 47.2 % to
+52.9 % below their design over the corners and failed tail_current; the worst at tt was
+the I core's tail at band 7, at 0.478 of its design.
 
 The fault ``bias_filter_shorted`` (``tests/faults/bias_filter_shorted.patch``) gives the
-NB filter resistor XRNB a length of 734 nm in place of 734 um, so it is 2.7 kohm in
-place of 2.4 Mohm, and the filter's corner moves from about 5 kHz to about 5 MHz. The
-noise on NB rises elevenfold, and the bias lines' share rises to
--106.1 dBc/Hz, which fails bias_noise (and phase_noise as well).
+NB filter resistor XRNB a length of 153 nm in place of 153 um, so it is about 0.5 kohm in
+place of 0.5 Mohm, and the filter's corner moves from about 15 kHz to about 15 MHz. The
+noise on NB at 1 MHz rises fivefold, and the bias lines' share rises to -111.9 dBc/Hz at
+tt and -116.6 dBc/Hz at best over the corners, which fails bias_noise at every corner.

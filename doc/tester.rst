@@ -6,7 +6,7 @@ The production test reads TROQ on its low-speed pins only. The VCO is divided by
 macro and counted over a window of reference clocks by the test-mode counter, so the tester
 needs a DC supply, a reference current, a few static logic levels, one clock of 1 to 100 MHz
 and a 25-bit parallel read. The I and Q outputs are not probed. Unless stated otherwise, every
-figure below comes from the CI run of commit f91d8d5 (``signoff run signoff/troq.toml``, the run
+figure below comes from the CI run of commit 5797706 (``signoff run signoff/troq.toml``, the run
 that the README's results name) through the datasheet's generated tables
 (``make datasheet-tables``). In that run the QVCO core is simulated as extracted from its drawn layout and every other block as
 its schematic.
@@ -56,10 +56,12 @@ The tester drives and reads the pins in the table below.
 The part is powered with EN, TEST and RST_N low, IREF at 50 uA, VTUNE at 0.6 V and band
 code 4. RST_N is then raised and stays high for the rest of the test. With EN still low the
 supply current is measured against the power-down figure, and EN is then raised. The
-startup bench settles to within 1 dB of the final amplitude in 25.4 ns at its worst corner
-(ss_hot), so a wait of 1 us before the next step leaves a wide margin. The supply current in
+startup bench settles to within 1 dB of the final amplitude in 17.6 ns at its worst corner
+(ss_hot), and in test mode the first DIV4 edge came at most 38 ns after EN (TROQ design
+notes, note 35), so a wait of 1 us before the next step leaves a wide margin. The supply current in
 normal mode is then measured. The specification holds it to 12 mA at typical, 1.2 V and
-27 C only, and the osc bench read 10.08 to 12.12 mA over the five corners.
+27 C only, and the osc bench read 8.03 to 8.99 mA over the five corners at band 4. The
+datasheet gives it at every band code (TROQ datasheet, section 5).
 
 The table below gives the figures that bound these two readings. Each row names its bench.
 
@@ -96,7 +98,7 @@ TEST falling resets both clock domains at once and aborts any measurement under 
 
 The table below gives the window and the resolution at a 10 MHz reference, computed from the
 formula above, with the count of a 2.43 GHz VCO. COUNT has 25 bits (33,554,431 at most), and
-the highest frequency of any band in the CI run, 2.8844 GHz at ss_cold, gives 23,629,005
+the highest frequency of any band in the CI run, 2.9102 GHz at ss_cold, gives 23,840,358
 counts at WIN 15 and a 1 MHz reference, so the word never wraps.
 
 .. list-table::
@@ -182,12 +184,12 @@ operating point. The detector's followers were not part of any mismatch run.
    :start-after: .. begin detector.
    :end-before: .. end detector.
 
-A running VCO must read at least 30 mV, the midpoint of the stopped and the least running
+A running VCO must read at least 26 mV, the midpoint of the stopped and the least running
 reading, rounded. The test is made at band 4 and VTUNE 0.6 V after enable.
 
 The second reading is the count's move with VTUNE. Band 4 is counted at VTUNE 0.2 V and
-1.0 V. The least span of band 4 over the corners is 86.3 MHz (ff_hot), and the VCO must move
-by at least half of it, 43.15 MHz, which is 1105 counts at WIN 10 and 10 MHz. A free-running
+1.0 V. The least span of band 4 over the corners is 83.3 MHz (ff_hot), and the VCO must move
+by at least half of it, 41.65 MHz, which is 1066 counts at WIN 10 and 10 MHz. A free-running
 divider does not follow VTUNE and fails this reading. Without IREF, or with EN low, the
 divider has no bias and the measurement ends in DONE with ERR and COUNT 0 (countidle bench,
 rows count_noiref and count_enlow, met at every corner).
@@ -203,7 +205,7 @@ specification's tuning row, read on the tester.
 
 The table below gives the margins that the CI run leaves for this test, from the tune
 bench's frequencies at the control ends. The least overlap of adjacent bands falls at bands
-6 and 7, below the specified range, and the range itself is covered with more than 100 MHz
+6 and 7, below the specified range, and the range itself is covered with more than 95 MHz
 to spare at each end and every corner.
 
 .. include:: datasheet_tables.rst
@@ -215,10 +217,12 @@ to spare at each end and every corner.
 
 The tester reads the frequency in test mode, while the specification holds normal mode. The
 table below compares the count bench's frequencies in test mode with the quad bench's at the
-same band and control in normal mode. Test mode read 0.22 to 0.44 % lower in the CI run.
-About 0.14 % of that is the count bench's 50 ps step limit (TROQ simulation methods,
-section 1), and the rest was not separated between the running divider chain and the
-difference of the two benches' circuits.
+same band and control in normal mode. Test mode read 0.35 to 1.65 % lower in the CI run,
+most at ss_hot. About 0.14 % of that is the count bench's 50 ps step limit (TROQ
+simulation methods, section 1), and the rest was not separated between the running
+divider chain, the state of the bias 80 ns after EN, when the count bench's window opens,
+and the difference of the two benches' circuits. A tester that waits longer after EN may
+read a smaller offset; none was simulated.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin count.
@@ -232,12 +236,12 @@ The guard band on each band end is
 
 with one count from the counter's bound and e_REF the reference clock's relative error,
 which is the tester's own figure. The count error row holds COUNT within 1 of the waveform's
-frequency, and the CI run read 0.35 to 0.718 counts over the corners, inside that one count.
+frequency, and the CI run read 0.248 to 0.875 counts over the corners, inside that one count.
 At WIN 10 and 10 MHz the first term is 39 kHz. The low end of the span is further raised by
-the largest test-mode offset (0.44 %, 10.4 MHz at 2.36 GHz) before it is compared with
+the largest test-mode offset (1.65 %, 38.9 MHz at 2.36 GHz) before it is compared with
 2.36 GHz, and the high end is compared without a correction, since test mode read lower in
-every run. Both allowances together, about 10.4 MHz, are a tenth of the smallest coverage
-margin above (105 MHz, at ss_cold).
+every run. Both allowances together, about 39 MHz, are two-fifths of the smallest coverage
+margin above (96 MHz, at ss_cold).
 
 7. Test time
 ============

@@ -9,14 +9,19 @@ production tester reads the frequency on low-speed pins.
 
 Two cross-coupled NMOS LC cores are coupled in quadrature. Each coupling pair drives its
 own coupling node, and a cascode with its gate at VDD carries the current into the tank,
-so the pair's drain and Miller capacitance stay off the tank. The coupler's tail is larger
-than the core's, which makes the coupling strong, and 1 kohm series gate resistors give
-the coupling path the lag that makes the Q-leading mode decay. The tail currents of both
-are selected by the band bits in step with the bank, so the tank swing stays nearly flat
-over the bands. The tank coils are the specification's lumped 4 nH differential model with
-Q of 10, outside the core. The core (cores, couplers, varactors and band banks) is drawn
-by `layout/troq_qvco.py`, and every bench simulates it as extracted by Magic, with the
-fingers of its tails merged (`doc/methods.rst`, section 4).
+so the pair's drain and Miller capacitance stay off the tank. The pair's gates take the
+other tank's swing through 150 fF capacitors and 0.5 kohm series resistors, which give
+the coupling path the lag that makes the Q-leading mode decay. Every tail of the cores
+and couplers is built from one unit, 8 um by 1 um at 50 uA, and the band bits add units
+in step with the bank (16 to 37 a core, 24 to 31 a coupler), so the tank swing stays
+nearly flat over the bands. The reference unit sits at the tails' drain voltage and
+source-switch density, so every tail carries its design current within 5 %, and NB and
+VBC reach the tails through 0.5 Mohm filters, so the bias lines' share of the phase noise
+at 1 MHz offset stays 12 dB or more below the tank's own. The tank coils are the specification's lumped 4 nH
+differential model with Q of 10, outside the core. The core (cores, couplers, varactors
+and band banks) is drawn by `layout/troq_qvco.py`, and every bench simulates it as
+extracted by Magic, with the fingers of its tails, switches and cascodes merged
+(`doc/methods.rst`, section 4).
 
 ```
            VDD (coil centre taps)                 VTUNE   B[2:0]
@@ -26,37 +31,34 @@ fingers of its tails merged (`doc/methods.rst`, section 4).
                           |  I core   coupler I<-Q, Q<-(-I)    |  Q core
                           |  pair, band tails, varactors,      |
                           |  3-bit MIM bank                    |
-                          +---+-------------+--------------+---+
-                    TIN TIP   |  NB VBC ENT |     TQN TQP  |
-             +----------------+      ^      |   +----------+
-             v                       |          v
-       troq_buf x2            troq_bias <- IREF EN TEST     troq_buf x2
-             |                       |                       |
-     OUT_IP OUT_IN                   +-> NBD TE           OUT_QP OUT_QN
-             |                                               |
-     troq_div2 -> troq_div2 -> troq_c2c -> DIV4          troq_div2 (dummy)
+                          +---+--------------------------+-----+
+                    TIN TIP   | NB VBC ENT BE BG VPK     |  TQN TQP
+             +----------------+      ^                   +----------+
+             v                       |                              v
+       troq_buf x2            troq_bias <- IREF EN TEST B[2:0]  troq_buf x2
+             |                       |                              |
+     OUT_IP OUT_IN                   +-> VBB NBD TE          OUT_QP OUT_QN
+             |                                                      |
+     troq_div2 -> troq_div2 -> troq_c2c -> DIV4               troq_div2 (dummy)
                                              |
   REF_CLK WIN[3:0] TEST RST_N -> troq_count (SystemVerilog) -> COUNT[24:0] DONE ERR
 
        troq_pkdet <- TIP TIN TQP TQN -> PKD_OUT PKD_REF
 ```
 
-The bias block also feeds VPK, the park level of the off bank plates, to the core.
-
 ## 1. Results
 
-The table below gives every row at each corner. All figures come from one run of `make
-test` in a fresh clone of commit f91d8d5 (`signoff run signoff/troq.toml`, values in
-`build/signoff/troq/spec/values.csv`). Both configurations ended in `SIGNOFF PASS`. A second
-`.ci/run` in a fresh clone of commit a5a0b3e, after the documents and two small code folds,
-gave the same values in both configurations and also ended in `SIGNOFF PASS`. In every
-bench the QVCO core is simulated as extracted from its drawn layout by Magic (capacitance
-only), and every other block as its schematic with estimated wire loads, which signoff
-labels "schematic" in the Source column. The phase_noise and model_agreement rows are
-figures of the Python model (`doc/model.rst`), whose parameters come from block simulations
-of the same netlists at each corner, and phase_noise is an estimate. The logic and flow rows
-come from the counter's RTL in Icarus and its routed netlist, which signoff labels
-"configured". A dash marks a corner where the row does not apply. The table is generated by
+The table below gives every row at each corner. All figures come from one run of `.ci/run`
+in a fresh clone of commit 5797706 with an empty HOME (`make test`, `signoff run
+signoff/troq.toml`, values in `build/signoff/troq/spec/values.csv`). Both configurations
+ended in `SIGNOFF PASS`. In every bench the QVCO core is simulated as extracted from its
+drawn layout by Magic (capacitance only), and every other block as its schematic with
+estimated wire loads, which signoff labels "schematic" in the Source column. The
+phase_noise, model_agreement, bias_noise and coupling_spread rows are figures of the
+Python model (`doc/model.rst`), whose parameters come from block simulations of the same
+netlists at each corner, and phase_noise is an estimate. The logic and flow rows come from
+the counter's RTL in Icarus and its routed netlist, which signoff labels "configured". A
+dash marks a corner where the row does not apply. The table is generated by
 `benches/results_table.py` from that file, and the project's own rows of
 `signoff/troq.toml` follow the locked ones.
 
@@ -64,49 +66,56 @@ come from the counter's RTL in Icarus and its routed netlist, which signoff labe
 |---|---|---|---|---|---|---|---|
 | function_typ | >= 3 points | 3 | - | - | - | - | schematic |
 | function | >= 3 points | 3 | 3 | 3 | 3 | 3 | schematic |
-| tuning_low | <= 2.36 GHz | 2.1589 | 2.2553 | 2.0883 | 2.0696 | 2.2373 | schematic |
-| tuning_high | >= 2.5 GHz | 2.7587 | 2.8844 | 2.7164 | 2.6075 | 2.7856 | schematic |
-| quad_error | <= 3 deg | 0.256 | 0.351 | 0.419 | 0.317 | 0.218 | schematic |
-| quad_error_mismatch | <= 3 deg | 1.228 (worst of 10 samples) | - | - | - | - | schematic |
-| quad_error_stretch (stretch) | <= 1 deg | 0.256 | 0.351 | 0.419 | 0.317 | 0.218 | schematic |
-| quad_error_mismatch_stretch (stretch) | <= 1 deg | 1.228 (worst of 10 samples) | - | - | - | - | schematic |
-| startup | <= 100 ns | 16.36 | 20.35 | 25.4 | 20.89 | 14.51 | schematic |
-| buffer_swing | >= 400 mV | 1090.8 | 1151.3 | 713.1 | 965.4 | 1380.1 | schematic |
+| tuning_low | <= 2.36 GHz | 2.162 | 2.2644 | 2.0983 | 2.072 | 2.2358 | schematic |
+| tuning_high | >= 2.5 GHz | 2.7753 | 2.9102 | 2.7275 | 2.609 | 2.7952 | schematic |
+| quad_error | <= 3 deg | 0.538 | 0.182 | 0.506 | 0.655 | 0.421 | schematic |
+| quad_error_mismatch | <= 3 deg | 1.195 (worst of 10 samples) | - | - | - | - | schematic |
+| quad_error_stretch (stretch) | <= 1 deg | 0.538 | 0.182 | 0.506 | 0.655 | 0.421 | schematic |
+| quad_error_mismatch_stretch (stretch) | <= 1 deg | 1.195 (worst of 10 samples) | - | - | - | - | schematic |
+| startup | <= 100 ns | 13.68 | 10.61 | 17.64 | 13.78 | 9.92 | schematic |
+| buffer_swing | >= 400 mV | 795.2 | 710 | 566 | 749.3 | 941.9 | schematic |
 | divider_range | <= 0 points | 0 | 0 | 0 | 0 | 0 | schematic |
-| count_error | <= 1 counts | 0.632 | 0.4 | 0.35 | 0.718 | 0.671 | schematic |
-| supply_current | <= 12 mA | 11.094 | - | - | - | - | schematic |
-| phase_noise | <= -108 dBc/Hz | -115.953 | -117.994 | -113.8 | -112.555 | -117.589 | schematic |
-| phase_noise_stretch (stretch) | <= -112 dBc/Hz | -115.953 | -117.994 | -113.8 | -112.555 | -117.589 | schematic |
-| model_agreement | <= 1.5 % | 0.000617 | 0.09786 | 0.032806 | 0.063859 | 0.01445 | schematic |
+| count_error | <= 1 counts | 0.875 | 0.598 | 0.796 | 0.457 | 0.248 | schematic |
+| supply_current | <= 12 mA | 8.483 | - | - | - | - | schematic |
+| phase_noise | <= -108 dBc/Hz | -113.29 | -114.526 | -111.294 | -110.905 | -115.064 | schematic |
+| phase_noise_stretch (stretch) | <= -112 dBc/Hz | -113.29 | -114.526 | -111.294 | -110.905 | -115.064 | schematic |
+| model_agreement | <= 1.5 % | 0.368321 | 0.519707 | 0.432039 | 0.422975 | 0.235393 | schematic |
 | logic_bench | <= 0 cases | 0 | - | - | - | - | configured |
 | logic_reset | <= 0 outputs | 0 | - | - | - | - | configured |
 | flow_setup | >= 0 ns | 0.2606 | - | - | - | - | configured |
 | flow_hold | >= 0 ns | 0.1136 | - | - | - | - | configured |
 | flow_route | <= 0 violations | 0 | - | - | - | - | configured |
-| quad_sensitivity | <= 0.4 deg/fF | 0.3738 | 0.3938 | - | - | - | schematic |
+| quad_sensitivity | <= 0.4 deg/fF | 0.2388 | 0.2996 | - | - | - | schematic |
+| tail_current | <= 5 % | 3.02 | 2.829 | 4.174 | 2.094 | 4.452 | schematic |
+| supply_budget | <= 9.5 mA | 8.483 | - | - | - | - | schematic |
+| buffer_swing_budget | >= 500 mV | 795.2 | 710 | 566 | 749.3 | 941.9 | schematic |
 | count_noiref | >= 1 flag | 1 | 1 | 1 | 1 | 1 | schematic |
 | count_enlow | >= 1 flag | 1 | 1 | 1 | 1 | 1 | schematic |
-| device_voltage | <= 1.65 V | 1.4507 | 1.371 | 1.2667 | 1.5242 | 1.628 | schematic |
-| device_voltage_startup | <= 1.65 V | 1.2198 | 1.1108 | 1.0998 | 1.342 | 1.3414 | schematic |
+| device_voltage | <= 1.65 V | 1.4599 | 1.3665 | 1.3316 | 1.549 | 1.5901 | schematic |
+| off_plate_min | >= -0.1 V | 0.0781 | 0.0235 | 0.0477 | 0.1436 | 0.0967 | schematic |
+| device_voltage_startup | <= 1.65 V | 0.9045 | 0.8339 | 0.8067 | 1.0117 | 1.0636 | schematic |
+| bias_noise | <= -120 dBc/Hz | -125.933 | -127.522 | -125.33 | -131.14 | -128.934 | schematic |
+| coupling_spread | <= 0.6 % | 0.528436 | - | - | - | - | schematic |
 
 The drawn core alone (`signoff/troq_qvco.toml`) gave the figures below in the same run.
-Its DRC has no error, its LVS matches, and its planted layout fault was caught.
+Its DRC has no error (signoff ran no antenna rules, and no density rules on this cell),
+its LVS matches, and its planted layout fault was caught.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
-| core_quadrature | <= 3 deg | 0.611 | 0.764 | 0.792 | 0.488 | 0.45 | layout |
+| core_quadrature | <= 3 deg | 0.228 | 0.316 | 0.256 | 0.424 | 0.405 | layout |
 
-Every binding row is met at every corner, and the three planted faults of
-`signoff/troq.toml` and the one of `signoff/troq_qvco.toml` were caught. The stretch row on quadrature error
-under mismatch is missed in one of the ten samples (1.228 degrees), and stretch rows gate
-nothing. The long sweep of 100 mismatch samples on the same commit, which CI does not
-run (`make sweeps`, `doc/sweeps.rst`), gave 0.147 to 2.065 degrees: none over the 3 degree
-limit and 26 over the 1 degree stretch. The supply current at tt is under the 12 mA limit
-but over the 10.5 mA budget of the architecture, because the four buffers draw 1.48 mA each under drive. The
-tank peaks reach VDD + 0.54 V at ss_cold, over the 0.5 V excursion budget, while every
-device on the tanks stays within 1.65 V (rows device_voltage and device_voltage_startup).
-The datasheet (`doc/datasheet.rst`) and the production test procedure (`doc/tester.rst`)
-take their figures from the same run.
+Every binding row is met at every corner, and the four planted faults of
+`signoff/troq.toml` and the one of `signoff/troq_qvco.toml` were caught. Two stretch rows,
+which gate nothing, are missed: quadrature error under mismatch in two of the ten samples
+(1.124 and 1.195 degrees), and phase noise at ss_hot (-111.29 dBc/Hz) and ff_hot
+(-110.91 dBc/Hz). Both stand in `signoff/pending`. The supply current at tt is 8.48 mA
+against the 9.5 mA budget of the architecture, and at band 7, the band of the most tail
+current, the tune bench read 9.60 mA at tt and 10.32 mA at ff_cold (`doc/datasheet.rst`,
+section 5). The datasheet (`doc/datasheet.rst`) and the production test procedure
+(`doc/tester.rst`) take their figures from the same run. The commit after 5797706 changes
+only the documents, their generated tables and plots, the text of the sweep record's
+generator and the reasons in `signoff/pending`, and was not run through CI again.
 
 ## 2. Running it
 
@@ -115,11 +124,12 @@ packages of `requirements.txt`:
 
 | Command | What it does |
 |---|---|
-| `make osc` | The main job: the whole circuit at tt through the osc bench, printing its figures, and `build/osc_tt.png` with the I and Q outputs. |
+| `make osc` | The main job: draws the core, runs the whole circuit at tt through the osc bench, prints its figures, and writes `build/osc_tt.png` with the I and Q outputs. |
 | `make test` | The tests that CI runs: the pytest suite, the counter's RTL bench, the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/`, and the open items. |
-| `make layout` | Draws the QVCO core into `build/layout/troq_qvco.gds` and writes its extracted netlist, with the tail fingers merged, into `build/extracted/` (about 10 s). |
+| `make layout` | Draws the QVCO core into `build/layout/troq_qvco.gds` and writes its extracted netlist, with the tail fingers merged, into `build/extracted/` (about 10 s). Every target that simulates makes it first. |
 | `make logic`, `make flow` | The counter's cocotb bench and reset test, and its OpenROAD flow (`doc/logic.rst`). |
 | `make datasheet`, `make model-pn` | The datasheet's tables and curves from the last `signoff run`, and the phase-noise curve of the model. |
+| `make count-points` | Writes `benches/count_points.inc`, the count bench's band and control at each corner, from the tune runs of the last `signoff run`. The count bench must then be run again. |
 | `make sweeps` | The long sweep that CI does not run: the quad bench over 100 mismatch samples (`doc/sweeps.rst`). |
 
 `.ci/run` installs the system packages, checks for the tools below, calls `make test` and
@@ -142,7 +152,7 @@ was generated by `benches/plot_osc.py` from the table of the run named in sectio
 ![I and Q outputs at tt](doc/osc_tt.png)
 
 The drawn core is shown below (`layout/plot_core.py`, from the GDS that `make layout`
-writes).
+writes in the run of section 1).
 
 ![Drawn QVCO core](doc/qvco_layout.png)
 
@@ -156,7 +166,7 @@ VSS and VDD.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IREF | input | 50 uA pushed into the pin |
 | EN | input | oscillator enable, high active |
-| VTUNE | input | control voltage, 0.2 to 1.0 V |
+| VTUNE | input | control voltage, 0.2 to 1.0 V specified, 0 V to VDD allowed |
 | B2, B1, B0 | input | band code, 7 has the most capacitance and the lowest band |
 | OUT_IP, OUT_IN, OUT_QP, OUT_QN | output | buffered I and Q for a 150 fF load each |
 | PKD_OUT, PKD_REF | output | peak detector, the difference tracks the tank amplitude |
@@ -173,45 +183,48 @@ Each result names the bench that shows it.
 | Condition | Result | Shown by |
 |---|---|---|
 | EN high, TEST low | Oscillator, buffers and detector run; the divider chain and counter are off. | osc, quad, tune |
-| EN low | Every tail is open, VBB and VBC are held at VSS, the outputs rest at VDD. Only the VPK divider (1.2 Mohm) draws current. | startup (`pd_ua`) |
-| EN and TEST high | The chain runs; the counter measures and latches COUNT with DONE. | count |
+| EN low | Every tail is open at its source switch, VBB and NBD are held at VSS, and the outputs rest at VDD. IREF still runs down the reference stack, so NB and VBC stay biased and settled. From VDD only the VPK divider (1.7 Mohm) and leakage draw current, 0.38 to 3.14 uA over the corners. | startup (`pd_ua`) |
+| EN rises | For about 240 ns a one-shot bypasses the NB and VBC filters, so the enable kick settles through the reference; the tanks are at full swing (within 1 dB) 9.9 to 17.6 ns after EN. | startup (startup, `nb_step_mv`, `nb_settle_ns`) |
+| EN and TEST high | The chain runs; the counter measures and latches COUNT with DONE. In the count runs of section 1 the first DIV4 edge came 12.0 to 37.5 ns after EN, latest at ss_hot (design note 35), so a measurement should start at least 100 ns after EN. | count |
 | TEST high, EN low | NBD is held at VSS, DIV4 rests low, and the counter ends in DONE with ERR and COUNT 0. | countidle (count_enlow) |
 | No IREF | Every tail carries nothing and nothing oscillates; in test mode DONE rises with ERR and COUNT 0. | countidle (count_noiref) |
-| VTUNE from 0 to VDD | The frequency rises monotonically with VTUNE over the whole range, and flattens outside 0.2 to 1.0 V. At VTUNE 0 V the varactors see the tank peak, which stays within 1.65 V. | tune (`monotonic_0_to_vdd`, device_voltage) |
-| Band code or VTUNE changed while running | The frequency follows within one 7 ns step of the tune bench, also for a step from band 0 to 7 and back, and the tail current follows the band code. | tune |
+| VTUNE from 0 to VDD | The frequency rises monotonically with VTUNE over the whole range, and flattens outside 0.2 to 1.0 V. At VTUNE 0 V and at VDD, in band 0 where the swing is largest, every device on the tanks stays within 1.65 V. | tune (`monotonic_0_to_vdd`, device_voltage) |
+| Band code or VTUNE changed while running | The frequency follows within one 7 ns step of the tune bench, also for a step from band 0 to 7 and back; the tail current follows the band code, and no open bank plate falls below VSS - 0.1 V. | tune (off_plate_min) |
 
 ## 5. Blocks
 
 Each block is one subcircuit in its own file under `cells/`. The table below gives the
 mean current of each at tt. The buffer figure is the osc bench's `ibuf_ma` and the chain's
 is the divider bench's `idd_div_ma`, both from the run of section 1. The tail, bias and
-detector figures are design values from their mirror ratios (50 uA a unit).
+detector figures are design values from their unit counts and mirror ratios (50 uA a
+unit), which the tail bench holds within 5 % for every tail.
 
 | Block | Content | Current at tt |
 |---|---|---|
-| troq_qvco | two troq_lc_core, two troq_coupler, four troq_varactor, two troq_bank, drawn by `layout/troq_qvco.py` | cores 2 x 0.80 to 1.15 mA, couplers 2 x 0.95 to 1.30 mA, from band 0 to band 7 |
+| troq_qvco | two troq_lc_core, two troq_coupler, four troq_varactor, two troq_bank, drawn by `layout/troq_qvco.py` | cores 2 x 0.80 to 1.85 mA, couplers 2 x 1.20 to 1.55 mA, from band 0 to band 7 |
 | troq_ind | lumped 2 x 2 nH coil, 3.05 ohm a side | none |
-| troq_bias | IREF diode, PMOS mirror, VBC, VBB and NBD replicas, VPK divider, EN and TEST gating | 0.15 mA (0.2 mA in test mode) |
-| troq_buf | common-source stage with a 0.71 capacitive tap and a 495 ohm rppd load, four of them | 4 x IBUF mA under drive (osc, `ibuf_ma`) |
-| troq_div2 | CML master-slave divide-by-2, AC-coupled clock | 0.77 mA each, test mode only |
-| troq_c2c | AC-coupled pair with mirror load, NAND with TE, inverter | 0.28 mA, test mode only |
+| troq_bias | reference unit under a replica of the coupler pair and cascode, NB and VBC filters with kick-return capacitors and a bypass one-shot after EN, PMOS mirror, VBB and NBD replicas, VPK divider, EN, TEST and band gating | 0.1 mA from VDD (0.15 mA in test mode), and IREF |
+| troq_buf | common-source stage with a 0.71 capacitive tap, 1:8 from the VBB replica, into an rppd load of about 0.9 kohm, four of them | 4 x 0.65 mA under drive (osc, `ibuf_ma`) |
+| troq_div2 | CML master-slave divide-by-2, AC-coupled clock | test mode only |
+| troq_c2c | AC-coupled pair with mirror load, NAND with TE, inverter | test mode only; with the two dividers 1.82 mA (divider, `idd_div_ma`) |
 | troq_pkdet | four followers into a hold capacitor, and a replica | 0.1 mA |
 | troq_count | counter in `rtl/troq_count.sv` | test mode only |
 
-The tail of each core is 16 units with segments of 1, 2 and 4 units switched by B0, B1
-and B2, and each coupler's is 19 units with the same segments, so the coupler carries
-1.13 to 1.19 times the core's current. The coil's parallel resistance falls with the
-band's frequency, and the segments hold the tank swing nearly flat over the bands. The
-off bank plates are parked at VPK, near VDD/2, so that no bank device sees more than about
-0.9 V.
+The coupler's tail grows by fewer units over the bands than the core's, because the
+pair's common source, which is the tail's drain, falls as its current rises; the coupler
+carries 1.5 times the core's current at band 0 and 0.84 times at band 7. The coil's
+parallel resistance falls with the band's frequency and the closed bank switches add
+loss, and the segments hold the tank swing nearly flat over the bands. The off bank
+plates rest at VPK, 0.3 VDD, each through its own 100 kohm resistor in both states, and
+the bit lines reach the bank switches through resistors, so a switch opens over about a
+nanosecond and no plate is left below VSS.
 
-The drawn core measures 267 by 302 um. Its I and Q halves are mirror images, both pairs of
+The drawn core measures 301 by 326 um. Its I and Q halves are mirror images, both pairs of
 tank lines cross once in the same way, and the sign is restored inside the I coupler by
-crossing its coupling nodes. The tails are interleaved in one common-centroid row and the
-pairs are drawn ABBA. Magic extracts 128 transistors and 112 fF (TIP, TQP) and 115 fF (TIN,
-TQN) of wiring capacitance, and the matching I and Q nodes agree within 0.05 fF. The
-benches simulate it as 112 instances, once the parallel fingers of the tails and tail
-switches are merged.
+crossing its coupling nodes. The tail units are drawn in 4 um fingers and their switches
+and cascodes in 2 um fingers, interleaved in one common-centroid row, and the pairs are
+drawn ABBA. Magic extracts 476 transistors, and the benches simulate the core as 96
+instances once the parallel fingers on NB, ENT, BE0 to BE2 and VBC are merged.
 
 The counter (`rtl/troq_count.sv`) runs through the stock OpenROAD flow on sg13g2_stdcell
 (`flow/`, `doc/logic.rst`), with DIV4 at 700 MHz and REF_CLK at 100 MHz as asynchronous
@@ -224,56 +237,77 @@ domain's reset, and the routed counter has no violation.
 (`troq/waveform.py`), the worst-device-voltage extractor (`troq/stress.py`), the model
 (`troq/model.py`), the counter's timing model and the figure parsers of the logic and flow
 benches, the finger merge of the drawn core's netlist, the datasheet's table generators,
-the step schedules and the post scripts of the benches, on synthetic and stored inputs
-with known answers, and runs the counter's self-checking Icarus bench
-(`tests/test_count_rtl.sv`). `make layout` then draws the core and writes its netlist, and
-`signoff run` takes each configuration in `signoff/`. `signoff/troq.toml` simulates every
-bench at the five corners of `signoff/troq.limits.toml`, the quad bench again over ten
-fixed-seed mismatch samples at tt, runs the model, logic and flow benches and the planted
-faults, and holds each figure to its row. `signoff/troq_qvco.toml` checks the drawn core's
-DRC and LVS, simulates it alone at the five corners and runs the layout fault.
+the count settings' generator, the step schedules, the post scripts of the benches and
+dry runs of every make target, on synthetic and stored inputs with known answers, and
+runs the counter's self-checking Icarus bench (`tests/test_count_rtl.sv`). `make layout`
+then draws the core and writes its netlist, and `signoff run` takes each configuration in
+`signoff/`. `signoff/troq.toml` simulates every bench at the five corners of
+`signoff/troq.limits.toml`, the quad bench again over ten fixed-seed mismatch samples at
+tt, runs the model, logic and flow benches and the planted faults, and holds each figure
+to its row. `signoff/troq_qvco.toml` checks the drawn core's DRC and LVS, simulates it
+alone at the five corners and runs the layout fault.
 
 The benches are plain ngspice decks in `benches/`, each with a Python post script, and
 three command benches. The table below gives each bench's circuit, its simulated length
 and its runs. The core with its loads (`benches/troq_core.inc`) is `troq_top` without the
 second divider and the converter, which are off in normal mode. The last column is the
-wall time of one run in the CI run of section 1, where the runs shared the eight cores of
-the machine one a core, so it is close to the run's CPU time. The whole of `make test` took
-152.8 CPU-minutes there (user plus sys), 24.5 minutes of wall time on 8 cores, and
-128.2 CPU-minutes (19.8 minutes of wall time) in the second run on a5a0b3e, where
-the cause of the difference was not traced. On a 2-core CI machine that is about 65 to
-80 minutes of wall time.
+wall time of one run in the CI run of section 1, from the times of the files that the run
+wrote, where the runs shared the eight cores of the machine one a core, so it is close to
+the run's CPU time.
 
 | Bench | Circuit and stimulus | Simulated | Runs | Wall time of one run |
 |---|---|---|---|---|
-| osc | whole circuit, band 4, VTUNE 0.2, 0.6 and 1.0 V, one stated start each | 3 x 40 ns | 5 corners, a fault at tt | 146 to 158 s |
-| quad | core with its loads, bands 0 to 7 at VTUNE 0.2, 0.6 and 1.0 V in one stepped transient from a full-amplitude start | 116 ns | 5 corners, 10 samples at tt | 120 to 156 s |
-| tune | core with its loads, bands 0 to 7 at 0.2 and 1.0 V, band 0 to 7 and back, band 7 at 0 V and at VDD | 143 ns | 5 corners | 147 to 191 s |
-| skew | core with its loads, bands 0 and 3 at 0.6 V, with and without 10 fF on each I tank node | 2 x 27 ns | tt, ss_cold | 82 to 90 s |
-| startup | whole circuit, EN edge at 3 ns, bands 0 and 7, a kick on I and a kT/C-level wrong-sequence start | 4 x 44 ns | 5 corners | 249 to 354 s |
-| count | whole circuit in test mode with the counter RTL in d_cosim, band 3 and band 1 at 0.2 V (2.370 and 2.500 GHz at tt in normal mode) | 640 ns, 246 ns oscillating | 5 corners | 324 to 466 s |
-| countidle | whole circuit in test mode, IREF open, then EN low | 1200 ns | 5 corners | 45 to 54 s |
-| divider | divider chain and converter, 2.0 to 3.0 GHz at 400 mVpp in 0.1 GHz steps, then the idle states | 309 ns | 5 corners | 44 to 68 s |
-| model (command) | core with its loads at band 4, 0.6 V: transient, driven and small-signal runs and .noise, ten mismatch runs of the schematic core at tt, then the model | 10 ns transient (30 ns where unsettled) | 5 corners, a fault at 5 corners | 38 to 74 s |
-| logic (command) | cocotb bench against the count model, and the reset test, in Icarus | 54 checks | once, a fault | 35 s |
-| flow (command) | ORFS on troq_count, slow and fast corners | synthesis to detailed route | once | 247 s |
-| core | drawn core alone with its coils, bias and tank loads, bands 0 to 7 at 0.6 V from a kick on I (`signoff/troq_qvco.toml`) | 54 ns | 5 corners | 60 to 72 s |
+| osc | whole circuit, band 4, VTUNE 0.2, 0.6 and 1.0 V, one stated start each | 3 x 40 ns | 5 corners, a fault at tt | 176 to 193 s |
+| quad | core with its loads, bands 0 to 7 at VTUNE 0.2, 0.6 and 1.0 V in one stepped transient from a full-amplitude start | 116 ns | 5 corners, 10 samples at tt | 132 to 155 s |
+| tune | core with its loads, bands 0 to 7 at 0.2 and 1.0 V, band 0 to 7 and back, band 0 at VTUNE 0 V and at VDD | 143 ns | 5 corners | 169 to 190 s |
+| tail | core with its loads, every band code at VTUNE 0.6 V, each from its own operating point and a full-amplitude start | 8 x 8 ns | 5 corners, a fault at 5 corners | 65 to 86 s |
+| skew | core with its loads, bands 0 and 3 at 0.6 V, with and without 10 fF on each I tank node | 2 x 27 ns | tt, ss_cold | 52 to 63 s |
+| startup | whole circuit, EN edge at 3 ns, bands 0 and 7, a kick on I and a 30 mV wrong-sequence start | 4 x 54 ns | 5 corners | 275 to 331 s |
+| count | whole circuit in test mode with the counter RTL in d_cosim, at each corner the band and control nearest 2.36 GHz and nearest 2.50 GHz (`benches/count_points.inc`) | 640 ns, 296 ns oscillating | 5 corners | 266 to 341 s |
+| countidle | whole circuit in test mode, IREF open, then EN low | 1200 ns | 5 corners | 26 to 28 s |
+| divider | divider chain and converter, 2.0 to 3.0 GHz at 400 mVpp in 0.1 GHz steps, then the idle states | 309 ns | 5 corners | 46 to 57 s |
+| model (command) | core with its loads at band 4, 0.6 V: transient, driven and small-signal runs, .noise at the tank and on NB and VBC, a pushing transient with pulses on VBC, NB and VDD, 30 mismatch runs of the schematic cells at tt, then the model | 10 ns transient (30 ns where unsettled), 37 ns pushing transient | 5 corners, a fault at 5 corners | 48 to 178 s |
+| logic (command) | cocotb bench against the count model, and the reset test, in Icarus | 54 checks | once, a fault | 20 s |
+| flow (command) | ORFS on troq_count, slow and fast corners | synthesis to detailed route | once | 156 s |
+| core | drawn core alone with its coils, bias and tank loads, bands 0 to 7 at 0.6 V from a kick on I (`signoff/troq_qvco.toml`) | 54 ns | 5 corners | 45 to 66 s |
+
+`make test` took 151.2 CPU-minutes in that run (user 9018 s, sys 55 s, as `.ci/run`
+printed) and 24.6 minutes of wall time on the machine's 8 cores. The machine ran nothing
+else: its load average was 0.69 when the run began, and about 8 during it, from the run's
+own parallel simulations. No single run took more than 6 minutes. On a 2-core CI machine
+that is about 80 minutes of wall time. Before this step two CI runs read 152.8 and
+128.2 CPU-minutes, and a repeat beside other jobs 205.7, so the figure moves with the
+machine's load (`doc/cost.rst`).
 
 Each transient starts from a stated state. A kick on I is 95 aC into TIP (45 uV, the kT/C
-level of a tank node). A kT/C-level wrong-sequence start puts the same charge into TQP a
-quarter period before TIP, so Q leads I. A full-amplitude start puts 0.9 pC across
-TQP-TQN and across TIP-TIN a quarter period apart, in the wrong sequence (osc run 3) or
-the right one (quad, tune, skew, count, model). Every osc and startup run must end with Q
-lagging I. Each bench's integration method and step limit are given in
+level of a tank node). The start-up bench's wrong-sequence start puts 32 fC across TQP-TQN
+1 ns after EN and the same across TIP-TIN a quarter period later, about 30 mV on each
+tank, ten times the residue that the enable edge leaves. The osc bench's kT/C-level
+wrong-sequence start puts 95 aC into TQP a quarter period before TIP. A full-amplitude
+start puts 0.9 pC across TQP-TQN and across TIP-TIN a quarter period apart, in the wrong
+sequence (osc run 3) or the right one (quad, tune, tail, skew, count, model). Every osc and
+startup run must end with Q lagging I, and the startup bench prints the lag a nanosecond
+after its seed as well. Each bench's integration method and step limit are given in
 `doc/methods.rst`, and the cost of each bench in `doc/cost.rst`.
 
 The rows of the specification are held in `signoff/troq.limits.toml`. The project holds
-six more rows of its own in `signoff/troq.toml`: the quadrature sensitivity of the skew
-bench (0.4 degree per fF or less at tt and ss_cold), the two error runs of countidle, and
-the worst device voltage over the tune and startup runs (1.65 V or less). The device
-voltage is the largest gate-source, gate-drain or drain-source voltage of any LV device on
-the tanks: core pairs and tails, coupling pairs and cascodes, varactors, bank switches and
-park devices, and detector followers (`benches/tank_devices.py`).
+eleven more rows of its own in `signoff/troq.toml`, listed in the table below.
+
+| Row | Limit | Bench and what it holds |
+|---|---|---|
+| quad_sensitivity | <= 0.4 deg/fF | skew: the change of the lag of Q behind I with 10 fF more on each I tank node, bands 0 and 3, tt and ss_cold |
+| tail_current | <= 5 % | tail: every core and coupler tail's mean current over whole periods against its design value, every band code and corner |
+| supply_budget | <= 9.5 mA | osc: the supply current at tt against the architecture's budget |
+| buffer_swing_budget | >= 500 mV | osc: the output swing against the architecture's budget |
+| count_noiref, count_enlow | >= 1 flag | countidle: a measurement with IREF open, or with EN low, ends in DONE with ERR and COUNT 0 |
+| device_voltage | <= 1.65 V | tune: the largest gate-source, gate-drain or drain-source voltage of any LV device on the tanks, with band steps both ways and VTUNE from 0 V to VDD at band 0 |
+| device_voltage_startup | <= 1.65 V | startup: the same over every start-up run from EN low through the enable edge |
+| off_plate_min | >= -0.1 V | tune: the lowest voltage of any open bank plate |
+| bias_noise | <= -120 dBc/Hz | model: the share of NB and VBC in the phase noise at 1 MHz, each line's noise through its frequency pushing |
+| coupling_spread | <= 0.6 % | model: the spread of the I coupling ratio over the Q one, 30 fixed-seed mismatch samples at tt |
+
+The device voltage is taken over the core pairs and tails, coupling pairs and cascodes,
+varactors, bank switches, and detector followers (`benches/tank_devices.py`).
 
 The planted faults are listed in the table below. Each is a patch applied to a copy of the
 project, and each was caught in the CI run of section 1.
@@ -281,20 +315,35 @@ project, and each was caught in the CI run of section 1.
 | Fault | Slip | Must fail |
 |---|---|---|
 | `tests/faults/coupler_reversed.patch` | the Q coupler takes its gates from TIP and TIN in the I coupler's order, which locks the cores in antiphase | function_typ |
-| `tests/faults/reference_wide.patch` | the reference diode of troq_bias is drawn 8 um wide, so every tail mirrors about half its current and the model's phase-noise estimate rises | phase_noise |
+| `tests/faults/reference_wide.patch` | the reference unit of troq_bias is drawn 16 um wide, two units, so every tail mirrors about half its current | tail_current |
+| `tests/faults/bias_filter_shorted.patch` | the NB filter resistor is given a length in nanometres for micrometres, about 0.5 kohm for 0.5 Mohm, so the reference's noise reaches the tail gates at 1 MHz | bias_noise |
 | `tests/faults/top_carry_lost.patch` | the counter's carry loop stops one section short, so COUNT[24] never toggles | logic_bench |
 | `tests/faults/crossing_dropped.patch` | the I coupler is drawn without the crossing of its coupling nodes, so the drawn core's I tank receives +gc VQ | lvs of `signoff/troq_qvco.toml` |
 
-The crossings of process, supply, temperature and passives that the locked corners do not
-pair were run once outside CI (`doc/crossed_corners.rst`), and nothing failed there.
+`signoff/pending`, which CI prints, lists what is not met or not built: the two stretch
+misses above, and design review D4 (the production test reaches only the I half), which
+the next issue builds. The following are known and not covered by a row:
 
-Nothing of the specification is left unbuilt. `signoff/pending` lists what is not met
-outside the rows, which CI prints. The startup and count benches' operating points
-converge only through ngspice's transient fallback, as signoff notes; the node that keeps
-the direct solution from converging has not been found. The model predicts the skew
-bench's figure 17 to 29 % high (`doc/model.rst`, section 5). The count bench uses band 3
-and band 1 at 0.2 V at every corner, which lie near 2.36 and 2.50 GHz at tt but at 2.27
-and 2.40 GHz at ff_hot, so count_error is judged near the ends of the range at tt only.
+- The model predicts the skew bench's figure 61 % high at tt and 53 % high at ss_cold
+  (`doc/model.rst`, section 6). Its band 0 figure takes the coupler's current, lag and
+  amplitude of band 4.
+- In test mode the count bench reads the VCO 0.35 to 1.65 % below the quad bench's
+  frequency at the same band and control in normal mode, most at ss_hot. The cause was
+  not separated between the running divider chain, the state 80 ns after EN and the
+  count bench's 50 ps step limit; the production test's guard band takes the largest
+  offset (`doc/tester.rst`, section 6).
+- The first DIV4 edge comes up to 38 ns after EN, at ss_hot, because the buffer outputs
+  grow with VBB and the dividers wait for their input to reach about 0.6 Vpp (design
+  note 35). The count bench raises EN 80 ns before its window, and the production test
+  waits 1 us.
+- The long sweep of 100 mismatch samples on the same commit, which CI does not run (`make
+  sweeps`, `doc/sweeps.rst`), gave 1.243 degrees at worst: none over the 3 degree limit
+  and 12 over the 1 degree stretch, with a largest sigma of 0.393 degree at one point
+  (band 2, 0.2 V). The earlier design gave 2.065 degrees and 26 over 1 degree.
+- The crossings of process, supply, temperature and passives that the locked corners do
+  not pair were run once outside CI on the same commit (`doc/crossed_corners.rst`), in
+  the osc, tune, quad, tail, core and divider benches, and nothing failed there; the
+  largest device voltage, 1.604 V, came at slow devices, -20 C and 1.32 V.
 
 Design failures met on the way are in `doc/design_notes.rst`, and the design review's
 findings with the run that covers each are in `doc/design_review.rst`.
