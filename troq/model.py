@@ -25,8 +25,8 @@ class ModelError(ValueError):
 #  Tables
 # ------------------------------------------------------------------------------
 
-def read_complex(path, columns):
-    """Complex columns of an ngspice AC wrdata table (each vector as real and imaginary), keyed by name and 'frequency'."""
+def _read_table(path):
+    """Header names (lower case) and the finite rows of an ngspice wrdata table over frequency."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = [line.split() for line in handle.read().splitlines() if line.strip()]
@@ -36,15 +36,9 @@ def read_complex(path, columns):
         raise ModelError(f"{path}: unreadable ({error})") from error
     if len(lines) < 2:
         raise ModelError(f"{path}: no data rows")
-
-    # header: frequency, then each name twice
     names = [name.lower() for name in lines[0]]
-    if names[0] != "frequency" or (len(names) - 1) % 2:
-        raise ModelError(f"{path}: header is not frequency and complex pairs")
-    pairs = names[1::2]
-    if names[2::2] != pairs:
-        raise ModelError(f"{path}: columns are not real and imaginary pairs")
-
+    if names[0] != "frequency":
+        raise ModelError(f"{path}: the first column is not frequency")
     try:
         table = np.array([[float(field) for field in row] for row in lines[1:]])
     except ValueError as error:
@@ -53,7 +47,16 @@ def read_complex(path, columns):
         raise ModelError(f"{path}: rows of unequal length")
     if not np.all(np.isfinite(table)):
         raise ModelError(f"{path}: non-finite value")
+    return names, table
 
+
+def read_complex(path, columns):
+    """Complex columns of an ngspice AC wrdata table (each vector as real and imaginary), keyed by name and 'frequency'."""
+    names, table = _read_table(path)
+    # header: frequency, then each name twice
+    pairs = names[1::2]
+    if (len(names) - 1) % 2 or names[2::2] != pairs:
+        raise ModelError(f"{path}: columns are not real and imaginary pairs")
     result = {"frequency": table[:, 0]}
     for column in columns:
         key = column.lower()
@@ -66,28 +69,9 @@ def read_complex(path, columns):
 
 def read_real(path, columns):
     """Real columns of an ngspice wrdata table over frequency (a noise sweep), keyed by name and 'frequency'."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except FileNotFoundError as error:
-        raise ModelError(f"{path}: no such file") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise ModelError(f"{path}: unreadable ({error})") from error
-    if len(lines) < 2:
-        raise ModelError(f"{path}: no data rows")
-
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "frequency" or len(set(names)) != len(names):
-        raise ModelError(f"{path}: header is not frequency and named columns")
-    try:
-        table = np.array([[float(field) for field in row] for row in lines[1:]])
-    except ValueError as error:
-        raise ModelError(f"{path}: not a number ({error})") from error
-    if table.ndim != 2 or table.shape[1] != len(names):
-        raise ModelError(f"{path}: rows of unequal length")
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: non-finite value")
-
+    names, table = _read_table(path)
+    if len(set(names)) != len(names):
+        raise ModelError(f"{path}: a column name stands twice")
     result = {"frequency": table[:, 0]}
     for column in columns:
         if column.lower() not in names:
