@@ -217,7 +217,11 @@ core, so that a run's wall time is close to its CPU time. The CPU time of the wh
 wall time in that run, with the pytest suite, the layout and its checks, and the five
 planted faults. The machine ran nothing else: its load average was 0.69 when the run
 began and about 8 during it, from the run's own parallel simulations. No single run took
-more than 6 minutes. Before this step, two CI runs with one set of benches read
+more than 6 minutes. A second CI run, on commit baf61e2, which changes only how the model
+reads its tables, gave the same values line for line and took 163.5 CPU-minutes (user
+9751 s, sys 61 s) and 28.7 minutes of wall time; its load average was 1.08 when it began,
+just after other simulations had ended (4.83 over the five minutes before), and its
+longest run took 8.6 minutes of wall time (count at ff_cold). Before this step, two CI runs with one set of benches read
 152.8 CPU-minutes (commit f91d8d5) and 128.2 CPU-minutes (commit a5a0b3e), and a repeat
 of the last CI run beside other jobs read 205.7, so the figure moves with the machine's
 load by more than the benches that this step added. The cause of the spread between the

@@ -115,7 +115,9 @@ current, the tune bench read 9.60 mA at tt and 10.32 mA at ff_cold (`doc/datashe
 section 5). The datasheet (`doc/datasheet.rst`) and the production test procedure
 (`doc/tester.rst`) take their figures from the same run. The commit after 5797706 changes
 only the documents, their generated tables and plots, the text of the sweep record's
-generator and the reasons in `signoff/pending`, and was not run through CI again.
+generator and the reasons in `signoff/pending`. The next, baf61e2, folds the model's two
+table readers into one, and a second `.ci/run` in a fresh clone of it ended in
+`SIGNOFF PASS` in both configurations with values equal, line for line, to those above.
 
 ## 2. Running it
 
@@ -274,9 +276,13 @@ the run's CPU time.
 `make test` took 151.2 CPU-minutes in that run (user 9018 s, sys 55 s, as `.ci/run`
 printed) and 24.6 minutes of wall time on the machine's 8 cores. The machine ran nothing
 else: its load average was 0.69 when the run began, and about 8 during it, from the run's
-own parallel simulations. No single run took more than 6 minutes. On a 2-core CI machine
-that is about 80 minutes of wall time. Before this step two CI runs read 152.8 and
-128.2 CPU-minutes, and a repeat beside other jobs 205.7, so the figure moves with the
+own parallel simulations. The second run, on baf61e2, took 163.5 CPU-minutes (user
+9751 s, sys 61 s) and 28.7 minutes of wall time for the same figures; its load average
+was 1.08 when it began, with the sweep and crossed-corner runs listed below just ended
+(4.83 over the five minutes before). No single run took more than 6 minutes of wall time
+in the first run, and 8.6 minutes in the second (count at ff_cold), against the 15
+allowed. On a 2-core CI machine that is about 80 to 90 minutes of wall time. Before this
+step two CI runs read 152.8 and 128.2 CPU-minutes, and a repeat beside other jobs 205.7, so the figure moves with the
 machine's load (`doc/cost.rst`).
 
 Each transient starts from a stated state. A kick on I is 95 aC into TIP (45 uV, the kT/C
@@ -335,7 +341,9 @@ the next issue builds. The following are known and not covered by a row:
 - The first DIV4 edge comes up to 38 ns after EN, at ss_hot, because the buffer outputs
   grow with VBB and the dividers wait for their input to reach about 0.6 Vpp (design
   note 35). The count bench raises EN 80 ns before its window, and the production test
-  waits 1 us.
+  waits 1 us. In a scratch static operating point at ss_hot, outside CI, the first
+  divider's tail carried 0.30 mA of its 0.4 mA design with 0.17 V across it; the divider
+  bench, which holds the chain from 2.0 to 3.0 GHz, passes at every corner.
 - The long sweep of 100 mismatch samples on the same commit, which CI does not run (`make
   sweeps`, `doc/sweeps.rst`), gave 1.243 degrees at worst: none over the 3 degree limit
   and 12 over the 1 degree stretch, with a largest sigma of 0.393 degree at one point
