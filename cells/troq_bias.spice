@@ -15,7 +15,7 @@
 * reference stack
 XRAB  IREF  nbr   VSS   rppd w=0.5u l=15.4u                    ; 8 kohm, 0.4 V lifts VBC over the unit's gate
 XMC   nbr   IREF  x     VSS  sg13_lv_nmos w=4u   l=0.13u ng=2  ; 2u fingers at half the pair's density match its 12u fingers
-XMR   x     nbr   rs    VSS  sg13_lv_nmos w=8u   l=1u          ; unit: 50 uA
+XMR   x     nbr   rs    VSS  sg13_lv_nmos w=8u   l=1u          ; unit: 50 uA, the area sets the tails' ratio spread
 XMRS  rs    VDD   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u       ; one unit's switch
 
 * NB and VBC filters
@@ -101,7 +101,7 @@ XCBB  VBB   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF decoupl
 * NBD: own diode in test mode, so divider kicks stay off NB
 XMP3  nbdf  pd    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u        ; 50 uA to the NBD diode
 XMDS  NBD   teb   nbdf  VDD  sg13_lv_pmos w=2u   l=0.13u       ; on only with TE
-XMD   NBD   NBD   VSS   VSS  sg13_lv_nmos w=4u   l=0.5u        ; plain unit diode, no switch replica
+XMD   NBD   NBD   VSS   VSS  sg13_lv_nmos w=4u   l=0.5u        ; the dividers' 4u/0.5u unit, whose tails have no switch
 XNDO  NBD   teb   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u       ; NBD to VSS out of test mode
 XCND  NBD   VSS   cap_cmim w=10u l=10u                         ; 0.15 pF against divider tail kicks
 

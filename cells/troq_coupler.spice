@@ -24,7 +24,8 @@ XRBN  gaten VBC   VSS  rppd w=0.5u l=40u
 XMCP  cp    gatep cs   VSS  sg13_lv_nmos w=30u  l=0.13u ng=2   ; 15u fingers as drawn, sized so the tail drains sit where the replica puts its unit
 XMCN  cn    gaten cs   VSS  sg13_lv_nmos w=30u  l=0.13u ng=2 
 
-* tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit
+* tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit;
+* the unit's area holds the coupling-ratio spread near 0.5 % (design note 32)
 XMT   cs    NB    ts   VSS  sg13_lv_nmos w=192u  l=1u    ng=24  ; 24 units, 1.2 mA
 XMS   ts    ENT   VSS  VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
 XMT0  cs    NB    s0   VSS  sg13_lv_nmos w=8u  l=1u    ng=1

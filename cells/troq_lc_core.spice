@@ -26,7 +26,8 @@ XMK0  tail  VBC  d0    VSS  sg13_lv_nmos w=12u  l=0.13u ng=6
 XMK1  tail  VBC  d1    VSS  sg13_lv_nmos w=24u  l=0.13u ng=12
 XMK2  tail  VBC  d2    VSS  sg13_lv_nmos w=48u  l=0.13u ng=24
 
-* tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit
+* tail: base and band segments of 8u/1u units at 50 uA, 2u of switch a unit;
+* the unit's area holds the coupling-ratio spread near 0.5 % (design note 32)
 XMT   td    NB   ts    VSS  sg13_lv_nmos w=128u  l=1u    ng=16  ; 16 units, 0.8 mA
 XMS   ts    ENT  VSS   VSS  sg13_lv_nmos w=32u  l=0.13u ng=16
 XMT0  d0    NB   s0    VSS  sg13_lv_nmos w=24u  l=1u    ng=3

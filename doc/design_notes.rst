@@ -390,3 +390,14 @@ quadrature error of 0.51 degree at band 4. The resistors are now 2 um by 3.6 um,
 0.5 kohm, about twenty times the area, and the model bench of the CI run of commit 5797706 gave
 0.19 degree and 0.32 degree (the latter with the extracted core's transient, the former
 from the same schematic cells).
+
+37. A message inside a printed value
+====================================
+
+In a signoff run of ``signoff/troq.toml`` between commits 3f5a778 and 4d40fab the model
+bench stopped at tt with "no operating current of vcqn". In the log of mismatch seed 23
+the line read ``i(vcqn) = 7Note: Starting dynamic gmin stepping``: ngspice writes its
+messages to stderr unbuffered and its printed values to stdout buffered, and the bench had
+sent both into one file, so the message split the number. The bench now writes the
+messages to a file of their own beside the log and scans both for error lines
+(``benches/model_bench.py``, ``start`` and ``finish``).
