@@ -73,6 +73,7 @@ def measure(path):
     outside = np.flatnonzero((t >= T_ENABLE) & (np.abs(nb - final) > NB_BAND * final))
     nb_settle = (t[outside[-1]] - T_ENABLE) if outside.size else 0.0
     nb_step = np.abs(nb[t >= T_ENABLE] - final).max()
+    nb_offset = final - nb[(t >= 1e-9) & (t <= T_ENABLE - 0.5e-9)].mean()   # the enable kick not yet returned
 
     # power-down, EN low
     idle = (t >= 1e-9) & (t <= T_ENABLE - 0.5e-9)
@@ -82,7 +83,7 @@ def measure(path):
     excursion = max(np.abs(table[tank] - table["v(vdd)"]).max() for tank in TANKS)
     worst = stress.worst_voltage(table, TANK_DEVICES)
     return {"settle": settle - T_ENABLE, "residue": residue, "seed_lag": seed_lag, "lag": lag,
-            "nb_settle": nb_settle, "nb_step": nb_step,
+            "nb_settle": nb_settle, "nb_step": nb_step, "nb_offset": nb_offset,
             "power_down": power_down, "excursion": excursion, "stress": worst}
 
 
@@ -108,6 +109,8 @@ def main():
     print(f"residue_mv = {1e3 * waveform.worst([max(result['residue']) for result in results]):.3f}")
     print(f"nb_settle_ns = {worst('nb_settle', 1e9):.2f}")
     print(f"nb_step_mv = {worst('nb_step', 1e3):.2f}")
+    offset = max((result["nb_offset"] for result in results), key=abs)
+    print(f"nb_offset_mv = {1e3 * offset:.2f}")
     print(f"pd_ua = {worst('power_down', 1e6):.3f}")
     print(f"excursion_mv = {worst('excursion', 1e3):.1f}")
     top = max(range(len(RUNS)), key=lambda index: results[index]["stress"].volts)

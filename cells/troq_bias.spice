@@ -48,10 +48,10 @@ XF2N1 bypb  ENT   byn   VSS  sg13_lv_nmos w=1u   l=0.13u
 XF2N2 byn   bydb  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
 XF3P  byp   bypb  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u
 XF3N  byp   bypb  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u
-XBNN  nbr   byp   NB    VSS  sg13_lv_nmos w=2u   l=0.13u
-XBNP  nbr   bypb  NB    VDD  sg13_lv_pmos w=4u   l=0.13u
-XBVN  IREF  byp   VBC   VSS  sg13_lv_nmos w=2u   l=0.13u
-XBVP  IREF  bypb  VBC   VDD  sg13_lv_pmos w=4u   l=0.13u
+XBNN  nbr   byp   NB    VSS  sg13_lv_nmos w=8u   l=0.13u       ; wide: with NB near 0.5 V and VDD 1.08 V both halves
+XBNP  nbr   bypb  NB    VDD  sg13_lv_pmos w=16u  l=0.13u       ; barely conduct at ss, and NB must be back within the bypass
+XBVN  IREF  byp   VBC   VSS  sg13_lv_nmos w=8u   l=0.13u
+XBVP  IREF  bypb  VBC   VDD  sg13_lv_pmos w=16u  l=0.13u
 
 * enable logic
 XI1P  enb   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u

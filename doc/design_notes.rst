@@ -401,3 +401,29 @@ messages to stderr unbuffered and its printed values to stdout buffered, and the
 sent both into one file, so the message split the number. The bench now writes the
 messages to a file of their own beside the log and scans both for error lines
 (``benches/model_bench.py``, ``start`` and ``finish``).
+
+38. NB low after the enable edge at the slow corners
+====================================================
+
+Read again at the review, the start-up runs of the CI run of commit 5797706 showed NB
+13 mV below its level before EN at the end of the 54 ns run at ss_hot, band 7, against
+2.5 mV at tt. A scratch run of 700 ns from the enable edge (``benches/dev_nbrec.sp``,
+git-ignored, band 7, kick on I) showed the cause. The tail units take their channel
+charge from NB as their switches close, and the kick-return capacitors, driven by ENT and
+the BE lines, give back a charge in proportion to VDD; at 1.08 V that leaves NB about
+17 mV low at ss_hot and ss_cold against 4 mV at tt. The bypass transmission gates, 2 um
+and 4 um, barely conduct with NB near 0.5 V and VDD at 1.08 V, so NB followed the
+reference only slowly, and when the one-shot ended (at 176 ns at ss_hot, 308 ns at
+ss_cold) NB was still 6.4 and 6.0 mV low. The rest then returns through the 0.5 Mohm
+filter over tens of microseconds, which holds the tails several per cent below their
+design and the frequency about 2 MHz off (K_NB of 373 MHz/V at ss_hot) for that time.
+The tail bench did not see it, because each of its runs starts from the operating point
+with EN high.
+
+The gates were made four times as wide (8 um and 16 um). In the same scratch run NB was
+then 2.2 mV low after the one-shot at ss_hot and 0.0 mV at ss_cold, and within 0.4 mV of
+its level before EN at tt, ff_hot and ff_cold at 690 ns, the charge that the wider gates
+leave as they open included; eight times as wide gave 1.3 mV at ss_hot and was not
+taken. These scratch runs were on commit f201d9f and on it with the wider gates. The start-up bench now prints ``nb_offset_mv``,
+NB at the end of its runs against its level before EN. A return charge that tracks the
+tail units' own channel charge rather than VDD, from dummy units, is not built.
