@@ -306,7 +306,7 @@ function. The table below keeps each finding with the run that covers it now.
        through its pushing. Design notes 24 and 34.
      - model (bias_noise: the bias lines' share at 1 MHz, -120 dBc/Hz or lower;
        phase_noise includes it); planted fault ``bias_filter_shorted`` must fail
-       bias_noise; startup (``nb_step_mv``, ``nb_settle_ns``).
+       bias_noise; startup (``nb_step_mv``, ``nb_settle_ns``, ``nb_offset_mv``).
    * - D3
      - VTUNE at 0 V put 1.707 V on a varactor at band 0, ff_cold, a point no bench ran.
      - Serious
@@ -345,3 +345,12 @@ function. The table below keeps each finding with the run that covers it now.
        load (a test keeps them equal).
      - tune (``vpp_min_mv`` and ``idd_bN_ma`` at every band code and corner), osc
        (supply_current).
+   * - D9
+     - Found when this change was read again: after the enable edge NB was 13 mV below
+       its level before EN at the end of the start-up runs at ss_hot, and a 700 ns scratch
+       run left it 6 mV low when the bypass ended, to return over tens of microseconds.
+     - Moderate
+     - Bypass gates four times as wide; the kick that VDD-driven return capacitors leave
+       at 1.08 V remains (design note 38).
+     - startup (``nb_offset_mv``, printed at every corner, no row); the 700 ns scratch run
+       of design note 38, outside CI.

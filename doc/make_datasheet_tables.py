@@ -227,6 +227,7 @@ OPERATING = [
     ("Start-up to within 1 dB", "ns", "startup", "settle_ns", "post.log", 1, 4),
     ("Supply current with EN low", "uA", "startup", "pd_ua", "post.log", 1, 3),
     ("Tank residue of the enable edge", "mV", "startup", "residue_mv", "post.log", 1, 3),
+    ("NB at the end of start-up against its level before EN", "mV", "startup", "nb_offset_mv", "post.log", 1, 3),
     ("Frequency pushing of NB, model", "MHz/V", "model", "k_nb_mhz_per_v", "command.log", 1, 4),
     ("Frequency pushing of VBC, model", "MHz/V", "model", "k_vbc_mhz_per_v", "command.log", 1, 3),
     ("Frequency pushing of VDD, model", "MHz/V", "model", "k_vdd_mhz_per_v", "command.log", 1, 4),

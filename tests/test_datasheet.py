@@ -90,6 +90,7 @@ def test_known_answers(case, tmp_path):
     assert operating[operating.index("Divider chain and converter current") + 2] == "1.82"
     assert operating[operating.index("Frequency pushing of VDD, model") + 2:][:2] == ["-290.1", "-290.1"]
     assert operating[operating.index("Tail current, worst off its design") + 2] == "2.09"
+    assert operating[operating.index("NB at the end of start-up against its level before EN") + 2:][:2] == ["-0.51", "-2.2"]
 
     pushing = cells(section(text, "model_pushing"))
     assert pushing[pushing.index("Bias lines' share (dBc/Hz, limit -120)") + 1] == "-131.7"
