@@ -132,7 +132,7 @@ transistors, because the tails are drawn in 4 um fingers and their switches and 
 in 2 um fingers, and its merged netlist has 96 instances.
 
 The table below gives each bench as it stands, with the wall time of each run in the CI
-run of commit 5797706 (``.ci/run`` in a fresh clone with an empty HOME), from the times of
+run of commit d0946de (``.ci/run`` in a fresh clone with an empty HOME), from the times of
 the files that each run wrote. The runs shared the eight cores of the machine, one run a
 core, so that a run's wall time is close to its CPU time. The CPU time of the whole of
 ``make test`` is the figure that .ci/run prints.
@@ -149,80 +149,81 @@ core, so that a run's wall time is close to its CPU time. The CPU time of the wh
      - whole
      - 3 x 40 ns
      - 5 corners, fault coupler_reversed at tt: 6
-     - 176 to 193 s
+     - 136 to 157 s
    * - quad
      - core with its loads
      - 116 ns
      - 5 corners, 10 samples: 15
-     - 132 to 155 s
+     - 126 to 172 s
    * - tune
      - core with its loads
      - 143 ns
      - 5
-     - 169 to 190 s
+     - 142 to 163 s
    * - tail
      - core with its loads
      - 8 x 8 ns, each band from its own operating point
      - 5 corners, fault reference_wide at 5 corners: 10
-     - 65 to 86 s
+     - 54 to 74 s
    * - skew
      - core with its loads
      - 2 x 27 ns
      - tt, ss_cold: 2
-     - 52 to 63 s
+     - 46 to 56 s
    * - startup
      - whole
      - 4 x 54 ns
      - 5
-     - 275 to 331 s
+     - 344 to 412 s
    * - count
      - whole, test mode, counter in d_cosim
      - 640 ns, 296 ns oscillating
      - 5
-     - 266 to 341 s
+     - 257 to 356 s
    * - countidle
      - whole, test mode, counter in d_cosim
      - 1200 ns, nothing oscillates
      - 5
-     - 26 to 28 s
+     - 21 to 24 s
    * - divider
      - chain and converter
      - 309 ns
      - 5
-     - 46 to 57 s
+     - 60 to 68 s
    * - model (command)
      - core with its loads (10 ns, 30 ns where it has not settled), driven, small-signal
        and .noise runs, a 37 ns pushing transient, 30 mismatch runs of the schematic
        cells at tt
      - see the circuit
      - 5 corners, fault bias_filter_shorted at 5 corners: 10
-     - 48 to 77 s, 178 s at tt
+     - 51 to 79 s, 177 s at tt
    * - logic (command)
      - cocotb bench and reset test in Icarus
      - 38 and 16 checks
      - once, fault top_carry_lost: 2
-     - 20 s
+     - 18 s
    * - flow (command)
      - ORFS on troq_count, one thread
      - synthesis to detailed route
      - once
-     - 156 s
+     - 127 s
    * - core (``signoff/troq_qvco.toml``)
      - drawn core alone with its loads
      - 54 ns
      - 5
-     - 45 to 66 s
+     - 46 to 68 s
 
-``make test`` took 151.2 CPU-minutes in all (user 9018 s, sys 55 s) and 24.6 minutes of
+``make test`` took 148.8 CPU-minutes in all (user 8871 s, sys 55 s) and 24.7 minutes of
 wall time in that run, with the pytest suite, the layout and its checks, and the five
-planted faults. The machine ran nothing else: its load average was 0.69 when the run
-began and about 8 during it, from the run's own parallel simulations. No single run took
-more than 6 minutes. A second CI run, on commit baf61e2, which changes only how the model
-reads its tables, gave the same values line for line and took 163.5 CPU-minutes (user
-9751 s, sys 61 s) and 28.7 minutes of wall time; its load average was 1.08 when it began,
-just after other simulations had ended (4.83 over the five minutes before), and its
-longest run took 8.6 minutes of wall time (count at ff_cold). Before this step, two CI runs with one set of benches read
-152.8 CPU-minutes (commit f91d8d5) and 128.2 CPU-minutes (commit a5a0b3e), and a repeat
-of the last CI run beside other jobs read 205.7, so the figure moves with the machine's
-load by more than the benches that this step added. The cause of the spread between the
-first two was not traced.
+planted faults. Nothing else ran beside it: its load average was 1.93 when it began, from
+a pytest run that had just ended, and about 8 during it, from the run's own parallel
+simulations. Its longest run took 412 s of wall time (start-up at ss_hot). Two CI runs
+before it, on commits 5797706 and baf61e2, whose figures were equal to each other line for
+line, took 151.2 CPU-minutes (user 9018 s, sys 55 s, load average 0.69 at the start,
+24.6 minutes of wall time) and 163.5 CPU-minutes (user 9751 s, sys 61 s, load average 1.08
+at the start just after other simulations had ended, 28.7 minutes of wall time, longest
+run 8.6 minutes, count at ff_cold). Before this step, two CI runs with one set of benches
+read 152.8 CPU-minutes (commit f91d8d5) and 128.2 CPU-minutes (commit a5a0b3e), and a
+repeat of the last CI run beside other jobs read 205.7, so the figure moves with the
+machine's load by more than the benches that this step added. The cause of the spread
+between equal runs was not traced.

@@ -10,7 +10,9 @@ that make its extreme. The crossings below pair them the other way. Each was run
 outside CI, through ``signoff sim`` with a configuration that is not committed
 (``signoff/dev_*.toml`` is ignored by git; it is ``signoff/troq.toml`` and
 ``signoff/troq_qvco.toml`` with these corners in place of the locked ones), on a clone of
-commit 5797706, the commit of the README's CI run, with the drawn core extracted. The
+commit 5797706, with the drawn core extracted. The CI run that the README names, on commit
+d0946de, differs from it in the width of the filter-bypass gates of troq_bias, which are
+off in every bench listed here, and in the start-up bench's printout. The
 quad runs were made with ``--samples 0``, because the mismatch rows are the typical
 corner's.
 

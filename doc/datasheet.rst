@@ -113,7 +113,10 @@ The modes are given in the table below.
 
 When EN rises, a one-shot bypasses the NB and VBC filters for about 240 ns, so the enable
 kick settles through the reference, and the tanks reach their amplitude within 1 dB in
-9.9 to 17.6 ns. In test mode the first DIV4 edge follows EN by 12 to 38 ns, because the
+9.9 to 17.9 ns. At the slow corners NB is still about 10 mV below its level before EN at
+that point and about 2 mV below when the bypass ends, and it returns through the filter
+over tens of microseconds (operating table, section 5). In test mode the first DIV4 edge
+follows EN by 12 to 38 ns, because the
 buffer outputs grow with their bias and the dividers wait for about 0.6 Vpp at their
 input, so a measurement should start at least 100 ns after EN.
 
@@ -269,7 +272,8 @@ worst error in each of the ten fixed-seed mismatch samples at tt, on the extract
 
 The figure below shows the same samples against the 3 degree limit and the 1 degree stretch
 goal. It was drawn by ``make datasheet-plots`` from the values of that run. A longer sweep of
-100 samples on the same commit, recorded in the TROQ long sweeps record, gave 1.243 degrees
+100 samples on commit 5797706, whose quad bench gave the same ten samples as the run of
+section 5, recorded in the TROQ long sweeps record, gave 1.243 degrees
 at worst, none over 3 degrees and 12 over 1 degree, with a sigma of 0.39 degree at the
 worst point (band 2, 0.2 V).
 

@@ -425,5 +425,7 @@ then 2.2 mV low after the one-shot at ss_hot and 0.0 mV at ss_cold, and within 0
 its level before EN at tt, ff_hot and ff_cold at 690 ns, the charge that the wider gates
 leave as they open included; eight times as wide gave 1.3 mV at ss_hot and was not
 taken. These scratch runs were on commit f201d9f and on it with the wider gates. The start-up bench now prints ``nb_offset_mv``,
-NB at the end of its runs against its level before EN. A return charge that tracks the
+NB at the end of its runs against its level before EN; in the CI run of commit d0946de it
+read -10.4 mV at ss_hot, -9.8 at ss_cold, -2.3 at tt, +3.8 at ff_hot and -0.6 at ff_cold,
+54 ns after the edge, where the bypass is still on. A return charge that tracks the
 tail units' own channel charge rather than VDD, from dummy units, is not built.

@@ -160,8 +160,8 @@ with the run that covers it now.
        its tail fingers are merged in the simulated netlist.
      - ``doc/cost.rst``; .ci/run prints the CPU time of make test (152.8 CPU-minutes in
        the CI run of commit f91d8d5, with the model, logic and flow benches, and
-       151.2 CPU-minutes in the CI run of commit 5797706, with the tail bench and the
-       model's pushing term as well).
+       148.8 to 163.5 CPU-minutes in three CI runs of this step, with the tail bench and
+       the model's pushing term as well).
    * - L4
      - The frequency moved by 0.16 % (gear, 5 ps) and 0.64 % (gear, 10 ps) against gear
        with a 2 ps limit.

@@ -274,7 +274,9 @@ total misses the stretch row (-112 dBc/Hz) at ss_hot and ff_hot on the LTI term 
 ==========
 
 The table below gives the model's figures at each corner, from the model bench of the CI
-run of commit 5797706 (``.ci/run`` in a fresh clone, ``signoff run signoff/troq.toml``).
+run of commit d0946de (``.ci/run`` in a fresh clone, ``signoff run signoff/troq.toml``).
+The CI runs of commits 5797706 and baf61e2 gave the same figures to the digits shown, in
+this section and in sections 5 to 7.
 The transistor frequency comes from the extracted core with its loads, and every other
 figure is the model's. The CPU time is the one that the bench prints for its own
 simulations (user plus sys), with the eight cores of the machine shared by eight runs.
@@ -320,7 +322,8 @@ The table below sets the model's predicted standard deviation of the quadrature 
 beside the quad bench's mismatch runs. The spreads are from the tt run of section 4 (30
 samples of the schematic cells). The quad figures are from the CI run of the same commit
 (ten samples at tt, worst over every band code and three controls, extracted core) and
-from the 100-sample sweep on the same commit recorded in the TROQ long sweeps record. The
+from the 100-sample sweep on commit 5797706 recorded in the TROQ long sweeps record, whose
+quad bench gave the same ten samples as the CI run. The
 model's figure is at band 4 and VTUNE 0.6 V.
 
 .. list-table::

@@ -6,7 +6,7 @@ The production test reads TROQ on its low-speed pins only. The VCO is divided by
 macro and counted over a window of reference clocks by the test-mode counter, so the tester
 needs a DC supply, a reference current, a few static logic levels, one clock of 1 to 100 MHz
 and a 25-bit parallel read. The I and Q outputs are not probed. Unless stated otherwise, every
-figure below comes from the CI run of commit 5797706 (``signoff run signoff/troq.toml``, the run
+figure below comes from the CI run of commit d0946de (``signoff run signoff/troq.toml``, the run
 that the README's results name) through the datasheet's generated tables
 (``make datasheet-tables``). In that run the QVCO core is simulated as extracted from its drawn layout and every other block as
 its schematic.
@@ -56,7 +56,7 @@ The tester drives and reads the pins in the table below.
 The part is powered with EN, TEST and RST_N low, IREF at 50 uA, VTUNE at 0.6 V and band
 code 4. RST_N is then raised and stays high for the rest of the test. With EN still low the
 supply current is measured against the power-down figure, and EN is then raised. The
-startup bench settles to within 1 dB of the final amplitude in 17.6 ns at its worst corner
+startup bench settles to within 1 dB of the final amplitude in 17.9 ns at its worst corner
 (ss_hot), and in test mode the first DIV4 edge came at most 38 ns after EN (TROQ design
 notes, note 35), so a wait of 1 us before the next step leaves a wide margin. The supply current in
 normal mode is then measured. The specification holds it to 12 mA at typical, 1.2 V and
@@ -217,7 +217,7 @@ to spare at each end and every corner.
 
 The tester reads the frequency in test mode, while the specification holds normal mode. The
 table below compares the count bench's frequencies in test mode with the quad bench's at the
-same band and control in normal mode. Test mode read 0.35 to 1.65 % lower in the CI run,
+same band and control in normal mode. Test mode read 0.35 to 1.62 % lower in the CI run,
 most at ss_hot. About 0.14 % of that is the count bench's 50 ps step limit (TROQ
 simulation methods, section 1), and the rest was not separated between the running
 divider chain, the state of the bias 80 ns after EN, when the count bench's window opens,
@@ -236,9 +236,9 @@ The guard band on each band end is
 
 with one count from the counter's bound and e_REF the reference clock's relative error,
 which is the tester's own figure. The count error row holds COUNT within 1 of the waveform's
-frequency, and the CI run read 0.248 to 0.875 counts over the corners, inside that one count.
+frequency, and the CI run read 0.249 to 0.618 counts over the corners, inside that one count.
 At WIN 10 and 10 MHz the first term is 39 kHz. The low end of the span is further raised by
-the largest test-mode offset (1.65 %, 38.9 MHz at 2.36 GHz) before it is compared with
+the largest test-mode offset (1.62 %, 38.2 MHz at 2.36 GHz) before it is compared with
 2.36 GHz, and the high end is compared without a correction, since test mode read lower in
 every run. Both allowances together, about 39 MHz, are two-fifths of the smallest coverage
 margin above (96 MHz, at ss_cold).
