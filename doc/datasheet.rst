@@ -111,14 +111,86 @@ The modes are given in the table below.
      - high
      - The divider has no bias, and the counter ends in DONE with ERR and COUNT 0.
 
-When EN rises, a one-shot bypasses the NB and VBC filters for about 240 ns, so the enable
-kick settles through the reference, and the tanks reach their amplitude within 1 dB in
-9.9 to 17.9 ns. At the slow corners NB is still about 10 mV below its level before EN at
-that point and about 2 mV below when the bypass ends, and it returns through the filter
-over tens of microseconds (operating table, section 5). In test mode the first DIV4 edge
-follows EN by 12 to 38 ns, because the
-buffer outputs grow with their bias and the dividers wait for about 0.6 Vpp at their
-input, so a measurement should start at least 100 ns after EN.
+VDD and IREF must be present for at least 40 us before EN rises. While EN is low, IREF
+charges NB through its 0.5 Mohm filter into 10 pF, and the one-shot that bypasses the filter
+acts only after EN, so after power-up NB takes tens of microseconds to reach its level (at
+ss_cold it is 45 mV low after 20 us and 4 mV low after 40 us). EN raised sooner, while NB is
+still charging through its filter, starts the tails short of their current, and the start-up
+then slows and can fail its 100 ns, as it does at ss_cold after a wait of 15 us (table
+below). When EN rises after that wait, a one-shot bypasses the NB and VBC filters for about
+240 ns, so the enable kick settles through the reference, and the tanks reach their
+amplitude within 1 dB in 9.9 to 17.9 ns. At the slow corners NB is still about 10 mV below
+its level before EN at that point and about 2 mV below when the bypass ends, and it returns
+through the filter over tens of microseconds (operating table, section 5). In test mode the
+first DIV4 edge follows EN by 12 to 38 ns, because the buffer outputs grow with their bias
+and the dividers wait for about 0.6 Vpp at their input, so a measurement should start at
+least 100 ns after EN.
+
+The table below gives the start-up in ns against the wait from power-up to EN. The figures
+come from power-up runs of the whole macro on commit 557d4db, outside CI, with the
+extracted core, band 4, VTUNE 0.6 V, 150 fF on each output, and IREF 50 uA with 2 Mohm and
+0.5 pF beside it. VDD and IREF rose from 0 V in 1 ns with EN low, the startup bench's kick
+on I followed EN, and each run lasted 150 ns after EN. The start-up is the time after EN
+from which both tanks stay within 1 dB of the amplitude of a run started from the operating
+point with EN high. A dash marks a wait that was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait (us)
+     - ss_cold
+     - ss_hot
+     - tt
+     - ff_hot
+     - ff_cold
+   * - 10
+     - missed, 2.5 dB low at 100 ns
+     - missed, 1.4 dB low at 100 ns
+     - \-
+     - \-
+     - \-
+   * - 15
+     - missed, 1.4 dB low at 100 ns
+     - 72.1
+     - \-
+     - \-
+     - \-
+   * - 20
+     - 88.5
+     - 41.1
+     - 24.6
+     - 16.4
+     - 9.1
+   * - 30
+     - 33.8
+     - 23.0
+     - \-
+     - \-
+     - \-
+   * - 40
+     - 11.6
+     - 22.0
+     - 11.3
+     - 11.8
+     - 8.2
+   * - 50
+     - 11.1
+     - 22.5
+     - \-
+     - \-
+     - \-
+   * - 60
+     - 11.1
+     - \-
+     - \-
+     - \-
+     - \-
+
+The least wait is 20 us, set by ss_cold, where NB charges slowest. The 40 us of the
+operating conditions is twice that, and at the slow corners it gives the same start-up as
+50 and 60 us within 0.5 ns. These figures are later than the startup bench's,
+which starts at band 0 or 7 from the operating point with EN low and judges against its
+own run's end.
 
 The band code and VTUNE may change while the oscillator runs. The frequency follows within
 one 7 ns step of the tune bench, also for a step from band 0 to 7 and back, and the tail
@@ -152,6 +224,11 @@ The macro is specified under the conditions in the table below.
      - 50
      -
      - uA
+   * - VDD and IREF present before EN
+     - 40
+     -
+     -
+     - us
    * - VTUNE, specified tuning
      - 0.2
      -
@@ -279,6 +356,14 @@ worst point (band 2, 0.2 V).
 
 .. image:: quad_mismatch.png
    :alt: Quadrature error of each mismatch sample
+
+These figures hold for I and Q coils of equal inductance with equal wiring, as in every
+bench, and an imbalance between the tanks adds error at the skew bench's rate
+(quad_sensitivity, section 5), 0.24 degree at tt and 0.30 degree at ss_cold for each
+femtofarad more on both I tank nodes at bands 0 and 3. A coil with 0.5 % more inductance
+than its partner acts like 0.5 % more capacitance on its tank, 9 to 11 fF on each node at
+those bands (the model's tank capacitance, scaled to each band by its frequency), and so
+adds about 2.2 to 2.7 degrees, most of the 3 degree limit.
 
 8. Phase noise
 ==============

@@ -354,3 +354,9 @@ function. The table below keeps each finding with the run that covers it now.
        at 1.08 V remains (design note 38).
      - startup (``nb_offset_mv``, printed at every corner, no row); the 700 ns scratch run
        of design note 38, outside CI.
+   * - D10
+     - In a power-up run at ss_cold, EN raised 15 us after power-up, while NB still
+       charged through its filter, missed the 100 ns start-up.
+     - Moderate
+     - Datasheet, README and tester wait 40 us before EN.
+     - Power-up runs outside CI (datasheet, section 3).

@@ -55,13 +55,15 @@ The tester drives and reads the pins in the table below.
 
 The part is powered with EN, TEST and RST_N low, IREF at 50 uA, VTUNE at 0.6 V and band
 code 4. RST_N is then raised and stays high for the rest of the test. With EN still low the
-supply current is measured against the power-down figure, and EN is then raised. The
-startup bench settles to within 1 dB of the final amplitude in 17.9 ns at its worst corner
-(ss_hot), and in test mode the first DIV4 edge came at most 38 ns after EN (TROQ design
-notes, note 35), so a wait of 1 us before the next step leaves a wide margin. The supply current in
-normal mode is then measured. The specification holds it to 12 mA at typical, 1.2 V and
-27 C only, and the osc bench read 8.03 to 8.99 mA over the five corners at band 4. The
-datasheet gives it at every band code (TROQ datasheet, section 5).
+supply current is measured against the power-down figure. EN is raised no sooner than 40 us
+after VDD and IREF were applied, because NB charges through its filter while EN is low, and
+EN raised sooner can fail the 100 ns start-up (TROQ datasheet, section 3, from power-up runs
+outside CI). The startup bench settles to within 1 dB of the final amplitude in 17.9 ns at
+its worst corner (ss_hot), and in test mode the first DIV4 edge came at most 38 ns after EN
+(TROQ design notes, note 35), so a wait of 1 us after EN before the next step leaves a wide
+margin. The supply current in normal mode is then measured. The specification holds it to
+12 mA at typical, 1.2 V and 27 C only, and the osc bench read 8.03 to 8.99 mA over the five
+corners at band 4. The datasheet gives it at every band code (TROQ datasheet, section 5).
 
 The table below gives the figures that bound these two readings. Each row names its bench.
 
@@ -256,9 +258,9 @@ tester's figures.
    * - Step
      - Measurements
      - Time (ms)
-   * - Power-up, reset, enable and start-up wait
+   * - Power-up, 40 us wait before EN, reset, enable and start-up wait
      - -
-     - 0.002
+     - 0.041
    * - Supply current, EN low and high
      - 2 DC readings
      - -
@@ -270,4 +272,4 @@ tester's figures.
      - 1.68
    * - Total of the macro's own time
      -
-     - 1.68
+     - 1.72

@@ -191,7 +191,7 @@ Each result names the bench that shows it.
 |---|---|---|
 | EN high, TEST low | Oscillator, buffers and detector run; the divider chain and counter are off. | osc, quad, tune |
 | EN low | Every tail is open at its source switch, VBB and NBD are held at VSS, and the outputs rest at VDD. IREF still runs down the reference stack, so NB and VBC stay biased and settled. From VDD only the VPK divider (1.7 Mohm) and leakage draw current, 0.38 to 3.14 uA over the corners. | startup (`pd_ua`) |
-| EN rises | For about 240 ns a one-shot bypasses the NB and VBC filters, so the enable kick settles through the reference; the tanks are at full swing (within 1 dB) 9.9 to 17.9 ns after EN. At ss_hot and ss_cold NB is still about 10 mV low at 54 ns and about 2 mV low when the bypass ends (design note 38). | startup (startup, `nb_step_mv`, `nb_settle_ns`, `nb_offset_mv`) |
+| EN rises | VDD and IREF must be present for at least 40 us before EN rises. EN raised sooner, while NB is still charging through its filter, fails the 100 ns start-up (datasheet, section 3). After that wait, for about 240 ns a one-shot bypasses the NB and VBC filters, so the enable kick settles through the reference; the tanks are at full swing (within 1 dB) 9.9 to 17.9 ns after EN. At ss_hot and ss_cold NB is still about 10 mV low at 54 ns and about 2 mV low when the bypass ends (design note 38). | startup (startup, `nb_step_mv`, `nb_settle_ns`, `nb_offset_mv`); the wait from power-up by runs outside CI (datasheet, section 3) |
 | EN and TEST high | The chain runs; the counter measures and latches COUNT with DONE. In the count runs of section 1 the first DIV4 edge came 12.0 to 37.5 ns after EN, latest at ss_hot (design note 35), so a measurement should start at least 100 ns after EN. | count |
 | TEST high, EN low | NBD is held at VSS, DIV4 rests low, and the counter ends in DONE with ERR and COUNT 0. | countidle (count_enlow) |
 | No IREF | Every tail carries nothing and nothing oscillates; in test mode DONE rises with ERR and COUNT 0. | countidle (count_noiref) |
