@@ -282,7 +282,7 @@ the run's CPU time.
 printed) and 24.7 minutes of wall time on the machine's 8 cores. Nothing else ran beside
 it: the load average was 1.93 when it began, from a pytest run that had just ended, and
 about 8 during it, from the run's own parallel simulations. No single run took more than
-7 minutes of wall time (start-up at ss_hot, 412 s), against the 15 allowed. The runs on
+7 minutes of wall time (start-up at ss_hot, 412 s), against the 10 allowed. The runs on
 5797706 and baf61e2 took 151.2 and 163.5 CPU-minutes for the same figures (load averages
 0.69 and 1.08 when they began), and before this step two CI runs read 152.8 and 128.2
 and a repeat beside other jobs 205.7, so the figure moves with the machine's load
