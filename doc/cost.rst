@@ -9,8 +9,8 @@ The CPU time of a transient follows the number of MOS devices simulated and the 
 simulated, and hardly the step limit. ``make test`` must stay within 120 CPU-minutes
 (user plus sys) on a CI machine with 2 cores, with no ngspice run over 10 CPU-minutes,
 so every bench states its simulated length and its runs, and this table is kept with the
-benches. The whole does not meet the 120 CPU-minutes yet (section 3), and
-``signoff/pending`` lists it.
+benches. The whole does not meet the 120 CPU-minutes yet. The README gives the last CI
+run's figure, and ``signoff/pending`` lists the miss.
 
 The table below gives the CPU time per simulated nanosecond of each circuit that the
 benches use. It comes from short runs at tt on the schematic of the first circuit: a
@@ -228,8 +228,3 @@ read 152.8 CPU-minutes (commit f91d8d5) and 128.2 CPU-minutes (commit a5a0b3e), 
 repeat of the last CI run beside other jobs read 205.7, so the figure moves with the
 machine's load by more than the benches that this step added. The cause of the spread
 between equal runs was not traced.
-
-The CI run of commit 68281be, which changed documents only, took 162.1 CPU-minutes (user
-9643 s, sys 82 s) and 24.5 minutes of wall time, on 8 cores of an Intel Xeon Processor at
-2.00 GHz (as ``lscpu`` names it) with a load average of 0.57 when it began and nothing else
-running beside it. Its longest ngspice run, count at ff_cold, spent 396 s in analysis.

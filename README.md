@@ -191,7 +191,7 @@ Each result names the bench that shows it.
 |---|---|---|
 | EN high, TEST low | Oscillator, buffers and detector run; the divider chain and counter are off. | osc, quad, tune |
 | EN low | Every tail is open at its source switch, VBB and NBD are held at VSS, and the outputs rest at VDD. IREF still runs down the reference stack, so NB and VBC stay biased and settled. From VDD only the VPK divider (1.7 Mohm) and leakage draw current, 0.38 to 3.14 uA over the corners. | startup (`pd_ua`) |
-| EN rises | VDD and IREF must be present for at least 40 us before EN rises. EN raised sooner, while NB is still charging through its filter, fails the 100 ns start-up (datasheet, section 3). After that wait, for about 240 ns a one-shot bypasses the NB and VBC filters, so the enable kick settles through the reference; the tanks are at full swing (within 1 dB) 9.9 to 17.9 ns after EN. At ss_hot and ss_cold NB is still about 10 mV low at 54 ns and about 2 mV low when the bypass ends (design note 38). | startup (startup, `nb_step_mv`, `nb_settle_ns`, `nb_offset_mv`); the wait from power-up by runs outside CI (datasheet, section 3) |
+| EN rises | VDD and IREF must be present for at least 40 us before EN rises. EN raised sooner, while NB is still charging through its filter, can fail the 100 ns start-up (datasheet, section 3). After that wait, for about 240 ns a one-shot bypasses the NB and VBC filters, so the enable kick settles through the reference; the tanks are at full swing (within 1 dB) 9.9 to 17.9 ns after EN. At ss_hot and ss_cold NB is still about 10 mV low at 54 ns and about 2 mV low when the bypass ends (design note 38). | startup (startup, `nb_step_mv`, `nb_settle_ns`, `nb_offset_mv`); power-up runs outside CI for the wait (datasheet, section 3) |
 | EN and TEST high | The chain runs; the counter measures and latches COUNT with DONE. In the count runs of section 1 the first DIV4 edge came 12.0 to 37.5 ns after EN, latest at ss_hot (design note 35), so a measurement should start at least 100 ns after EN. | count |
 | TEST high, EN low | NBD is held at VSS, DIV4 rests low, and the counter ends in DONE with ERR and COUNT 0. | countidle (count_enlow) |
 | No IREF | Every tail carries nothing and nothing oscillates; in test mode DONE rises with ERR and COUNT 0. | countidle (count_noiref) |
@@ -278,15 +278,15 @@ the run's CPU time.
 | flow (command) | ORFS on troq_count, slow and fast corners | synthesis to detailed route | once | 127 s |
 | core | drawn core alone with its coils, bias and tank loads, bands 0 to 7 at 0.6 V from a kick on I (`signoff/troq_qvco.toml`) | 54 ns | 5 corners | 46 to 68 s |
 
-`make test` took 148.8 CPU-minutes in that run (user 8871 s, sys 55 s, as `.ci/run`
-printed) and 24.7 minutes of wall time on the machine's 8 cores. Nothing else ran beside
-it: the load average was 1.93 when it began, from a pytest run that had just ended, and
-about 8 during it, from the run's own parallel simulations. No single run took more than
-7 minutes of wall time (start-up at ss_hot, 412 s), against the 10 allowed. The runs on
-5797706 and baf61e2 took 151.2 and 163.5 CPU-minutes for the same figures (load averages
-0.69 and 1.08 when they began), and before this step two CI runs read 152.8 and 128.2
-and a repeat beside other jobs 205.7, so the figure moves with the machine's load
-(`doc/cost.rst`). On a 2-core CI machine it is about 75 to 85 minutes of wall time.
+The per-run times above are from the run of section 1, where `make test` took 148.8
+CPU-minutes. The last CI run, on commit 68281be, which changed documents only, took 162.1
+CPU-minutes (user 9643 s, sys 82 s, as `.ci/run` printed) and 24.5 minutes of wall time on
+8 cores of an Intel Xeon Processor @ 2.00 GHz (`lscpu`). Nothing else ran beside it, and
+the load average was 0.57 when it began. Its longest run took 396 s of wall time (count at
+ff_cold), against the 10 minutes allowed. The whole is over the 120 CPU-minutes that a
+2-core CI machine allows, and `signoff/pending` lists it (ci_cpu_time). Earlier runs with
+the same figures took 151.2 and 163.5 CPU-minutes, so the figure moves with the machine by
+about 10 % (`doc/cost.rst`).
 
 Each transient starts from a stated state. A kick on I is 95 aC into TIP (45 uV, the kT/C
 level of a tank node). The start-up bench's wrong-sequence start puts 32 fC across TQP-TQN
