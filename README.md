@@ -279,14 +279,16 @@ the run's CPU time.
 | core | drawn core alone with its coils, bias and tank loads, bands 0 to 7 at 0.6 V from a kick on I (`signoff/troq_qvco.toml`) | 54 ns | 5 corners | 46 to 68 s |
 
 The per-run times above are from the run of section 1, where `make test` took 148.8
-CPU-minutes. The last CI run, on commit 68281be, which changed documents only, took 162.1
-CPU-minutes (user 9643 s, sys 82 s, as `.ci/run` printed) and 24.5 minutes of wall time on
-8 cores of an Intel Xeon Processor @ 2.00 GHz (`lscpu`). Nothing else ran beside it, and
-the load average was 0.57 when it began. Its longest run took 396 s of wall time (count at
-ff_cold), against the 10 minutes allowed. The whole is over the 120 CPU-minutes that a
-2-core CI machine allows, and `signoff/pending` lists it (ci_cpu_time). Earlier runs with
-the same figures took 151.2 and 163.5 CPU-minutes, so the figure moves with the machine by
-about 10 % (`doc/cost.rst`).
+CPU-minutes. The last CI run, on commit 6f9f758, which changed documents only, took 169.7
+CPU-minutes (user 10096 s, sys 84 s, as `.ci/run` printed) and 26.4 minutes of wall time
+on 8 cores of an Intel Xeon Processor @ 2.00 GHz (`lscpu`). Nothing else ran beside it,
+and the load average was 1.02 when it began, from a pytest run that had just ended. Its
+longest run took 406 s of wall time (count at ff_cold), against the 10 minutes allowed.
+The run before it, on 68281be, took 162.1 CPU-minutes with a load average of 0.57 at the
+start. The whole is over the 120 CPU-minutes that a 2-core CI machine allows, and
+`signoff/pending` lists it (ci_cpu_time). Earlier runs with the same figures took 151.2
+and 163.5 CPU-minutes, so the figure moves with the machine by about 10 %
+(`doc/cost.rst`).
 
 Each transient starts from a stated state. A kick on I is 95 aC into TIP (45 uV, the kT/C
 level of a tank node). The start-up bench's wrong-sequence start puts 32 fC across TQP-TQN
