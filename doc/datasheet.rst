@@ -420,7 +420,9 @@ TROQ production test procedure.
 The core (cores, couplers, varactors and band banks) is drawn by a KLayout script with the
 PDK's cells and measures 301 by 326 um. Its I and Q halves are mirror images, and the tail
 units (4 um fingers) and their switches and cascodes (2 um fingers) are interleaved in one
-common-centroid row. The bias, buffers, dividers, converter and peak
+common-centroid row. Every part of its N+ Activ lies within 20 um of a substrate tie
+(LU.b): each transistor row has a tie under it, and the tank and bank rows, whose fingers
+are up to 32 and 48 um tall, have a second one at their end. The bias, buffers, dividers, converter and peak
 detector are simulated as schematics with estimated wire loads, and the counter is RTL. The figure below shows the
 drawn core, plotted from the GDS that ``make layout`` writes.
 

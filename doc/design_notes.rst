@@ -429,3 +429,19 @@ NB at the end of its runs against its level before EN; in the CI run of commit d
 read -10.4 mV at ss_hot, -9.8 at ss_cold, -2.3 at tt, +3.8 at ff_hot and -0.6 at ff_cold,
 54 ns after the edge, where the bypass is still on. A return charge that tracks the
 tail units' own channel charge rather than VDD, from dummy units, is not built.
+
+39. Tall fingers out of reach of the substrate tie
+==================================================
+
+Each transistor row of the drawn core had its substrate tie under the row only. The tank
+row's coupler cascodes (one 32 um finger a unit) and the bank switches (24 and 48 um
+fingers) then reached beyond the 20 um of LU.b (SG13G2 layout rules, section 7.2) over
+their upper parts: 14 parts of N+ Activ, seven in each half. signoff's DRC passed them,
+because the kit's deck flags an N+ Activ shape only when all of it lies beyond that
+reach. Those two rows now have a second tie, 0.6 um wide and as tall as the row's devices,
+at their left end, which leaves every device in place; the farthest finger is 13 to
+14 um from it. ``layout/troq_qvco.py`` measures every part of N+ Activ against the ties
+after drawing and stops on any part left beyond 20 um. Against the earlier drawing,
+Magic's extraction moved no device and gave 0.05 fF more on TIP and TQP, 0.01 fF more on
+TIN and TQN and 0.42 fF more on the coupling node (cp) beside the tie in each half, equal in
+I and Q; the core bench at tt read 0.228 degree before and after.

@@ -2,6 +2,7 @@
 #  troq_qvco.py   Drawn QVCO core, cores, couplers, varactors and banks
 # ------------------------------------------------------------------------------
 
+import math
 import os
 
 import pya
@@ -207,6 +208,16 @@ class Resistor:
         return self.body + 0.4
 
 
+class Tap:
+    """A substrate tie at the left end of a row, as tall as the row's tallest device.
+    The tank row's 32 um cascode fingers and the bank's 24 and 48 um switch fingers
+    reach beyond 20 um of the tie under their row (LU.b); this one is 13 to 14 um from
+    the farthest of them. Its M1 runs down to the row's VSS track."""
+
+    finger = 0.0
+    width = 0.6
+
+
 TRACK_SPACE = 0.4
 STRIP_PAD   = 0.21
 
@@ -279,6 +290,12 @@ def mos_row(cv, x, y, units, above, below, reach, gap=0.6, stubs=3.0):
         ends[net] = max(ends.get(net, right), right)
 
     for unit in units:
+        if isinstance(unit, Tap):
+            low = tracks["VSS"][-1][0]
+            cv.pcell("ptap1", cursor, y, w=f"{unit.width:.3f}u", l=f"{tallest:.3f}u")
+            cv.wire("m1", "VSS", cursor + 0.1, low + 0.1, cursor + unit.width - 0.1, y + tallest - 0.1)
+            cursor += unit.width + gap
+            continue
         if isinstance(unit, Resistor):
             cv.pcell("rhigh", cursor + 0.2, y, w=f"{unit.body:.3f}u", l=f"{unit.length:.3f}u", b="0")
             centre = cursor + 0.2 + unit.body / 2
@@ -555,7 +572,7 @@ def plan_rows(crossed):
     cascode_n = halves(COUPLER_CASCODE, "N", "VDD", source_n)
     half = len(cascode_p) // 2
     left = [unit for pair in zip(cascode_p[:half], cascode_n[:half]) for unit in pair]
-    rows.append(Row("tank", left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
+    rows.append(Row("tank", [Tap()] + left + [pair_p[0], pair_n[0], pair_n[1], pair_p[1]] + left[::-1],
                     [("P", 1.2), ("VDD", 0.5), ("N", 1.2), (source_p, 0.8), (source_n, 0.8), ("tail", 1.4)],
                     [("N", 0.5), ("VDD", 0.6), ("P", 0.5), ("VSS", 0.8)]))
 
@@ -568,7 +585,7 @@ def plan_rows(crossed):
     bottoms = [f"b{bit}{side}" for bit in range(3) for side in "pn"]
     parks = [Resistor(BANK_PARK, net, "VPK") for net in bottoms]
     switches = [bank_switch(BANK_SWITCHES[bit], f"b{bit}p", f"B{bit}", f"b{bit}n") for bit in range(3)]
-    rows.append(Row("bank", parks + switches, [(net, 0.5) for net in bottoms],
+    rows.append(Row("bank", [Tap()] + parks + switches, [(net, 0.5) for net in bottoms],
                     [(f"B{bit}", 0.5) for bit in range(3)] + [("VPK", 0.6), ("VSS", 0.8)]))
     return rows
 
@@ -918,7 +935,35 @@ def draw_core(layout):
 
     cv.check_shorts()
     cv.make_vias()
+    check_latchup(layout, cell)
     return cell
+
+
+# LU.b of the SG13G2 layout rules (section 7.2, latch-up): every part of N+ Activ
+# outside NWell lies within 20 um of a substrate tie. The kit's KLayout deck flags
+# only an N+ Activ shape that lies wholly beyond that reach, so a tall finger whose
+# far end is out of reach passes there. This check measures every part, against the
+# ties (P+ Activ outside NWell) grown by a 64-sided polygon inside the 20 um circle,
+# and stops the drawing if any part is left.
+LU_REACH = 20.0
+
+
+def check_latchup(layout, cell):
+    def region(name):
+        return pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    activ, psd, nwell = region("activ"), region("psd"), region("nwell")
+    ties = (activ & psd) - nwell
+    n_activ = (activ - psd) - nwell
+    radius = nm(LU_REACH) * 0.999
+    circle = pya.Polygon([pya.Point(int(radius * math.cos(2 * math.pi * k / 64)), int(radius * math.sin(2 * math.pi * k / 64)))
+                          for k in range(64)])
+    beyond = n_activ - ties.minkowski_sum(circle)
+    beyond.merge()
+    if not beyond.is_empty():
+        parts = [str(polygon.bbox().to_dtype(layout.dbu)) for polygon in beyond.each()]
+        raise RuntimeError(f"LU.b: {len(parts)} parts of N+ Activ beyond {LU_REACH} um of a substrate tie:\n  "
+                           + "\n  ".join(parts[:20]))
 
 
 def main():
