@@ -9,8 +9,9 @@ The CPU time of a transient follows the number of MOS devices simulated and the 
 simulated, and hardly the step limit. ``make test`` must stay within 120 CPU-minutes
 (user plus sys) on a CI machine with 2 cores, with no ngspice run over 10 CPU-minutes,
 so every bench states its simulated length and its runs, and this table is kept with the
-benches. The whole does not meet the 120 CPU-minutes yet. The README gives the last CI
-run's figure, and ``signoff/pending`` lists the miss.
+benches. The whole does not yet meet the 120 CPU-minutes on every machine that CI may
+use. The README gives recent CI runs' figures with their machines, and
+``signoff/pending`` lists the miss.
 
 The table below gives the CPU time per simulated nanosecond of each circuit that the
 benches use. It comes from short runs at tt on the schematic of the first circuit: a
