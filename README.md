@@ -302,11 +302,13 @@ a core bench and a pytest run that had just ended. Its longest run took 228 s of
 time (count at ff_cold), against the 10 minutes allowed. The two runs before it, on
 68281be and 6f9f758, with the same benches, took 162.1 and 169.7 CPU-minutes on 8 cores
 of an Intel Xeon Processor @ 2.00 GHz (load average 0.57 and 1.02 at the start; longest
-run 406 s, count at ff_cold). The whole is within the 120 CPU-minutes that a 2-core CI
-machine allows on the first machine and over it on the second, so `signoff/pending`
-keeps it open (ci_cpu_time). Earlier runs on one machine with the same figures took
-151.2 and 163.5 CPU-minutes, so the figure also moves by about 10 % from run to run
-(`doc/cost.rst`).
+run 406 s, count at ff_cold). The run after it, on 5425fd4 (documents only), gave the
+same values line for line and took 122.5 CPU-minutes (user 7279 s, sys 70 s) and
+19.3 minutes of wall time on the same AMD EPYC, with a load average of 0.83 at the start.
+Earlier runs on one machine with the same figures took 151.2 and 163.5 CPU-minutes, so the
+figure moves by 10 to 20 % between runs on one machine as well as between machines
+(`doc/cost.rst`). Only one of these runs was within the 120 CPU-minutes that a 2-core CI
+machine allows, so `signoff/pending` keeps the budget open (ci_cpu_time).
 
 Each transient starts from a stated state. A kick on I is 95 aC into TIP (45 uV, the kT/C
 level of a tank node). The start-up bench's wrong-sequence start puts 32 fC across TQP-TQN
