@@ -955,7 +955,7 @@ def check_latchup(layout, cell):
     activ, psd, nwell = region("activ"), region("psd"), region("nwell")
     ties = (activ & psd) - nwell
     n_activ = (activ - psd) - nwell
-    radius = nm(LU_REACH) * 0.999
+    radius = nm(LU_REACH)
     circle = pya.Polygon([pya.Point(int(radius * math.cos(2 * math.pi * k / 64)), int(radius * math.sin(2 * math.pi * k / 64)))
                           for k in range(64)])
     beyond = n_activ - ties.minkowski_sum(circle)

@@ -161,10 +161,8 @@ that `signoff` runs), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW
 `requirements.txt`.
 
 `signoff` is the sign-off tool that the project needs. The project writes no check of
-its own for what it judges, with one exception: the drawing script measures LU.b (every
-part of N+ Activ within 20 um of a substrate tie) over every part of the core, because
-signoff's DRC, through the kit's deck, flags only an N+ Activ shape that lies wholly
-beyond that reach. Its last line is the verdict, and only `SIGNOFF PASS` is
+its own for what it judges, except the drawing script's LU.b measure (section 6, the
+known items). Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
